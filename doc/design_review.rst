@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan was reviewed before any cell was drawn, and again by a second reviewer who read
+the plan and the specification. Each finding is listed with the case that fails, the fix
+that the project carries, and the test or run that covers it. Where that test belongs to a
+part that is not built yet, the row names the part, and the item stands in
+``signoff/pending`` under the key given.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A ratioed keeper (lvt nFET, W 0.42 um, L 0.5 um) holds the internal node of
+       dl_and2_x1 at 0.09 V against a 4-high pFET reset stack at ss, so the rail never
+       returns to the spacer.
+     - high
+     - No ratioed keeper on the reset side. The hold-low path is the rail's feedback nFET
+       in series with a bank of the input nFETs, which opens when the last input returns.
+       Only a weak hold-high pFET remains, and it meets the lvt set network alone.
+     - Writability check of every 2, 4 and 6 high reset stack at ss, with dl_and2_x1
+       (``brief:review:R1_writability``); late and rails11 rows of the dualrail and strong
+       benches at ss; signoff logic at ss.
+   * - R2
+     - Driven to full VPWR, a level shifter whose pull-downs cannot flip from a 1.08 V
+       input passes logic and arcs, with delays optimistic by ten times.
+     - high
+     - ``levels`` on A0 and A1 tied to the corner parameter vddl; inputs characterised
+       with a ramp to VDDL and a threshold at 50 % of VDDL; VDDL is their related power pin.
+     - signoff logic and arcs on ls_dr_x1 and the row ls_dr_x1_delay, with ls_dr_x1
+       (``brief:review:R2_levels``).
+   * - R3
+     - Counted by transients, characterisation alone took 52 to 153 minutes on 2 cores,
+       and the adders as macros about 23 hours.
+     - high
+     - Budget in transients with measured times per point; the adder bench stands in for
+       the arrays' logic and arcs; small bench sessions; stage times printed by CI.
+     - ``.ci/run`` prints the time of each stage; each issue that adds cells reports a
+       2-core run.
+   * - R4
+     - At ss, a NAND2 and inverter output stage of iso_spc_x1 rises to 10.6 % of VPWR while
+       VPWR ramps up slowly with the data at 0 V.
+     - medium
+     - The output stage is a NOR with ISO; excursions are given in % of the corner's VPWR
+       over a 100 us ramp.
+     - Powerdown rows iso_spc_x1_up_out and ls_dr_x1_up_out at ss, with the powerdown
+       bench (``brief:review:R4_powerup``).
+   * - R5
+     - With C-only extraction the extracted FET and its reference differ only in the model,
+       so the drive ratio is 1.000 whatever the strapping.
+     - medium
+     - signoff/pcells.toml extracts with ``parasitics = "rc"``; each instance is compared
+       with its own hand-written CDL; wide fingers are strapped on met1.
+     - Fault pcell_li1_strap, with the PCell sweep (``brief:fault:pcell_li1_strap``).
+   * - R6
+     - A VDDL inverter pFET in the VPWR n-well forward-biases into a switched-off VPWR
+       domain and holds it at 0.31 to 0.64 V.
+     - medium
+     - The VDDL inverters sit in an n-well of their own, tied to VDDL and 1.27 um from the
+       VPWR well.
+     - Powerdown row ls_dr_x1_backfeed, with ls_dr_x1 (``brief:review:R6_backfeed``).
+   * - R7
+     - A 0.30 um VDDL rail on met3 cannot take a via3 (via3.4, via3.5) nor a via2 (m3.4).
+     - medium
+     - The frame's VDDL track is 0.40 um wide at y = 1.02 um (1.70 um in flipped rows);
+       the shifters are fixed in one column under the met4 stripe.
+     - The track's numbers are tested in ``tests/test_frame.py``; the routed check with
+       ls_dr_x1 in a normal and a flipped row comes with VDDL in the block
+       (``brief:review:R7_vddl_routed``).
+
+Findings while drawing
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - A slice with no HVTP leaves a hole in the kit's HVTP band. Where the holes of two
+       rows are staggered, two HVTP shapes meet at a single corner on the shared VPWR rail,
+       and the KLayout deck reports hvtp.1 and hvtp.2 (c2_x1 beside dfxtp_1 under another
+       c2_x1). Squares of HVTP in the slice's top corners do not help: two c2_x1 one column
+       apart leave 0.08 um between their squares.
+     - high
+     - The frame draws HVTP 0.38 um deep along the whole top edge of every slice, so the
+       band is continuous across every junction and the shared rail. pFET gates stay
+       0.18 um below it (hvtp.4 as a layer rule), which limits a pFET finger to 0.675 um.
+     - signoff abutment, with nand2_1, dfxtp_1 and fill_1; ``tests/test_frame.py`` for the
+       strip and the pFET ceiling.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Rule taken
+     - Status
+   * - 1
+     - The hold bench sets each cell and holds it, so only the path that keeps the internal
+       node low is tried. A Direct-logic gate whose weak hold-high pFET is missing in
+       schematic and layout alike still passes, although leakage through the set network
+       lifts its node within the 100 us hold.
+     - Every hold runs from both output states: output high with the inputs partly
+       returned, and output low with the inputs partly arrived. The droop figure is the
+       worse distance from the rail.
+     - Not built yet; comes with the hold bench (``brief:review:hold_both_states``). In
+       c2_x1 both hold paths are full series networks.
+   * - 2
+     - add4_dl and add4_dims keep a pending Liberty row that no later step removes, so the
+       list can never be empty and no release can be cut. A release at step 7 would also
+       be cut with most cells still pending.
+     - A step makes the adders' Liberty from the leaf cells' timing (OpenSTA's timing
+       model writer) and checks it against the adder bench. The first release follows the
+       step that empties ``signoff/pending``.
+     - Not built yet (``brief:review:adder_liberty``).
+   * - 3
+     - With 4 by 4 tables for the full adders, characterisation takes 3,520 x 0.84 s plus
+       5,800 x 0.21 s, 4,175 s or 35 minutes on 2 cores, not 20, which takes CI past 60
+       minutes once the full adders exist.
+     - The full adders get 3 by 3 tables and the other cells of over 60 transistors 4 by 4,
+       about 20 minutes by the same figures. Interpolation error and time are measured on
+       a full-adder schematic when the characteriser is built.
+     - Not built yet (``brief:review:adder_tables``).

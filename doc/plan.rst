@@ -1,0 +1,29 @@
+Parts to come
+=============
+
+These rules bind parts that are not built yet. Each part's own page takes them over when
+it is built, and each stands in ``signoff/pending`` until then.
+
+Hold bench
+----------
+
+Every state-holding cell is held for 100 us from both of its output states: with the
+output high and its inputs partly returned to the spacer, and with the output low and its
+inputs partly arrived. A full-swing aggressor is coupled to the output through 1 fF, and
+the bench steps through the hold window at 10 ns. The reported droop is the worse of the
+two distances from the rail, in % of VPWR.
+
+Characterisation tables
+-----------------------
+
+Tables are 5 by 5 for cells of up to 60 transistors, 4 by 4 for larger cells, and 3 by 3
+for fa_dl_x1 and fa_dims_x1. The interpolation error and the time of one point are
+measured on a full-adder schematic when the characteriser is built, and the budget is
+corrected from them.
+
+Adder Liberty and release
+-------------------------
+
+The Liberty of add4_dl and add4_dims is written from the leaf cells' Liberty by OpenSTA's
+timing model writer, and its delays are compared with the adder bench. No release is cut
+while ``signoff/pending`` holds a row, so the first release follows the last part above.

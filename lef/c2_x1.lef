@@ -1,0 +1,85 @@
+# c2_x1: written by `python -m wisp_rail lef` from the drawn cell; edit the layout, not this
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO c2_x1
+  CLASS CORE ;
+  FOREIGN c2_x1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.680 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.510 1.075 1.840 1.245 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.280 1.075 2.610 1.245 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.180 0.255 3.595 2.115 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.680 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.680 1.305 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 3.870 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 3.680 2.960 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      POLYGON 3.680 0.085 2.850 0.085 2.850 0.445 2.520 0.445 2.520 0.085 1.840 0.085 1.840 0.445 1.510 0.445 1.510 0.085 0.000 0.085 0.000 -0.085 3.680 -0.085 ;
+      POLYGON 0.000 2.635 1.510 2.635 1.510 1.865 1.840 1.865 1.840 2.635 2.520 2.635 2.520 1.865 2.850 1.865 2.850 2.635 3.680 2.635 3.680 2.805 0.000 2.805 ;
+      POLYGON 2.270 0.675 2.270 0.845 1.170 0.845 1.170 0.425 0.445 0.425 0.445 0.445 0.115 0.445 0.115 0.255 1.340 0.255 1.340 0.675 ;
+      POLYGON 0.115 1.865 1.170 1.865 1.170 1.525 2.270 1.525 2.270 1.695 1.340 1.695 1.340 2.035 0.115 2.035 ;
+      RECT 0.410 0.765 0.580 1.325 ;
+      POLYGON 0.670 1.525 0.750 1.525 0.750 0.595 0.920 0.595 0.920 1.525 1.000 1.525 1.000 1.695 0.670 1.695 ;
+      RECT 2.840 0.995 3.010 1.645 ;
+    LAYER met1 ;
+      RECT 0.310 0.735 3.450 0.965 ;
+      RECT 0.650 1.415 3.110 1.645 ;
+  END
+END c2_x1
+
+END LIBRARY

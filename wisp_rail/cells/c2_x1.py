@@ -1,0 +1,173 @@
+"""c2_x1: static Muller C-element, Y = AB + Y(A + B).
+
+Both networks follow one gate order, so each poly line is a gate of each:
+
+    n side  h  [Y]  n  [B]  s  [A]  VGND  [A]  h  [B]  VGND  [n]  Y
+    p side  k  [Y]  n  [B]  r  [A]  VPWR  [A]  k  [B]  VPWR  [n]  Y
+
+The two A gates meet in a bar over the gate band, the two B gates in a bar above
+the p network. h and k pass the n node and a rail contact on two licon levels,
+with a jog over the bare region s/r. The feedback from Y to the first gate and
+from n to the output inverter run on met1 tracks 0.85 and 1.53, which leaves
+track 1.19 free over the A and B pins.
+"""
+
+from ..frame import HEIGHT, LI1_RAIL_WIDTH, NWELL_Y, PIN_PITCH_Y, PIN_Y0, check, frame, p_ceiling, width
+from ..geometry import Box
+from ..pcells import Region, fet, via
+from ..pcells.fet import end_length
+from ..rules import rule, snap
+from . import pins
+
+NAME = "c2_x1"
+COLUMNS = 8
+
+
+def draw():
+    size = rule("licon.size")
+    gate_length = rule("poly.width")
+    half = gate_length / 2
+    li_gap = rule("li1.space")
+    li_reach = rule("li1.licon_enclosure_one_way")
+    endcap = rule("poly.endcap")
+    poly_reach = rule("licon.poly_enclosure")
+    beside = rule("licon.gate_space")
+    rail = LI1_RAIL_WIDTH / 2
+    drawing = frame(COLUMNS)
+    right = width(COLUMNS)
+
+    # heights: two licon levels in each diffusion, one in the gate band
+    n_bottom = snap(rule("poly.space") / 2 + endcap)
+    low = snap(rail + li_gap)
+    n_low = snap(n_bottom + rule("licon.diff_enclosure"))
+    n_high = snap(low + size + li_gap + li_reach)
+    n_top = snap(n_high + size + rule("licon.diff_enclosure"))
+    band = snap(n_top + rule("licon.poly_to_diff"))
+    p_bottom = snap(max(band + size + rule("licon.poly_to_pdiff"), NWELL_Y[0] + rule("nwell.pdiff_enclosure")))
+    p_low = snap(p_bottom + rule("licon.diff_enclosure"))
+    p_high = snap(p_low + size + li_gap)
+    p_top = snap(p_high + size + rule("licon.diff_enclosure"))
+    inverter_top = p_ceiling()
+    y_low = snap(low + li_reach)
+    track_low, track_high = snap(PIN_Y0 + 2 * PIN_PITCH_Y), snap(PIN_Y0 + 4 * PIN_PITCH_Y)
+
+    # gate centres, left to right
+    left = snap(rule("diff.space") / 2)
+    pad_gap = snap(size / 2 + li_gap + size / 2)  # a gate's li1 pad to the next li1 column
+    g = [snap(left + end_length() + half)]
+    n_x = snap(g[0] + pad_gap)
+    jog = snap(n_x + size / 2 + li_reach + li_gap)
+    a_x = snap(jog + size + li_gap + li_reach + size / 2)
+    g3 = snap(a_x - size / 2 - beside - half)
+    g += [snap(g3 - gate_length - rule("poly.space")), g3, snap(a_x + size / 2 + beside + half)]
+    h_x = snap(g[3] + half + beside + size / 2)
+    b_least = snap(h_x + size / 2 + beside + half)
+    g.append(pins.aligned(b_least, size / 2, COLUMNS))
+    g.append(snap(g[4] + size + 2 * poly_reach + rule("poly.space")))
+    out_x = snap(g[5] + pad_gap)
+    rail_x = snap((g[4] + g[5]) / 2)
+
+    def regions(contacts, wide):
+        """Region lengths and licon places from the gate centres, with contacts per region."""
+        edges = [left] + [x for gate in g[:wide] for x in (snap(gate - half), snap(gate + half))]
+        spots = [snap(g[0] - half - beside - size / 2), n_x, None, a_x, h_x, rail_x, out_x]
+        out = []
+        for index, column in enumerate(contacts):
+            start = edges[2 * index]
+            if index < wide:
+                length = snap(edges[2 * index + 1] - start)
+            else:
+                length = snap(spots[index] + size / 2 + rule("licon.diff_enclosure_one_way") - start)
+            licon_x = snap(spots[index] - start) if spots[index] is not None and column else None
+            out.append(Region(column, length=length, licon_x=licon_x))
+        return out
+
+    # n diffusion
+    n_rows = lambda *ys: [snap(y + size / 2 - n_bottom) for y in ys]
+    nfet = fet("n", snap(n_top - n_bottom), 6, strap=None, regions=regions(
+        [n_rows(n_low), n_rows(n_high), [], n_rows(n_low), n_rows(n_high), n_rows(n_low), n_rows(y_low, n_high)], 6))
+    drawing.add(nfet.drawing, left, n_bottom)
+
+    # p diffusion: the network, then the wider inverter sharing its rail region
+    p_rows = lambda *ys: [snap(y + size / 2 - p_bottom) for y in ys]
+    pnet = fet("p", snap(p_top - p_bottom), 5, strap=None, regions=regions(
+        [p_rows(p_high), p_rows(p_low), [], p_rows(p_high), p_rows(p_low), p_rows(p_high)], 5))
+    drawing.add(pnet.drawing, left, p_bottom)
+    inverter_left = snap(g[5] - half - rule("poly.sd_extension"))
+    pitch = snap(size + rule("licon.space"))
+    pinv = fet("p", snap(inverter_top - p_bottom), 1, strap=None, regions=[
+        Region([], length=rule("poly.sd_extension")),
+        Region(p_rows(p_low, p_low + pitch), length=snap(out_x + size / 2 + rule("licon.diff_enclosure_one_way") - g[5] - half),
+               licon_x=snap(out_x - g[5] - half)),
+    ])
+    drawing.add(pinv.drawing, inverter_left, p_bottom)
+
+    # poly: each n gate joins its p gate across the band
+    for x in g:
+        drawing.rect("poly", x - half, n_top + endcap, x + half, p_bottom - endcap)
+
+    poly_one_way = rule("licon.poly_enclosure_one_way")
+
+    def gate_pad(x):
+        drawing.rect("poly", x - size / 2 - poly_reach, band - poly_one_way, x + size / 2 + poly_reach, band + size + poly_one_way)
+        return drawing.rect("licon", x - size / 2, band, x + size / 2, band + size)
+
+    # poly: the A gates meet over the band, the B gates above the p network
+    drawing.rect("poly", g[2] - half, band - poly_reach, g[3] + half, band + size + poly_reach)
+    a_licon = drawing.rect("licon", a_x - size / 2, band, a_x + size / 2, band + size)
+    bar = snap(p_top + endcap + rule("poly.space"))
+    for x in (g[1], g[4]):
+        drawing.rect("poly", x - half, p_top, x + half, bar + gate_length)
+    drawing.rect("poly", g[1] - half, bar, g[4] + half, bar + gate_length)
+    y_licon, b_licon, n_licon = gate_pad(g[0]), gate_pad(g[4]), gate_pad(g[5])
+    npc = rule("npc.poly_licon_enclosure")
+    drawing.rect("npc", 0, band - npc, right, band + size + npc)
+
+    # li1: h low past n, up over s, high past VGND
+    first = snap(g[0] - half - beside - size / 2)
+    end = snap(h_x + size / 2 + li_reach)
+    drawing.rect("li1", first - size / 2 - li_reach, low, first + size / 2 + li_reach, n_low + size)
+    drawing.rect("li1", first - size / 2 - li_reach, low, jog + size, low + size)
+    drawing.rect("li1", jog, low, jog + size, n_high + size)
+    drawing.rect("li1", jog, n_high, end, n_high + size)
+
+    # li1: k high past n, down over r, low past VPWR
+    drawing.rect("li1", first - size / 2 - li_reach, p_high, jog + size, p_high + size)
+    drawing.rect("li1", jog, p_low, jog + size, p_high + size)
+    drawing.rect("li1", jog, p_low, end, p_low + size)
+
+    # li1: rail contacts
+    for x in (a_x, rail_x):
+        drawing.rect("li1", x - size / 2 - li_reach, -rail, x + size / 2 + li_reach, n_low + size)
+        drawing.rect("li1", x - size / 2 - li_reach, p_high, x + size / 2 + li_reach, HEIGHT + rail)
+
+    # li1: n from its n contact up to its p contact
+    drawing.rect("li1", n_x - size / 2, n_high - li_reach, n_x + size / 2, p_low + size)
+    drawing.rect("li1", n_x - size / 2 - li_reach, p_low, n_x + size / 2 + li_reach, p_low + size)
+
+    # li1: Y over the output contacts, out to the pin grid
+    y_li = drawing.rect("li1", out_x - size / 2, low, snap(right - li_gap / 2), snap(p_low + pitch + size + li_reach))
+
+    # li1: gate pads
+    mcon = rule("mcon.size")
+    pad_y = drawing.rect("li1", y_licon.x0, snap(track_low - mcon / 2), y_licon.x1, band + size + li_reach)
+    a_pin = drawing.rect("li1", a_licon.x0 - li_reach, band, a_licon.x1 + li_reach, band + size)
+    b_pin = drawing.rect("li1", b_licon.x0 - li_reach, band, b_licon.x1 + li_reach, band + size)
+    pad_n = drawing.rect("li1", n_licon.x0, band - li_reach, n_licon.x1, snap(track_high + mcon / 2 + rule("met1.mcon_enclosure")))
+
+    # met1: Y back to its gate, n on to the inverter
+    for track, (xa, xb) in ((track_low, (pad_y.cx, out_x)), (track_high, (n_x, pad_n.cx))):
+        ends = []
+        for x in (xa, xb):
+            stack = via("li1", "met1", Box(snap(x - mcon / 2), snap(track - mcon / 2), snap(x + mcon / 2), snap(track + mcon / 2)))
+            drawing.add(stack)
+            ends.append(stack.extent("met1"))
+        drawing.rect("met1", ends[0].x0, min(e.y0 for e in ends), ends[1].x1, max(e.y1 for e in ends))
+
+    # lvt implant over the n side
+    drawing.rect("lvtn", 0, 0, right, snap(n_top + rule("lvtn.gate_enclosure")))
+
+    pins.signal(drawing, "A", a_pin, COLUMNS)
+    pins.signal(drawing, "B", b_pin, COLUMNS)
+    pins.signal(drawing, "Y", y_li, COLUMNS)
+    return check(drawing, COLUMNS)

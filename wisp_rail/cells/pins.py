@@ -1,0 +1,27 @@
+from ..frame import pin_points
+
+
+class PinError(ValueError):
+    pass
+
+
+def signal(drawing, name, box, columns, layer="li1"):
+    """A signal pin: the li1 shape as a pin, labelled at a point of the pin grid that it covers."""
+    points = [(x, y) for x, y in pin_points(columns) if box.contains(x, y)]
+    if not points:
+        raise PinError(f"pin {name} at ({box.x0}, {box.y0}; {box.x1}, {box.y1}) covers no point of the pin grid")
+    drawing.box(f"{layer}.pin", box)
+    x, y = min(points, key=lambda point: (abs(point[0] - box.cx) + abs(point[1] - box.cy)))
+    drawing.label(f"{layer}.label", name, x, y)
+    return x, y
+
+
+def aligned(least, reach, columns):
+    """The smallest centre at or right of least whose span of +-reach covers a pin grid column."""
+    from ..frame import PIN_PITCH_X, PIN_X0
+    from ..rules import snap
+    for i in range(columns):
+        column = snap(PIN_X0 + PIN_PITCH_X * i)
+        if column + reach >= least - 1e-9:
+            return snap(max(least, column - reach))
+    raise PinError(f"no pin grid column lies right of {least} um in {columns} columns")

@@ -1,0 +1,48 @@
+"""Each cell's pins, function and legal inputs, as the Verilog and Liberty views are written from them."""
+
+from dataclasses import dataclass, field
+
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    inputs: tuple
+    outputs: tuple
+    set: dict = field(default_factory=dict)
+    reset: dict = field(default_factory=dict)
+    function: dict = field(default_factory=dict)
+    legal: str = ""
+    about: str = ""
+
+    @property
+    def ports(self):
+        """The schematic's port order: signals, then the supplies, each group by name."""
+        return tuple(sorted(self.inputs + self.outputs)) + SUPPLIES
+
+    @property
+    def sequential(self):
+        return bool(self.set)
+
+
+class LibraryError(ValueError):
+    pass
+
+
+def check(cell):
+    names = cell.inputs + cell.outputs
+    if len(set(names)) != len(names):
+        raise LibraryError(f"{cell.name}: a pin is named twice")
+    for output in cell.outputs:
+        if (output in cell.set) != (output in cell.reset):
+            raise LibraryError(f"{cell.name}: {output} has a set function and no reset, or the reverse")
+        if (output in cell.set) == (output in cell.function):
+            raise LibraryError(f"{cell.name}: {output} needs either a function or a set and a reset")
+    return cell
+
+
+CELLS = {cell.name: check(cell) for cell in [
+    Cell("c2_x1", ("A", "B"), ("Y",), set={"Y": "A & B"}, reset={"Y": "!A & !B"},
+         about="Muller C-element: Y rises once both inputs are high, falls once both are low, and holds otherwise"),
+]}

@@ -1,0 +1,47 @@
+# wisp-rail
+
+wisp-rail is a library of full-custom SKY130 standard cells for dual-rail, four-phase
+asynchronous logic, drawn by a Python package on gdstk. The cells share rows with the
+kit's `sky130_fd_sc_hd` cells, route with the stock sky130hd platform of
+OpenROAD-flow-scripts, and come with a hand-written schematic, a LEF abstract and a
+Verilog model each.
+
+## Cells
+
+| Cell | Function | Pins | Columns | Area (um2) |
+|---|---|---|---|---|
+| c2_x1 | Muller C-element, Y = AB + Y(A + B) | A B Y | 8 | 10.01 |
+
+The other cells of the plan are listed in `signoff/pending` until they are drawn.
+
+## Use
+
+    make          # install the package in build/venv, draw the cells, write LEF and Verilog, extract
+    make check    # unit tests, then signoff run signoff/wisp_rail.toml
+
+`make views` copies the LEF and Verilog just built over the committed ones in `lef/` and
+`verilog/`, after a change to a cell or to `wisp_rail/library.py`.
+
+## Tools
+
+The build needs Python 3.10 or newer with venv, GNU make, Magic, Netgen, KLayout,
+ngspice and Icarus Verilog, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs
+what is missing.
+
+The project is signed off by `signoff`, which must be on the PATH. Its last line is
+its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every
+item that failed is listed in `signoff/pending`, the one list of what is not met yet.
+
+## Layout of the repository
+
+| Path | Holds |
+|---|---|
+| `wisp_rail/rules.py` | the rule table, each value with its KLayout and Magic rule names |
+| `wisp_rail/frame.py` | the slice frame: rails, wells, implants, pin grid, keep-outs |
+| `wisp_rail/pcells/` | the `fet` and `via` PCells |
+| `wisp_rail/cells/` | one layout generator per cell |
+| `wisp_rail/library.py` | pins, function and legal inputs of each cell |
+| `cells/` | hand-written schematics |
+| `lef/`, `verilog/` | committed views, written by `python -m wisp_rail` |
+| `signoff/` | signoff configuration, locked limits, open items |
+| `doc/` | reference manual |
