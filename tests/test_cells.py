@@ -53,3 +53,13 @@ def test_aligned():
     assert pins.aligned(2.62, 0.085, 8) == 2.905
     with pytest.raises(pins.PinError):
         pins.aligned(5.0, 0.085, 8)
+
+
+@pytest.mark.parametrize("box, point", [
+    (Box(0.2, 0.45, 0.75, 0.6), (0.69, 0.51)),
+    (Box(0.17, 0.45, 0.72, 0.6), (0.23, 0.51)),
+    (Box(0.2, 0.48, 0.3, 0.89), (0.23, 0.85)),
+    (Box(0.2, 0.47, 0.3, 0.88), (0.23, 0.51)),
+])
+def test_label_at_nearest_grid_point(box, point):
+    assert pins.signal(Drawing(), "A", box, 2) == point
