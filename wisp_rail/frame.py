@@ -25,8 +25,6 @@ VDDL_FLIPPED_Y = 1.70
 
 HVTP_DEPTH = 0.38
 
-PORTS = ("VPWR", "VGND", "VPB", "VNB")
-
 
 def width(columns):
     return snap(columns * COLUMN)
@@ -37,10 +35,6 @@ def pin_points(columns):
     xs = [snap(PIN_X0 + PIN_PITCH_X * i) for i in range(columns)]
     ys = [snap(PIN_Y0 + PIN_PITCH_Y * j) for j in range(1, 7)]
     return [(x, y) for x in xs for y in ys]
-
-
-def on_pin_grid(box, columns):
-    return any(box.contains(x, y) for x, y in pin_points(columns))
 
 
 # least distance from a sky130_fd_sc_hd cell's side to any of its gates, read from the kit's layouts

@@ -87,16 +87,6 @@ class Drawing:
             self.label(label.layer, label.text, label.x + dx, label.y + dy)
         return self
 
-    def mirrored_x(self, axis):
-        """The drawing flipped left to right about x = axis."""
-        flipped = Drawing()
-        for layer, boxes in self.shapes.items():
-            for box in boxes:
-                flipped.rect(layer, 2 * axis - box.x1, box.y0, 2 * axis - box.x0, box.y1)
-        for label in self.labels:
-            flipped.label(label.layer, label.text, 2 * axis - label.x, label.y)
-        return flipped
-
     def overlaps(self, first, second):
         """Boxes where a box of one layer overlaps a box of the other."""
         found = set()

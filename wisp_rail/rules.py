@@ -205,4 +205,3 @@ LAYERS = {
 }
 
 METALS = ("li1", "met1", "met2", "met3")
-CUTS = {"met1": "mcon", "met2": "via", "met3": "via2"}

@@ -12,7 +12,7 @@ from n to the output inverter run on met1 tracks 0.85 and 1.53, which leaves
 track 1.19 free over the A and B pins.
 """
 
-from ..frame import HEIGHT, LI1_RAIL_WIDTH, NWELL_Y, PIN_PITCH_Y, PIN_Y0, check, frame, p_ceiling, width
+from ..frame import HEIGHT, LI1_RAIL_WIDTH, NWELL_Y, PIN_PITCH_Y, PIN_Y0, check, diff_keepout, frame, p_ceiling, width
 from ..geometry import Box
 from ..pcells import Region, fet, via
 from ..pcells.fet import end_length
@@ -52,7 +52,7 @@ def draw():
     track_low, track_high = snap(PIN_Y0 + 2 * PIN_PITCH_Y), snap(PIN_Y0 + 4 * PIN_PITCH_Y)
 
     # gate centres, left to right
-    left = snap(rule("diff.space") / 2)
+    left = diff_keepout()
     pad_gap = snap(size / 2 + li_gap + size / 2)  # a gate's li1 pad to the next li1 column
     g = [snap(left + end_length() + half)]
     n_x = snap(g[0] + pad_gap)

@@ -1,4 +1,5 @@
-from ..frame import pin_points
+from ..frame import PIN_PITCH_X, PIN_X0, pin_points
+from ..rules import snap
 
 
 class PinError(ValueError):
@@ -18,8 +19,6 @@ def signal(drawing, name, box, columns, layer="li1"):
 
 def aligned(least, reach, columns):
     """The smallest centre at or right of least whose span of +-reach covers a pin grid column."""
-    from ..frame import PIN_PITCH_X, PIN_X0
-    from ..rules import snap
     for i in range(columns):
         column = snap(PIN_X0 + PIN_PITCH_X * i)
         if column + reach >= least - 1e-9:

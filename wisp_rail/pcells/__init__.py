@@ -1,4 +1,4 @@
 from .fet import MODELS, Fet, PCellError, Region, fet
-from .via import ViaError, landing, via
+from .via import ViaError, via
 
-__all__ = ["MODELS", "Fet", "PCellError", "Region", "fet", "ViaError", "landing", "via"]
+__all__ = ["MODELS", "Fet", "PCellError", "Region", "fet", "ViaError", "via"]

@@ -99,13 +99,3 @@ def via(bottom, top, box):
         drawing.box(metal, _fit(pad, metal, along_x))
     return drawing
 
-
-def landing(bottom, top, x, y):
-    """A single stack centred at (x, y), on a bottom pad just large enough for the first cut."""
-    cut, size, _, (below, below_one), _ = STEPS[bottom, METALS[METALS.index(bottom) + 1]]
-    size = rule(size)
-    half = snap(size / 2 + max(_value(below), 0.0))
-    reach = snap(size / 2 + max(_value(below_one), _value(below)))
-    drawing = Drawing()
-    pad = drawing.rect(bottom, x - reach, y - half, x + reach, y + half)
-    return drawing.add(via(bottom, top, pad))
