@@ -4,9 +4,8 @@ Design review
 The plan has two design reviews: the first before any cell was drawn, with short ngspice
 runs, and a second list of cases read from the plan and the specification. Each finding
 is listed with the case that fails, the fix that the project carries, and the test or run
-that covers it. Where that test belongs to a
-part that is not built yet, the row names the part, and the item stands in
-``signoff/pending`` under the key given.
+that covers it. Where that test belongs to a part that is not built yet, the row names
+the part, and the item stands in ``signoff/pending`` under the key given.
 
 Findings of the first review
 ----------------------------

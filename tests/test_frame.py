@@ -1,7 +1,6 @@
 import pytest
 
 from wisp_rail import frame
-from wisp_rail.geometry import Drawing
 from wisp_rail.rules import rule
 
 

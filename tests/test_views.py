@@ -6,7 +6,6 @@ import pytest
 
 from wisp_rail import frame, library
 from wisp_rail.cells import DRAWN
-from wisp_rail.geometry import Drawing
 from wisp_rail.views import lef, verilog
 
 ROOT = Path(__file__).resolve().parent.parent

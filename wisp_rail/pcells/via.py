@@ -3,7 +3,7 @@
 import math
 
 from ..geometry import Box, Drawing
-from ..rules import METALS, rule, snap
+from ..rules import GRID, METALS, rule, snap
 
 # cut between a metal and the one above, with the enclosures that the two metals need
 STEPS = {
@@ -52,13 +52,13 @@ def _fit(pad, metal, along_x):
     """Grow a pad to its metal's least width and area."""
     width = rule(WIDTHS[metal])
     if pad.width < width - 1e-9:
-        pad = pad.grown(snap(math.ceil((width - pad.width) / 2 / 0.005) * 0.005), 0)
+        pad = pad.grown(snap(math.ceil((width - pad.width) / 2 / GRID) * GRID), 0)
     if pad.height < width - 1e-9:
-        pad = pad.grown(0, snap(math.ceil((width - pad.height) / 2 / 0.005) * 0.005))
+        pad = pad.grown(0, snap(math.ceil((width - pad.height) / 2 / GRID) * GRID))
     least = rule(AREAS[metal])
     if pad.width * pad.height < least - 1e-9:
         short, long = (pad.height, pad.width) if along_x else (pad.width, pad.height)
-        grow = snap(math.ceil((least / short - long) / 2 / 0.005) * 0.005)
+        grow = snap(math.ceil((least / short - long) / 2 / GRID) * GRID)
         pad = pad.grown(grow, 0) if along_x else pad.grown(0, grow)
     return pad
 
@@ -89,10 +89,10 @@ def via(bottom, top, box):
             _, size2, _, (below2, below2_one), _ = STEPS[upper, levels[nxt]]
             need = rule(size2) + 2 * _value(below2)
             if min(box.width, box.height) < need - 1e-9:
-                grow = snap(math.ceil((need - min(box.width, box.height)) / 2 / 0.005) * 0.005)
+                grow = snap(math.ceil((need - min(box.width, box.height)) / 2 / GRID) * GRID)
                 box = box.grown(grow, 0) if box.width < box.height else box.grown(0, grow)
             if max(box.width, box.height) < rule(size2) + 2 * _value(below2_one) - 1e-9:
-                grow = snap(math.ceil((rule(size2) + 2 * _value(below2_one) - max(box.width, box.height)) / 2 / 0.005) * 0.005)
+                grow = snap(math.ceil((rule(size2) + 2 * _value(below2_one) - max(box.width, box.height)) / 2 / GRID) * GRID)
                 box = box.grown(grow, 0) if box.width >= box.height else box.grown(0, grow)
             pads[upper] = box
     for metal, pad in pads.items():
