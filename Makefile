@@ -2,10 +2,11 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/wisp_rail.toml
+TIMING := lib/wisp_rail__tt_025C_1v80.lib
 
-.PHONY: all install layout lef verilog extract check test signoff views clean
+.PHONY: all install layout lef extract liberty verilog datasheet check test signoff views clean
 
-all: install layout lef verilog extract
+all: install layout lef extract liberty verilog datasheet
 
 $(PYTHON):
 	python3 -m venv $(VENV)
@@ -19,11 +20,19 @@ layout: install
 lef: layout
 	$(PYTHON) -m wisp_rail lef --to build/lef
 
-verilog: install
-	$(PYTHON) -m wisp_rail verilog --to build/verilog
-
 extract: layout lef
 	signoff extract $(CONFIG)
+
+# ngspice sessions on the extracted netlists, one per cell and corner, one per core
+liberty: extract
+	$(PYTHON) -m wisp_rail liberty --to build/lib
+
+# specify delays come from the committed Liberty, which rebuilt holds to build/lib
+verilog: install
+	$(PYTHON) -m wisp_rail verilog --to build/verilog --timing $(TIMING)
+
+datasheet: install
+	$(PYTHON) -m wisp_rail datasheet --to build/doc/cells
 
 check: test signoff
 
@@ -34,9 +43,11 @@ signoff:
 	signoff run $(CONFIG)
 
 # copy the views just built over the committed ones, after a change to a cell or the library
-views: lef verilog
+views: lef liberty
 	cp build/lef/*.lef lef/
-	cp build/verilog/*.v verilog/
+	cp build/lib/*.lib lib/
+	$(PYTHON) -m wisp_rail verilog --to verilog --timing $(TIMING)
+	$(PYTHON) -m wisp_rail datasheet --to doc/cells
 
 clean:
 	rm -rf build

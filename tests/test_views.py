@@ -9,6 +9,7 @@ from wisp_rail.cells import DRAWN
 from wisp_rail.views import lef, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
+TYPICAL = ROOT / "lib" / "wisp_rail__tt_025C_1v80.lib"
 
 
 def test_lef_area_by_hand():
@@ -36,7 +37,7 @@ def test_lef_refuses_unlabelled_pin():
 
 def test_verilog_holds_state(tmp_path):
     model = tmp_path / "c2_x1.v"
-    model.write_text(verilog.model(library.CELLS["c2_x1"]))
+    model.write_text(verilog.model(library.CELLS["c2_x1"], verilog.Timing.read(TYPICAL), "lib"))
     bench = tmp_path / "bench.v"
     bench.write_text("""`timescale 1ns / 1ps
 module bench;
@@ -64,3 +65,54 @@ def test_library_refuses_garbled_cell():
         library.check(library.Cell("twice", ("A", "A"), ("Y",), function={"Y": "A"}))
     with pytest.raises(library.LibraryError):
         library.check(library.Cell("none", ("A",), ("Y",)))
+
+
+def liberty_rise(pin):
+    from liberty.parser import parse_liberty
+
+    cell = next(cell for cell in parse_liberty(TYPICAL.read_text()).get_groups("cell") if cell.args[0].value == "c2_x1")
+    output = next(group for group in cell.get_groups("pin") if group.args[0].value == "Y")
+    timing = next(group for group in output.get_groups("timing")
+                  if group["related_pin"].value == pin and group.get_groups("cell_rise"))
+    # middle of the 5 by 5 grid
+    return timing.get_groups("cell_rise")[0].get_array("values")[2][2]
+
+
+def test_specify_delay_is_the_middle_table_entry():
+    text = verilog.model(library.CELLS["c2_x1"], verilog.Timing.read(TYPICAL), "lib")
+    rise = float(re.search(r"\(A \+=> Y\) = \((\S+),", text).group(1))
+    assert rise == pytest.approx(liberty_rise("A"), abs=0.0005)
+
+
+def test_specify_delay_reaches_simulation(tmp_path):
+    model = tmp_path / "c2_x1.v"
+    model.write_text(verilog.model(library.CELLS["c2_x1"], verilog.Timing.read(TYPICAL), "lib"))
+    bench = tmp_path / "bench.v"
+    bench.write_text("""`timescale 1ns / 1ps
+module bench;
+    reg A = 0, B = 0;
+    wire Y;
+    c2_x1 dut (.A(A), .B(B), .Y(Y));
+    initial begin
+        #1 B = 1;
+        #1 A = 1;
+        @(posedge Y) $display("%0.3f", $realtime - 2.0);
+    end
+endmodule
+""")
+    subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "sim"), str(model), str(bench)], check=True)
+    out = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], check=True, capture_output=True, text=True).stdout
+    assert float(out.split()[0]) == pytest.approx(liberty_rise("A"), abs=0.0015)
+
+
+def test_timing_refuses_missing_and_garbled_liberty(tmp_path):
+    with pytest.raises(verilog.TimingError, match="no Liberty"):
+        verilog.Timing.read(tmp_path / "none.lib")
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (x) { cell (c2_x1) { pin (Y) { timing () { ")
+    with pytest.raises(verilog.TimingError):
+        verilog.Timing.read(garbled)
+    empty = tmp_path / "empty.lib"
+    empty.write_text("library (x) { }\n")
+    with pytest.raises(verilog.TimingError, match="no timing of c2_x1"):
+        verilog.model(library.CELLS["c2_x1"], verilog.Timing.read(empty), "empty")

@@ -1,4 +1,5 @@
-// c2_x1: written by `python -m wisp_rail verilog` from wisp_rail/library.py; edit that, not this
+// c2_x1: written by `python -m wisp_rail verilog` from wisp_rail/library.py, with path delays
+// at the middle point of the tables of lib/wisp_rail__tt_025C_1v80.lib; edit those, not this
 `timescale 1ns / 1ps
 `celldefine
 module c2_x1 (
@@ -21,5 +22,10 @@ module c2_x1 (
         if (A & B) Y_state = 1'b1;
         else if (!A & !B) Y_state = 1'b0;
     end
+
+    specify
+        (A +=> Y) = (0.156, 0.246);
+        (B +=> Y) = (0.163, 0.248);
+    endspecify
 endmodule
 `endcelldefine

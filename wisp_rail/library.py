@@ -15,6 +15,8 @@ class Cell:
     function: dict = field(default_factory=dict)
     legal: str = ""
     about: str = ""
+    # dual-rail data: inputs rise only while every output is low and fall only once one is high
+    four_phase: bool = False
 
     @property
     def ports(self):

@@ -1,12 +1,79 @@
-"""Verilog models written from the library's descriptions."""
+"""Verilog models written from the library's descriptions, with path delays from a Liberty file."""
+
+from pathlib import Path
+
+from liberty.parser import parse_liberty
 
 from ..library import SUPPLIES
 
 
-def model(cell):
+class TimingError(ValueError):
+    pass
+
+
+class Timing:
+    """Each cell's path delays at the middle point of its tables, in ns, read from one Liberty library."""
+
+    def __init__(self, paths, library):
+        self.paths = paths
+        self.library = library
+
+    @classmethod
+    def read(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise TimingError(f"no Liberty {path}")
+        try:
+            lib = parse_liberty(path.read_text())
+        except Exception as error:
+            raise TimingError(f"{path}: {error}") from error
+        paths = {}
+        for cell in lib.get_groups("cell"):
+            found = {}
+            for pin in cell.get_groups("pin"):
+                for timing in pin.get_groups("timing"):
+                    key = (str(timing["related_pin"]).strip('"'), str(pin.args[0]).strip('"'))
+                    entry = found.setdefault(key, {"senses": set()})
+                    entry["senses"].add(str(timing["timing_sense"]))
+                    for edge in ("rise", "fall"):
+                        tables = timing.get_groups(f"cell_{edge}")
+                        if tables:
+                            value = middle(tables[0], path)
+                            entry[edge] = max(entry.get(edge, value), value)
+            paths[str(cell.args[0]).strip('"')] = found
+        return cls(paths, path)
+
+    def delays(self, name):
+        if name not in self.paths or not self.paths[name]:
+            raise TimingError(f"{self.library} has no timing of {name}; characterise it first")
+        return self.paths[name]
+
+
+def middle(table, path):
+    values = table.get_array("values")
+    rows, columns = values.shape
+    if rows < 1 or columns < 1:
+        raise TimingError(f"{path}: an empty {table.group_name} table")
+    return float(values[rows // 2][columns // 2])
+
+
+def specify(cell, timing):
+    lines = ["    specify"]
+    for (pin, output), entry in sorted(timing.delays(cell.name).items()):
+        if "rise" not in entry or "fall" not in entry:
+            raise TimingError(f"{cell.name}: {pin} to {output} lacks a rise or a fall delay")
+        senses = entry["senses"]
+        arrow = {frozenset({"positive_unate"}): "+=>", frozenset({"negative_unate"}): "-=>"}.get(frozenset(senses), "=>")
+        lines.append(f"        ({pin} {arrow} {output}) = ({entry['rise']:.3f}, {entry['fall']:.3f});")
+    lines.append("    endspecify")
+    return lines
+
+
+def model(cell, timing, source):
     signals = sorted(cell.inputs + cell.outputs)
     lines = [
-        f"// {cell.name}: written by `python -m wisp_rail verilog` from wisp_rail/library.py; edit that, not this",
+        f"// {cell.name}: written by `python -m wisp_rail verilog` from wisp_rail/library.py, with path delays",
+        f"// at the middle point of the tables of {source}; edit those, not this",
         "`timescale 1ns / 1ps",
         "`celldefine",
         f"module {cell.name} (",
@@ -35,5 +102,6 @@ def model(cell):
             ]
         else:
             lines.append(f"    assign {name} = {cell.function[name]};")
+    lines += [""] + specify(cell, timing)
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)

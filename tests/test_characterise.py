@@ -1,0 +1,262 @@
+import os
+import stat
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from wisp_rail import library
+from wisp_rail.characterise import CORNERS, CharacteriseError, Session, conditions
+from wisp_rail.characterise.logic import LogicError, Machine, arcs, evaluate, quiet, when
+from wisp_rail.characterise.measure import MeasureError, Waveform, delay, settled, slew, slowest
+
+ROOT = Path(__file__).resolve().parent.parent
+C2 = library.CELLS["c2_x1"]
+
+
+def ramp_waveform(peak, vdd=1.8):
+    # input ramps 0 to vdd over 1 to 2 ns; output ramps 0 to peak over 2 to 3 ns
+    time = [0.0, 1e-9, 2e-9, 3e-9, 4e-9]
+    return Waveform({"time": time, "v(a)": [0, 0, vdd, vdd, vdd], "v(y)": [0, 0, 0, peak, peak]})
+
+
+# crossings and delays
+
+def test_output_just_short_of_threshold_is_no_crossing():
+    waveform = ramp_waveform(0.9 - 1e-6)
+    with pytest.raises(MeasureError, match="does not rise"):
+        delay(waveform, "A", "Y", True, True, 1.8)
+
+
+def test_output_just_past_threshold_crosses_late_in_its_ramp():
+    peak = 0.9 + 1e-6
+    waveform = ramp_waveform(peak)
+    # input at 50 % at 1.5 ns; output reaches 0.9 V at 2 ns + 0.9 / peak ns
+    assert delay(waveform, "A", "Y", True, True, 1.8) == pytest.approx(0.5e-9 + 0.9 / peak * 1e-9, rel=1e-9)
+
+
+def test_slew_by_hand():
+    waveform = ramp_waveform(1.8)
+    assert slew(waveform, "Y", True, 1.8) == pytest.approx(0.6e-9)
+    with pytest.raises(MeasureError):
+        slew(waveform, "Y", False, 1.8)
+
+
+def test_output_ahead_of_input_gives_negative_delay():
+    time = [0.0, 1e-9, 3e-9, 4e-9]
+    waveform = Waveform({"time": time, "v(a)": [0, 0, 1.8, 1.8], "v(y)": [0, 0, 1.8, 1.8]})
+    waveform.columns["v(y)"] = [0, 0.9, 1.8, 1.8]
+    assert delay(waveform, "A", "Y", True, True, 1.8, after=0.5e-9) == pytest.approx(-1e-9)
+
+
+def test_unsettled_output_fails():
+    with pytest.raises(MeasureError, match="ends at"):
+        settled(ramp_waveform(1.7), "Y", True, 1.8)
+    settled(ramp_waveform(1.78), "Y", True, 1.8)
+
+
+def test_integral_of_a_triangle():
+    waveform = Waveform({"time": [0.0, 1.0, 2.0], "i(v)": [0.0, 2.0, 0.0]})
+    assert waveform.integral("i(v)", 0.0, 2.0) == pytest.approx(2.0)
+    assert waveform.integral("i(v)", 0.5, 1.5) == pytest.approx(1.5)
+    with pytest.raises(MeasureError, match="outside"):
+        waveform.integral("i(v)", 0.0, 3.0)
+
+
+# the slowest side state
+
+def test_slowest_side_state_in_both_orders():
+    assert slowest([("B low", 1.0e-10), ("B high", 2.0e-10)])[0] == "B high"
+    assert slowest([("B high", 2.0e-10), ("B low", 1.0e-10)])[0] == "B high"
+    with pytest.raises(MeasureError):
+        slowest([])
+
+
+# ngspice output that cannot be read
+
+def test_empty_missing_and_garbled_waveforms_fail(tmp_path):
+    with pytest.raises(MeasureError, match="no waveform"):
+        Waveform.read(tmp_path / "r0001.txt")
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(MeasureError, match="empty"):
+        Waveform.read(tmp_path / "empty.txt")
+    (tmp_path / "garbled.txt").write_text(" time v(y)\n 0 0\n 1e-9 nan\n")
+    with pytest.raises(MeasureError, match="not finite"):
+        Waveform.read(tmp_path / "garbled.txt")
+    (tmp_path / "short.txt").write_text(" time v(y)\n 0 0\n 1e-9\n")
+    with pytest.raises(MeasureError, match="fields"):
+        Waveform.read(tmp_path / "short.txt")
+    (tmp_path / "words.txt").write_text(" time v(y)\n 0 0\n 1e-9 oops\n")
+    with pytest.raises(MeasureError):
+        Waveform.read(tmp_path / "words.txt")
+    (tmp_path / "header.txt").write_text(" time v(y)\n")
+    with pytest.raises(MeasureError, match="fewer than two"):
+        Waveform.read(tmp_path / "header.txt")
+
+
+def test_missing_vector_fails():
+    with pytest.raises(MeasureError, match="no vector"):
+        ramp_waveform(1.8)["B"]
+
+
+# states, arcs and walks of the C-element
+
+def test_c_element_arcs_and_walks():
+    machine = Machine(C2)
+    assert machine.start().outputs == (0,)
+    walks = machine.walks()
+    assert len(walks) == 6
+    found = {(arc.pin, arc.rising, arc.output_rising, when(arc.events, machine)) for arc in arcs(machine)}
+    assert found == {("A", True, True, "B"), ("A", False, False, "!B"), ("B", True, True, "A"), ("B", False, False, "!A")}
+    groups = {(group.pin, group.when) for group in quiet(machine)}
+    assert groups == {("A", "!B&!Y"), ("A", "B&Y"), ("B", "!A&!Y"), ("B", "A&Y")}
+    # the A rise arc needs B raised first
+    arc = next(arc for arc in arcs(machine) if arc.pin == "A" and arc.rising)
+    assert [(event.pin, event.rising) for event in walks[arc.events[0].before]] == [("B", True)]
+
+
+def test_expressions():
+    assert evaluate("A & !B | B & A", {"A": 1, "B": 0}) == 1
+    assert evaluate("A ^ B & 1", {"A": 1, "B": 1}) == 0
+    with pytest.raises(LogicError, match="no pin"):
+        evaluate("A & C", {"A": 1, "B": 0})
+    with pytest.raises(LogicError):
+        evaluate("A & & B", {"A": 1, "B": 0})
+    with pytest.raises(LogicError):
+        evaluate("A + B", {"A": 1, "B": 0})
+    with pytest.raises(LogicError):
+        evaluate("", {"A": 1})
+
+
+def test_undecided_start_refused():
+    latch = library.Cell("hold", ("A", "B"), ("Y",), set={"Y": "A & B"}, reset={"Y": "A & !B"})
+    with pytest.raises(LogicError, match="not decided"):
+        Machine(latch).start()
+
+
+def test_grid_and_ramp():
+    assert conditions.ramp(0.12) == pytest.approx(0.2)
+    assert conditions.table("c2_x1").slews[0] == 0.01
+    with pytest.raises(ValueError):
+        conditions.table("c2_x9")
+    with pytest.raises(ValueError):
+        conditions.table("c2")
+    assert CORNERS["tt"].library == "wisp_rail__tt_025C_1v80"
+    assert CORNERS["ss"].library == "wisp_rail__ss_100C_1v60"
+
+
+# a session that cannot run must fail
+
+def test_missing_netlist_fails(tmp_path):
+    session = Session(C2, CORNERS["tt"], tmp_path / "c2_x1.spice", tmp_path / "run")
+    with pytest.raises(CharacteriseError, match="no netlist"):
+        session.simulate()
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    netlist = tmp_path / "c2_x1.spice"
+    netlist.write_text(".subckt other A B Y VGND VNB VPB VPWR\n.ends\n")
+    session = Session(C2, CORNERS["tt"], netlist, tmp_path / "run")
+    with pytest.raises(CharacteriseError, match="no .subckt c2_x1"):
+        session.simulate()
+
+
+def fake_ngspice(folder, script):
+    path = folder / "bin" / "ngspice"
+    path.parent.mkdir()
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return f"{path.parent}{os.pathsep}{os.environ['PATH']}"
+
+
+@pytest.mark.parametrize("script, message", [
+    ("echo 'Error: unknown subckt'\necho characterisation complete\n", "ngspice says"),
+    ("exit 3\n", "exited with 3"),
+    ("echo 'some runs'\n", "stopped before the last run"),
+    ("for n in 0001 0002; do : > r$n.txt; done\necho characterisation complete\n", "empty waveform|no waveform"),
+])
+def test_failed_ngspice_fails(tmp_path, monkeypatch, script, message):
+    netlist = tmp_path / "c2_x1.spice"
+    netlist.write_text(".subckt c2_x1 A B Y VGND VNB VPB VPWR\n.ends\n")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, script))
+    session = Session(C2, CORNERS["tt"], netlist, tmp_path / "run")
+    with pytest.raises((CharacteriseError, MeasureError), match=message):
+        session.simulate()
+
+
+def test_cli_writes_no_liberty_when_characterisation_fails(tmp_path):
+    out = tmp_path / "lib"
+    result = subprocess.run([sys.executable, "-m", "wisp_rail", "liberty", "--to", str(out),
+                             "--netlist", str(tmp_path / "{cell}.spice"), "--runs", str(tmp_path / "runs")],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 1
+    assert "no netlist" in result.stderr
+    assert not list(out.glob("*.lib"))
+
+
+# the table study
+
+def test_bilinear_lookup():
+    from wisp_rail.characterise.study import bilinear
+
+    slews, loads = [0.0, 1.0], [0.0, 2.0]
+    values = [[1.0, 3.0], [2.0, 6.0]]
+    assert bilinear(slews, loads, values, 0.0, 2.0) == 3.0
+    assert bilinear(slews, loads, values, 0.5, 1.0) == pytest.approx((1 + 3 + 2 + 6) / 4)
+    with pytest.raises(ValueError, match="outside"):
+        bilinear(slews, loads, values, 1.01, 1.0)
+    with pytest.raises(ValueError, match="increase"):
+        bilinear([1.0, 0.0], loads, values, 0.5, 1.0)
+
+
+def flat_table(bumps):
+    from wisp_rail.characterise.conditions import Table
+
+    table = Table((0.0, 1.0, 2.0, 3.0, 4.0), (0.0, 1.0, 2.0, 3.0, 4.0))
+    values = [[10.0 for _ in range(5)] for _ in range(5)]
+    for (i, j), bump in bumps.items():
+        values[i][j] += bump
+    return table, values
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 2.0), (2.0, 0.5)])
+def test_worst_interpolation_error_in_both_orders(first, second):
+    from wisp_rail.characterise.study import worst_error
+
+    table, values = flat_table({(1, 1): first, (3, 3): second})
+    error, share, point = worst_error(table, values, (0, 2, 4))
+    assert point == ((1.0, 1.0) if first > second else (3.0, 3.0))
+    assert error == pytest.approx(-max(first, second))
+    assert share == pytest.approx(max(first, second) / (10 + max(first, second)))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_arc_in_both_orders(order):
+    from types import SimpleNamespace
+
+    from wisp_rail.characterise.study import worst_arc
+
+    table, mild = flat_table({(1, 1): 0.1})
+    _, rough = flat_table({(1, 3): 1.0})
+    items = [SimpleNamespace(arc="mild", delay=mild), SimpleNamespace(arc="rough", delay=rough)]
+    if order:
+        items.reverse()
+    assert worst_arc(items, "delay", table, (0, 2, 4))[1] == "rough"
+    with pytest.raises(ValueError):
+        worst_arc([], "delay", table, (0, 2, 4))
+
+
+def test_four_phase_walks_keep_the_protocol():
+    from wisp_rail.characterise.study import FULL_ADDER
+
+    machine = Machine(FULL_ADDER)
+    states = machine.walks()
+    for state in states:
+        # a set output and a codeword rail both high never meet an input still arriving
+        assert not (any(state.outputs) and state.outputs.count(1) != 2)
+    _, events = machine.events()
+    assert all(event.rising != any(event.before.outputs) for event in events)
+    # the general C-element keeps its re-arrival edges
+    c2_events = Machine(C2).events()[1]
+    assert any(event.rising and any(event.before.outputs) for event in c2_events)

@@ -1,0 +1,128 @@
+"""Crossings, delays, slews, charges and energies from the waveforms that ngspice writes."""
+
+import math
+from pathlib import Path
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+class Waveform:
+    """The columns of one wrdata file, with a single time scale and vector names."""
+
+    def __init__(self, columns, source="waveform"):
+        self.columns = columns
+        self.source = source
+        if "time" not in columns:
+            raise MeasureError(f"{source}: no time column")
+        length = len(columns["time"])
+        if length < 2:
+            raise MeasureError(f"{source}: fewer than two time points")
+        if any(len(values) != length for values in columns.values()):
+            raise MeasureError(f"{source}: columns of unequal length")
+        time = columns["time"]
+        if any(later <= earlier for earlier, later in zip(time, time[1:])):
+            raise MeasureError(f"{source}: time does not increase")
+
+    @classmethod
+    def read(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise MeasureError(f"{path}: ngspice wrote no waveform")
+        lines = path.read_text().splitlines()
+        if not lines:
+            raise MeasureError(f"{path}: empty waveform")
+        names = lines[0].split()
+        columns = {name: [] for name in names}
+        for number, line in enumerate(lines[1:], 2):
+            fields = line.split()
+            if len(fields) != len(names):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields where the header names {len(names)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from error
+            if not all(math.isfinite(value) for value in values):
+                raise MeasureError(f"{path}:{number}: a value is not finite")
+            for name, value in zip(names, values):
+                columns[name].append(value)
+        return cls(columns, str(path))
+
+    def __getitem__(self, name):
+        key = name.lower()
+        if key not in self.columns and f"v({key})" in self.columns:
+            key = f"v({key})"
+        if key not in self.columns:
+            raise MeasureError(f"{self.source}: no vector {name}; it has {', '.join(self.columns)}")
+        return self.columns[key]
+
+    @property
+    def time(self):
+        return self.columns["time"]
+
+    def crossing(self, name, level, rising, after=0.0):
+        """Time of the first crossing of level in the given sense at or after a time, linearly interpolated."""
+        time, values = self.time, self[name]
+        for index in range(1, len(time)):
+            if time[index] < after:
+                continue
+            low, high = values[index - 1], values[index]
+            if rising and low < level <= high or not rising and low > level >= high:
+                return time[index - 1] + (level - low) / (high - low) * (time[index] - time[index - 1])
+        edge = "rise" if rising else "fall"
+        raise MeasureError(f"{self.source}: {name} does not {edge} through {level:.4g} V after {after * 1e9:.4g} ns")
+
+    def at(self, name, moment):
+        time, values = self.time, self[name]
+        if not time[0] <= moment <= time[-1]:
+            raise MeasureError(f"{self.source}: {moment * 1e9:.4g} ns lies outside the run")
+        for index in range(1, len(time)):
+            if time[index] >= moment:
+                share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+                return values[index - 1] + share * (values[index] - values[index - 1])
+        return values[-1]
+
+    def integral(self, name, start, end):
+        """Trapezoid integral over [start, end]; on ngspice's own points it keeps the charge exactly."""
+        time, values = self.time, self[name]
+        if not time[0] <= start < end <= time[-1]:
+            raise MeasureError(f"{self.source}: {start * 1e9:.4g} to {end * 1e9:.4g} ns lies outside the run")
+        points = [(start, self.at(name, start))]
+        points += [(moment, value) for moment, value in zip(time, values) if start < moment < end]
+        points.append((end, self.at(name, end)))
+        return sum((later[0] - earlier[0]) * (earlier[1] + later[1]) / 2 for earlier, later in zip(points, points[1:]))
+
+
+def delay(waveform, pin, output, pin_rising, output_rising, vdd, after=0.0):
+    """Pin's 50 % crossing to the output's, both the first after a time; with a slow ramp the output may lead."""
+    start = waveform.crossing(pin, vdd / 2, pin_rising, after)
+    end = waveform.crossing(output, vdd / 2, output_rising, after)
+    return end - start
+
+
+def slew(waveform, output, rising, vdd, after=0.0):
+    """20 % to 80 % of the swing, in the output's sense."""
+    first, second = (0.2, 0.8) if rising else (0.8, 0.2)
+    start = waveform.crossing(output, first * vdd, rising, after)
+    end = waveform.crossing(output, second * vdd, rising, start)
+    return end - start
+
+
+def settled(waveform, output, high, vdd, share=0.02):
+    value = waveform[output][-1]
+    target = vdd if high else 0.0
+    if abs(value - target) > share * vdd:
+        raise MeasureError(f"{waveform.source}: {output} ends at {value:.4g} V, not within {share:.0%} of {target:.4g} V")
+
+
+def supply_energy(waveform, supplies, start, end):
+    """Energy drawn from the supplies, each given as (current vector, volts); ngspice's source current is negative when it delivers."""
+    return sum(-volts * waveform.integral(current, start, end) for current, volts in supplies)
+
+
+def slowest(measured):
+    """The side state whose delay is greatest, from (side state, delay) pairs."""
+    if not measured:
+        raise MeasureError("no side state was measured")
+    return max(measured, key=lambda pair: pair[1])

@@ -1,0 +1,525 @@
+"""Cell datasheets in reStructuredText, written from the Liberty libraries and the hand-written schematic."""
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from ..library import SUPPLIES
+from ..schematic import SchematicError, transistors
+
+UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1nW"}
+SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
+LOAD_VARIABLES = ("total_output_net_capacitance",)
+SUPPLY_ROLES = {
+    "primary_power": "Power",
+    "primary_ground": "Ground",
+    "nwell": "Body of the pFETs (n-well)",
+    "pwell": "Body of the nFETs (p-well)",
+}
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+def text(value):
+    return str(getattr(value, "value", value))
+
+
+def number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DatasheetError(f"{where}: {value!r} is not a number")
+    return float(value)
+
+
+def positive(value, where):
+    value = number(value, where)
+    if value <= 0:
+        raise DatasheetError(f"{where}: {value} is not above zero")
+    return value
+
+
+@dataclass
+class Library:
+    path: str
+    name: str
+    command: str
+    corner: str
+    voltage: float
+    temperature: float
+    group: object
+    templates: dict
+
+    @property
+    def source(self):
+        return sources([self])
+
+    def cell(self, name):
+        found = [cell for cell in self.group.get_groups("cell") if text(cell.args[0]) == name]
+        if len(found) != 1:
+            raise DatasheetError(f"{self.path} holds {len(found)} cells named {name}")
+        return found[0]
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no Liberty {path}")
+    try:
+        group = parse_liberty(path.read_text())
+    except Exception as error:
+        raise DatasheetError(f"{path}: {error}") from error
+    if group.group_name != "library" or not group.args:
+        raise DatasheetError(f"{path} is no Liberty library")
+
+    # scales below assume ns, pF, V and nW, so energy in pJ
+    for key, unit in UNITS.items():
+        if text(group[key]).lower() != unit.lower():
+            raise DatasheetError(f"{path}: {key} is {group[key]}, not {unit}")
+    load_unit = [attribute.value for attribute in group.attributes if attribute.name == "capacitive_load_unit"]
+    if len(load_unit) != 1 or [str(item).lower() for item in load_unit[0]] != ["1", "pf"]:
+        raise DatasheetError(f"{path}: capacitive_load_unit is not 1 pF")
+
+    name = text(group.args[0])
+    command = re.search(r"`([^`]+)`", text(group["comment"] or ""))
+    if not command:
+        raise DatasheetError(f"{path}: the comment names no command")
+    corner = re.fullmatch(r".+?__([a-z]+)_.*", name)
+    if not corner:
+        raise DatasheetError(f"{path}: no corner in the library name {name}")
+    templates = {text(template.args[0]): template for kind in ("lu_table_template", "power_lut_template")
+                 for template in group.get_groups(kind)}
+    return Library(str(path), name, command.group(1), corner.group(1),
+                   number(group["nom_voltage"], f"{path} nom_voltage"),
+                   number(group["nom_temperature"], f"{path} nom_temperature"), group, templates)
+
+
+@dataclass
+class Grid:
+    slews: list
+    loads: list
+    values: list
+
+    def at(self, slew, load=0):
+        return self.values[slew][load]
+
+
+def index(table, template, key, where):
+    source = table if table[key] is not None else template
+    try:
+        values = [float(value) for value in source.get_array(key)[0]]
+    except Exception as error:
+        raise DatasheetError(f"{where}: {key}: {error}") from error
+    for value in values:
+        number(value, f"{where} {key}")
+    return values
+
+
+def grid(table, library, where):
+    if not table.args or text(table.args[0]) not in library.templates:
+        raise DatasheetError(f"{where}: no template {table.args}")
+    template = library.templates[text(table.args[0])]
+    variables = [text(template[f"variable_{axis}"]) for axis in (1, 2) if template[f"variable_{axis}"] is not None]
+    axes = [index(table, template, f"index_{axis}", where) for axis in range(1, len(variables) + 1)]
+    try:
+        values = [[float(value) for value in row] for row in table.get_array("values")]
+    except Exception as error:
+        raise DatasheetError(f"{where}: values: {error}") from error
+    for row in values:
+        for value in row:
+            number(value, f"{where} values")
+
+    # rows over input slew and columns over load, whatever the template's order
+    if len(variables) == 1 and variables[0] in SLEW_VARIABLES:
+        slews, loads = axes[0], [None]
+        values = [[value] for row in values for value in row]
+    elif len(variables) == 2 and variables[0] in SLEW_VARIABLES and variables[1] in LOAD_VARIABLES:
+        slews, loads = axes
+    elif len(variables) == 2 and variables[0] in LOAD_VARIABLES and variables[1] in SLEW_VARIABLES:
+        slews, loads = axes[1], axes[0]
+        values = [list(column) for column in zip(*values)] if values else values
+    else:
+        raise DatasheetError(f"{where}: table over {', '.join(variables) or 'nothing'}")
+    if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
+        raise DatasheetError(f"{where}: {len(values)} rows of values for {len(slews)} slews and {len(loads)} loads")
+    return Grid(slews, loads, values)
+
+
+def one_table(group, key, library, where):
+    tables = group.get_groups(key)
+    if len(tables) > 1:
+        raise DatasheetError(f"{where}: {len(tables)} {key} tables")
+    return grid(tables[0], library, f"{where} {key}") if tables else None
+
+
+@dataclass
+class Arc:
+    pin: str
+    edge: str
+    when: str
+    output: str
+    output_edge: str
+    delay: Grid
+    transition: Grid
+
+
+@dataclass
+class Energy:
+    pin: str
+    when: str
+    rise: Grid
+    fall: Grid
+
+
+def input_edge(sense, output_edge, where):
+    if sense == "positive_unate":
+        return output_edge
+    if sense == "negative_unate":
+        return {"rise": "fall", "fall": "rise"}[output_edge]
+    if sense == "non_unate":
+        return "either"
+    raise DatasheetError(f"{where}: timing_sense {sense!r}")
+
+
+def arcs(pin, library, where):
+    found = []
+    for timing in pin.get_groups("timing"):
+        related = text(timing["related_pin"] or "")
+        if not related:
+            raise DatasheetError(f"{where}: a timing group without related_pin")
+        place = f"{where} from {related}"
+        edges = 0
+        for edge in ("rise", "fall"):
+            delay = one_table(timing, f"cell_{edge}", library, place)
+            transition = one_table(timing, f"{edge}_transition", library, place)
+            if (delay is None) != (transition is None):
+                raise DatasheetError(f"{place}: cell_{edge} and {edge}_transition come apart")
+            if delay is None:
+                continue
+            for row in transition.values:
+                for value in row:
+                    positive(value, f"{place} {edge}_transition")
+            edges += 1
+            sense = input_edge(text(timing["timing_sense"]), edge, place)
+            found.append(Arc(related, sense, text(timing["when"] or ""), text(pin.args[0]), edge, delay, transition))
+        if not edges:
+            raise DatasheetError(f"{place}: a timing group without delay tables")
+    if not found:
+        raise DatasheetError(f"{where}: no timing")
+    return found
+
+
+def energies(pin, library, where):
+    found = []
+    for power in pin.get_groups("internal_power"):
+        related = text(power["related_pin"] or pin.args[0])
+        place = f"{where} internal_power from {related}"
+        rise = one_table(power, "rise_power", library, place)
+        fall = one_table(power, "fall_power", library, place)
+        if rise is None and fall is None:
+            raise DatasheetError(f"{place}: no energy table")
+        found.append(Energy(related, text(power["when"] or ""), rise, fall))
+    if not found:
+        raise DatasheetError(f"{where}: no internal_power")
+    return found
+
+
+@dataclass
+class Figures:
+    library: Library
+    area: float
+    leakage: list
+    pins: dict
+    capacitance: dict
+    arcs: list
+    output_energy: list
+    input_energy: list
+
+
+def collect(cell, library):
+    where = f"{library.path} {cell.name}"
+    group = library.cell(cell.name)
+    area = positive(group["area"], f"{where} area")
+
+    leakage = []
+    for power in group.get_groups("leakage_power"):
+        when = text(power["when"] or "")
+        if not when:
+            raise DatasheetError(f"{where}: a leakage_power without when")
+        leakage.append((when, positive(power["value"], f"{where} leakage when {when}")))
+    if not leakage:
+        raise DatasheetError(f"{where}: no leakage_power")
+
+    pins = {text(pin.args[0]): pin for pin in group.get_groups("pin")}
+    pins.update({text(pin.args[0]): pin for pin in group.get_groups("pg_pin")})
+    for name in cell.inputs + cell.outputs + SUPPLIES:
+        if name not in pins:
+            raise DatasheetError(f"{where}: no pin {name}")
+
+    capacitance, input_energy = {}, []
+    for name in cell.inputs:
+        if text(pins[name]["direction"]) != "input":
+            raise DatasheetError(f"{where}: {name} is not an input")
+        capacitance[name] = positive(pins[name]["capacitance"], f"{where} {name} capacitance")
+        input_energy += energies(pins[name], library, f"{where} {name}")
+    timing, output_energy = [], []
+    for name in cell.outputs:
+        if text(pins[name]["direction"]) != "output":
+            raise DatasheetError(f"{where}: {name} is not an output")
+        timing += arcs(pins[name], library, f"{where} {name}")
+        output_energy += [(name, energy) for energy in energies(pins[name], library, f"{where} {name}")]
+    return Figures(library, area, leakage, pins, capacitance, timing, output_energy, input_energy)
+
+
+def origin(libraries):
+    paths = " and ".join(f"``{library.path}``" for library in libraries)
+    commands = " and ".join(sorted({f"``{library.command}``" for library in libraries}))
+    return f"{paths}, written by {commands}"
+
+
+def sources(libraries):
+    return f"From {origin(libraries)}."
+
+
+def fixed(value, places):
+    written = f"{value:.{places}f}"
+    return written[1:] if re.fullmatch(r"-0\.?0*", written) else written
+
+
+def short(value):
+    return f"{value:.4g}"
+
+
+def when(condition):
+    return f"``{condition.replace('&', ' & ').replace('|', ' | ')}``" if condition else "any"
+
+
+def heading(title, mark):
+    return [title, mark * len(title), ""]
+
+
+def table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(str(width) for width in widths))
+    lines.append("")
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}".rstrip())
+        lines += [f"     - {item}".rstrip() for item in row[1:]]
+    return lines + [""]
+
+
+def pin_table(cell, corners):
+    first = corners[0]
+    rows = []
+    for name in cell.inputs:
+        driven = [output for output in cell.outputs
+                  if re.search(rf"\b{name}\b", " ".join([cell.set.get(output, ""), cell.reset.get(output, ""),
+                                                           cell.function.get(output, "")]))]
+        role = f"Input of {', '.join(driven)}" if driven else "Input"
+        rows.append([name, "input", role] + [fixed(figures.capacitance[name] * 1e3, 2) for figures in corners])
+    for name in cell.outputs:
+        role = "Output, held between set and reset"
+        if name not in cell.set:
+            role = f"Output, ``{name} = {cell.function[name]}``"
+        rows.append([name, "output", role] + [""] * len(corners))
+    for name in SUPPLIES:
+        kind = text(first.pins[name]["pg_type"])
+        if kind not in SUPPLY_ROLES:
+            raise DatasheetError(f"{first.library.path} {cell.name}: {name} has pg_type {kind!r}")
+        rows.append([name, "supply", SUPPLY_ROLES[kind]] + [""] * len(corners))
+    header = ["Pin", "Direction", "Role"] + [f"Capacitance at {figures.library.corner} (fF)" for figures in corners]
+    return table(header, rows, [8, 10, 30] + [14] * len(corners))
+
+
+def limits(cell, corners):
+    found = []
+    for figures in corners:
+        loads = {positive(figures.pins[name]["max_capacitance"], f"{figures.library.path} {name} max_capacitance")
+                 for name in cell.outputs}
+        slews = {positive(figures.pins[name]["max_transition"], f"{figures.library.path} {name} max_transition")
+                 for name in cell.inputs + cell.outputs}
+        found.append((min(loads) * 1e3, min(slews)))
+    if len(set(found)) == 1:
+        load, slew = found[0]
+        return [f"Loads of up to {short(load)} fF and slews of up to {short(slew)} ns are allowed at all corners "
+                "(max_capacitance and max_transition).", ""]
+    return [" ".join(f"At {figures.library.corner}, loads of up to {short(load)} fF and slews of up to "
+                     f"{short(slew)} ns are allowed." for figures, (load, slew) in zip(corners, found)), ""]
+
+
+def function_table(cell):
+    if not cell.sequential:
+        rows = [[name, f"``{cell.function[name]}``"] for name in cell.outputs]
+        return table(["Output", "Function"], rows, [10, 40])
+    rows = []
+    for name in cell.outputs:
+        rows += [
+            [name, f"``{cell.set[name]}``", "1 (set)"],
+            [name, f"``{cell.reset[name]}``", "0 (reset)"],
+            [name, "any other input", f"{name} (hold)"],
+        ]
+    return table(["Output", "Inputs", "Next state"], rows, [10, 30, 20])
+
+
+def size_table(cell, corners, schematic):
+    areas = {figures.area for figures in corners}
+    if len(areas) != 1:
+        raise DatasheetError(f"{cell.name}: the libraries give the areas {sorted(areas)}")
+    try:
+        count = transistors(schematic, cell.name)
+    except SchematicError as error:
+        raise DatasheetError(str(error)) from error
+    lines = [f"The area is the Liberty ``area`` of {origin([figures.library for figures in corners])}. "
+             f"The transistors are counted in the schematic ``{schematic}``.", ""]
+    rows = [
+        ["Area (um2)", f"{areas.pop():.6g}"],
+        ["nFETs", str(count.nfet)],
+        ["pFETs", str(count.pfet)],
+        ["Transistors", str(count.total)],
+    ]
+    return lines + table(["Figure", "Value"], rows, [20, 20])
+
+
+def thresholds(library):
+    group = library.group
+    delay = {group[f"{side}_threshold_pct_{edge}"] for side in ("input", "output") for edge in ("rise", "fall")}
+    lower = {group[f"slew_lower_threshold_pct_{edge}"] for edge in ("rise", "fall")}
+    upper = {group[f"slew_upper_threshold_pct_{edge}"] for edge in ("rise", "fall")}
+    if len(delay) != 1 or len(lower) != 1 or len(upper) != 1:
+        return {"Delay": "", "Output slew": ""}
+    delay, lower, upper = (number(values.pop(), f"{library.path} thresholds") for values in (delay, lower, upper))
+    return {
+        "Delay": f" Delay is taken from {short(delay)} % of the input swing to {short(delay)} % of the output swing.",
+        "Output slew": f" Slew is taken between {short(lower)} % and {short(upper)} % of the swing.",
+    }
+
+
+def timing_tables(figures):
+    arcs = figures.arcs
+    grid = arcs[0].delay
+    slew = len(grid.slews) // 2
+    loads = sorted({0, len(grid.loads) // 2, len(grid.loads) - 1})
+    for arc in arcs:
+        for table_grid in (arc.delay, arc.transition):
+            if table_grid.slews != grid.slews or table_grid.loads != grid.loads:
+                raise DatasheetError(f"{figures.library.path}: the arcs of one cell have different table indices")
+    header = ["Related pin", "Edge", "When", "Output"] + [f"{short(grid.loads[load] * 1e3)} fF" for load in loads]
+    widths = [10, 8, 12, 10] + [10] * len(loads)
+    lines = []
+    points = thresholds(figures.library)
+    for title, key in (("Delay", "delay"), ("Output slew", "transition")):
+        rows = [[arc.pin, arc.edge, when(arc.when), f"{arc.output} {arc.output_edge}"]
+                + [fixed(getattr(arc, key).at(slew, load) * 1e3, 1) for load in loads] for arc in arcs]
+        lines += heading(title, "~")
+        lines += [f"{title} in ps at an input slew of {short(grid.slews[slew] * 1e3)} ps, for three loads."
+                  f"{points[title]} {figures.library.source}", ""]
+        lines += table(header, rows, widths)
+    return lines
+
+
+def middle(grid):
+    return grid.at(len(grid.slews) // 2, len(grid.loads) // 2)
+
+
+def energy_tables(figures):
+    source = figures.library.source
+    grids = [grid for _, energy in figures.output_energy for grid in (energy.rise, energy.fall) if grid]
+    pin_grids = [grid for energy in figures.input_energy for grid in (energy.rise, energy.fall) if grid]
+    sample = grids[0]
+    if any(grid.slews != sample.slews or grid.loads != sample.loads for grid in grids) \
+            or any(grid.slews != sample.slews for grid in pin_grids):
+        raise DatasheetError(f"{figures.library.path}: the energy tables of one cell have different indices")
+    slew = short(sample.slews[len(sample.slews) // 2] * 1e3)
+    load = short(sample.loads[len(sample.loads) // 2] * 1e3)
+
+    lines = heading("Energy", "~")
+    lines += [f"Internal energy per output transition in fJ, at an input slew of {slew} ps and a load of {load} fF. "
+              f"{source}", ""]
+    pairs = {}
+    for output, energy in figures.output_energy:
+        pairs.setdefault((energy.pin, output), []).append(energy)
+    rows = []
+    for (pin, output), groups in pairs.items():
+        rises = [energy for energy in groups if energy.rise]
+        falls = [energy for energy in groups if energy.fall]
+        # a sum is given only where one rise and one fall make up the cycle
+        for position in range(max(len(rises), len(falls))):
+            rise = rises[position] if position < len(rises) else None
+            fall = falls[position] if position < len(falls) else None
+            row = [pin, output]
+            row += [when(rise.when), fixed(middle(rise.rise) * 1e3, 2)] if rise else ["", ""]
+            row += [when(fall.when), fixed(middle(fall.fall) * 1e3, 2)] if fall else ["", ""]
+            total = ""
+            if len(rises) == 1 and len(falls) == 1:
+                total = fixed((middle(rise.rise) + middle(fall.fall)) * 1e3, 2)
+            rows.append(row + [total])
+    lines += table(["Related pin", "Output", "Rise when", "Rise", "Fall when", "Fall", "Rise plus fall"], rows,
+                   [10, 8, 14, 10, 14, 10, 12])
+
+    lines += [f"Energy in fJ of an input edge that leaves every output unchanged, at an input slew of {slew} ps. "
+              "A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. "
+              f"{source}", ""]
+    rows = []
+    for energy in figures.input_energy:
+        values = [grid.at(len(grid.slews) // 2) if grid else None for grid in (energy.rise, energy.fall)]
+        total = fixed(sum(values) * 1e3, 2) if None not in values else ""
+        rows.append([energy.pin, when(energy.when)]
+                    + ["" if value is None else fixed(value * 1e3, 2) for value in values] + [total])
+    return lines + table(["Pin", "When", "Rise", "Fall", "Rise plus fall"], rows, [10, 16, 10, 10, 12])
+
+
+def leakage_table(figures):
+    values = [value for _, value in figures.leakage]
+    mean = sum(values) / len(values)
+    # pW below 1 nW
+    if max(values) < 1:
+        unit, scale, places = "pW", 1e3, 1
+    else:
+        unit, scale, places = "nW", 1, 3
+    rows = [[when(state), fixed(value * scale, places)] for state, value in figures.leakage]
+    rows.append([f"Mean of the {len(values)} states", fixed(mean * scale, places)])
+    lines = heading("Leakage", "~")
+    lines += [f"Leakage in {unit} for each state of the inputs and the output. {figures.library.source}", ""]
+    return lines + table(["State", f"Leakage ({unit})"], rows, [30, 16])
+
+
+def page(cell, libraries, schematic):
+    if not libraries:
+        raise DatasheetError("no Liberty library given")
+    corners = [collect(cell, read(path)) for path in libraries]
+    names = [figures.library.corner for figures in corners]
+    if len(set(names)) != len(names):
+        raise DatasheetError(f"two libraries of one corner: {', '.join(names)}")
+
+    # the library's "kind: behaviour" reads as two sentences here
+    about = ". ".join(part[:1].upper() + part[1:] for part in cell.about.split(": ", 1))
+    lines = [".. written by `python -m wisp_rail datasheet` from the Liberty files and the schematic; "
+             "edit those, not this", ""]
+    lines += heading(cell.name, "=")
+    if about:
+        lines += [about.rstrip(".") + ".", ""]
+
+    lines += heading("Pins", "-")
+    lines += [f"Input capacitance in fF. {sources([figures.library for figures in corners])}", ""]
+    lines += pin_table(cell, corners)
+    lines += limits(cell, corners)
+
+    lines += heading("Function", "-")
+    if cell.sequential:
+        lines += ["The output is set and reset by the conditions below and holds its state otherwise.", ""]
+    lines += function_table(cell)
+
+    lines += heading("Area and transistors", "-")
+    lines += size_table(cell, corners, schematic)
+
+    for figures in corners:
+        library = figures.library
+        lines += heading(f"Corner {library.corner} ({library.voltage:.2f} V, {short(library.temperature)} C)", "-")
+        lines += timing_tables(figures)
+        lines += energy_tables(figures)
+        lines += leakage_table(figures)
+    return "\n".join(lines).rstrip("\n") + "\n"

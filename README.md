@@ -3,8 +3,8 @@
 wisp-rail is a library of full-custom SKY130 standard cells for dual-rail, four-phase
 asynchronous logic, drawn by a Python package on gdstk. The cells share rows with the
 kit's `sky130_fd_sc_hd` cells, route with the stock sky130hd platform of
-OpenROAD-flow-scripts, and come with a hand-written schematic, a LEF abstract and a
-Verilog model each.
+OpenROAD-flow-scripts, and come with a hand-written schematic, a LEF abstract, Liberty at
+two corners and a Verilog model with path delays each.
 
 ## Cells
 
@@ -16,17 +16,31 @@ The other cells of the plan are listed in `signoff/pending` until they are drawn
 
 ## Use
 
-    make          # install the package in build/venv, draw the cells, write LEF and Verilog, extract
+    make          # install the package in build/venv, draw, write LEF, extract, characterise,
+                  # write Verilog and datasheets
     make check    # unit tests, then signoff run signoff/wisp_rail.toml
 
-`make views` copies the LEF and Verilog just built over the committed ones in `lef/` and
-`verilog/`, after a change to a cell or to `wisp_rail/library.py`.
+`make views` copies the LEF and Liberty just built over the committed ones in `lef/` and
+`lib/`, then writes `verilog/` and `doc/cells/` from them, after a change to a cell or to
+`wisp_rail/library.py`.
+
+| Corner | Liberty | Process, VPWR, temperature |
+|---|---|---|
+| tt | `lib/wisp_rail__tt_025C_1v80.lib` | tt, 1.80 V, 25 C |
+| ss | `lib/wisp_rail__ss_100C_1v60.lib` | ss, 1.60 V, 100 C |
+
+The characteriser (`python -m wisp_rail liberty`) runs one ngspice session for each cell
+and corner on the netlist that `signoff extract` writes, one session per core. The
+Liberty files are written with the `liberty-parser` package from PyPI, which also reads
+them back for the Verilog path delays and the datasheets. The method is described in
+`doc/characterisation.rst`.
 
 ## Tools
 
 The build needs Python 3.10 or newer with venv, GNU make, Magic, Netgen, KLayout,
 ngspice and Icarus Verilog, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs
-what is missing.
+what is missing. The package's own dependencies (gdstk, liberty-parser, sympy) come from
+PyPI into `build/venv`.
 
 The project is signed off by `signoff`, which must be on the PATH. Its last line is
 its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every
@@ -41,7 +55,9 @@ item that failed is listed in `signoff/pending`, the one list of what is not met
 | `wisp_rail/pcells/` | the `fet` and `via` PCells |
 | `wisp_rail/cells/` | one layout generator per cell |
 | `wisp_rail/library.py` | pins, function and legal inputs of each cell |
+| `wisp_rail/characterise/` | the characteriser: states and walks, ngspice sessions, measurements, Liberty |
 | `cells/` | hand-written schematics |
-| `lef/`, `verilog/` | committed views, written by `python -m wisp_rail` |
+| `lef/`, `lib/`, `verilog/` | committed views, written by `python -m wisp_rail` |
+| `doc/cells/` | datasheets, written by `python -m wisp_rail datasheet` |
 | `signoff/` | signoff configuration, locked limits, open items |
 | `doc/` | reference manual |
