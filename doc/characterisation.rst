@@ -140,3 +140,99 @@ with a separate ngspice run, and fails beyond the bound given.
      - 12.90 fJ (``meas tran integ`` of the supply currents, less the load's
        C VPWR\ :sup:`2` and leakage)
      - 5 %
+
+Time
+----
+
+c2_x1 at both corners, from the ``characterise`` stage of ``.ci/run`` on a clean clone
+under ``taskset -c 0,1`` (2 cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Session
+     - Runs
+     - Session time (s)
+     - Time a run after the models load (s)
+   * - c2_x1 tt
+     - 146
+     - 21.6
+     - 0.073
+   * - c2_x1 ss
+     - 146
+     - 21.0
+     - 0.079
+
+The two sessions ran side by side, so c2_x1 took 22.5 s at both corners. Model loading
+takes about 10 s of each session. Each of the 146 runs is one transient: 100 table points
+of the four arcs, 40 input edges that move no output (4 side states, 2 edges, 5 slews)
+and 6 leakage states.
+
+Table study
+-----------
+
+``python -m wisp_rail.characterise.study --corner tt`` (and ``--corner ss``) characterises
+``tests/cases/fa_study.spice``, a 106-transistor Direct-logic full-adder bit written for
+this study in the style of the library's Direct-logic gates, on the 5 by 5 grid. It reports
+the time of a run and the error of the 3 by 3 grid made of the first, middle and last
+index, interpolated as OpenSTA does (linear in each index) at the other 16 points. The two
+corners ran side by side on cores of an 8-core machine that was running other jobs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Arcs
+     - Runs (switching, quiet, leakage)
+     - Session (s)
+     - Time a run (s)
+     - Worst 3 by 3 delay error
+     - Worst 3 by 3 slew error
+   * - tt
+     - 48
+     - 1629 (1050, 510, 69)
+     - 1436
+     - 0.860
+     - 16.1 % (15.1 ps), CI1 to CO0 rise, 0.4 ns, 2 fF
+     - 8.0 % (2.7 ps), A0 to CO0 fall, 0.4 ns, 0.5 fF
+   * - ss
+     - 48
+     - 1629 (1050, 510, 69)
+     - 1460
+     - 0.871
+     - 10.1 % (20.9 ps), A1 to CO1 rise, 0.4 ns, 2 fF
+     - 9.0 % (4.1 ps), CI1 to CO1 fall, 0.4 ns, 0.5 fF
+
+The time of a point on about 110 transistors is as budgeted (0.84 s at a 10 ps maximum
+step). The 3 by 3 grid loses most between its middle and largest slew (0.12 and 1.2 ns),
+where the delay bends as the output starts to move before the input reaches 50 %.
+
+Extrapolated to the 226 arcs of the leaf cells, 2 corners and 11,300 transients at
+5 by 5, of which about 5,500 belong to the two full adders:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Transients, full adders and the rest
+     - Time on 2 cores
+   * - 5 by 5 everywhere, table points only
+     - 5,500 x 0.87 s and 5,800 x 0.076 s
+     - 44 min
+   * - 3 by 3 for the full adders, table points only
+     - 1,980 x 0.87 s and 5,800 x 0.076 s
+     - 18 min
+   * - as above, with the quiet-edge and leakage runs of this characteriser (x 1.99 for
+       the full adders and x 1.46 for the rest, the ratios of fa_study at 3 by 3 and
+       of c2_x1)
+     - 3,940 x 0.87 s and 8,470 x 0.076 s
+     - 34 min, and about 3 min of model loading
+
+The small cells are timed at c2_x1's rate, so the figures are a floor for cells of up to
+60 transistors. The last case is over the 20 minutes that the budget gives to
+characterisation. Between its points the 3 by 3 grid is also off by up to 16 %, three
+times the 5 % that the arcs check allows at a grid point. Both stand open in
+``signoff/pending`` (``brief:review:adder_tables``) until the full adders are drawn. The
+levers at hand are input-edge energy at one slew (the kit's own tables barely change with
+slew), which would cut the full adders' quiet runs from 306 to 102 a corner, and runs that
+stop once the outputs have settled, in place of the fixed settling time.

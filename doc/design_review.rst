@@ -138,4 +138,8 @@ Cases of the second review
      - The full adders get 3 by 3 tables and the other cells of over 60 transistors 4 by 4,
        about 20 minutes by the same figures. Interpolation error and time are measured on
        a full-adder schematic when the characteriser is built.
-     - Not built yet (``brief:review:adder_tables``).
+     - Still open (``brief:review:adder_tables``). Measured with the characteriser on a
+       106-transistor Direct-logic full-adder study netlist: a point takes 0.86 s at a
+       10 ps maximum step, as budgeted, but the 3 by 3 grid is off by up to 16.1 %
+       (15.1 ps) between its points at tt, and with the characteriser's quiet-edge and
+       leakage runs the estimate is 34 minutes on 2 cores, not 20.

@@ -260,3 +260,21 @@ def test_four_phase_walks_keep_the_protocol():
     # the general C-element keeps its re-arrival edges
     c2_events = Machine(C2).events()[1]
     assert any(event.rising and any(event.before.outputs) for event in c2_events)
+
+
+def test_statetable_of_the_c_element():
+    from wisp_rail.characterise.liberty import statetable
+
+    group, nodes = statetable(C2, Machine(C2))
+    assert nodes == ["IQ"]
+    assert group["table"].value == "L L : - : L, L H : - : N, H L : - : N, H H : - : H"
+
+
+def test_when_covers_side_states():
+    from wisp_rail.characterise.logic import Event, State
+
+    three = library.Cell("and3", ("A", "B", "C"), ("Y",), function={"Y": "A & B"})
+    machine = Machine(three)
+    events = [Event(State((0, 1, c), (0,)), "A", True, State((1, 1, c), (1,))) for c in (0, 1)]
+    assert when(events, machine) == "B"
+    assert when(events[:1], machine) == "B&!C"

@@ -23,7 +23,7 @@ def cores():
 def report(session, count):
     total = len(session.runs)
     tenth = count * 10 // total
-    if tenth <= getattr(session, "reported", -1):
+    if tenth <= session.reported:
         return
     session.reported = tenth
     arcs = session.arcs_done(count)

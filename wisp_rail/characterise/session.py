@@ -64,6 +64,7 @@ class Session:
         self.quiet = quiet(self.machine)
         self.walks = self.machine.walks()
         self.runs = self.plan()
+        self.reported = -1
 
     # timeline of one run: the walk's edges, then the measured edge
     def timed(self, run, walk, event, slew_ns, load_pf, hold=None):
