@@ -156,14 +156,14 @@ under ``taskset -c 0,1`` (2 cores):
      - Time a run after the models load (s)
    * - c2_x1 tt
      - 146
-     - 21.6
-     - 0.073
+     - 18.0
+     - 0.059
    * - c2_x1 ss
      - 146
-     - 21.0
-     - 0.079
+     - 18.0
+     - 0.066
 
-The two sessions ran side by side, so c2_x1 took 22.5 s at both corners. Model loading
+The two sessions ran side by side, so c2_x1 took 19.4 s at both corners. Model loading
 takes about 10 s of each session. Each of the 146 runs is one transient: 100 table points
 of the four arcs, 40 input edges that move no output (4 side states, 2 edges, 5 slews)
 and 6 leakage states.
@@ -217,18 +217,18 @@ Extrapolated to the 226 arcs of the leaf cells, 2 corners and 11,300 transients 
      - Transients, full adders and the rest
      - Time on 2 cores
    * - 5 by 5 everywhere, table points only
-     - 5,500 x 0.87 s and 5,800 x 0.076 s
-     - 44 min
+     - 5,500 x 0.87 s and 5,800 x 0.066 s
+     - 43 min
    * - 3 by 3 for the full adders, table points only
-     - 1,980 x 0.87 s and 5,800 x 0.076 s
+     - 1,980 x 0.87 s and 5,800 x 0.066 s
      - 18 min
    * - as above, with the quiet-edge and leakage runs of this characteriser (x 1.99 for
        the full adders and x 1.46 for the rest, the ratios of fa_study at 3 by 3 and
        of c2_x1)
-     - 3,940 x 0.87 s and 8,470 x 0.076 s
-     - 34 min, and about 3 min of model loading
+     - 3,940 x 0.87 s and 8,470 x 0.066 s
+     - 33 min, and about 3 min of model loading
 
-The small cells are timed at c2_x1's rate, so the figures are a floor for cells of up to
+The small cells are timed at c2_x1's rate at ss, so the figures are a floor for cells of up to
 60 transistors. The last case is over the 20 minutes that the budget gives to
 characterisation. Between its points the 3 by 3 grid is also off by up to 16 %, three
 times the 5 % that the arcs check allows at a grid point. Both stand open in

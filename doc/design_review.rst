@@ -142,4 +142,4 @@ Cases of the second review
        106-transistor Direct-logic full-adder study netlist: a point takes 0.86 s at a
        10 ps maximum step, as budgeted, but the 3 by 3 grid is off by up to 16.1 %
        (15.1 ps) between its points at tt, and with the characteriser's quiet-edge and
-       leakage runs the estimate is 34 minutes on 2 cores, not 20.
+       leakage runs the estimate is 33 minutes on 2 cores, not 20.

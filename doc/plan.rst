@@ -21,7 +21,7 @@ for fa_dl_x1 and fa_dims_x1. The interpolation error and the time of one point w
 measured on a full-adder schematic when the characteriser was built (the table study of
 the characterisation page). The time of a point holds, but the 3 by 3 grid interpolates
 with up to 16 % error, and the characteriser's quiet-edge and leakage runs take the
-estimate to 34 minutes on 2 cores. The grid and the time of the full adders are settled
+estimate to 33 minutes on 2 cores. The grid and the time of the full adders are settled
 when fa_dl_x1 is drawn.
 
 Adder Liberty and release
