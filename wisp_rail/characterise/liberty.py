@@ -1,6 +1,7 @@
 """Liberty libraries written from the characterisation's figures, with the liberty-parser package."""
 
 from itertools import product
+from pathlib import Path
 
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
@@ -243,5 +244,16 @@ def write(corner, figures, command, simulator):
     return f"/* {corner.library}: written by `{command}`; edit the characteriser, not this */\n{lib}\n"
 
 
+class LibertyError(ValueError):
+    pass
+
+
 def read(path):
-    return parse_liberty(open(path).read())
+    """A Liberty library read with liberty-parser; a missing or unreadable file raises LibertyError."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"no Liberty {path}")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as error:
+        raise LibertyError(f"{path}: {error}") from error

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import library
 from . import conditions as cond
-from .conditions import CORNERS, Table
+from .conditions import CORNERS
 from .measure import MeasureError
 from .session import CharacteriseError, Session
 

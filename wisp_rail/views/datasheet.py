@@ -3,10 +3,9 @@
 import math
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
-from liberty.parser import parse_liberty
 
+from ..characterise.liberty import LibertyError, read as read_liberty
 from ..library import SUPPLIES
 from ..schematic import SchematicError, transistors
 
@@ -65,13 +64,10 @@ class Library:
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"no Liberty {path}")
     try:
-        group = parse_liberty(path.read_text())
-    except Exception as error:
-        raise DatasheetError(f"{path}: {error}") from error
+        group = read_liberty(path)
+    except LibertyError as error:
+        raise DatasheetError(str(error)) from error
     if group.group_name != "library" or not group.args:
         raise DatasheetError(f"{path} is no Liberty library")
 

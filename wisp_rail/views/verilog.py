@@ -1,9 +1,6 @@
 """Verilog models written from the library's descriptions, with path delays from a Liberty file."""
 
-from pathlib import Path
-
-from liberty.parser import parse_liberty
-
+from ..characterise.liberty import LibertyError, read
 from ..library import SUPPLIES
 
 
@@ -20,13 +17,10 @@ class Timing:
 
     @classmethod
     def read(cls, path):
-        path = Path(path)
-        if not path.is_file():
-            raise TimingError(f"no Liberty {path}")
         try:
-            lib = parse_liberty(path.read_text())
-        except Exception as error:
-            raise TimingError(f"{path}: {error}") from error
+            lib = read(path)
+        except LibertyError as error:
+            raise TimingError(str(error)) from error
         paths = {}
         for cell in lib.get_groups("cell"):
             found = {}
