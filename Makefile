@@ -4,9 +4,9 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/wisp_rail.toml
 TIMING := lib/wisp_rail__tt_025C_1v80.lib
 
-.PHONY: all install layout lef extract liberty verilog datasheet check test signoff views clean
+.PHONY: all install layout lef extract liberty verilog datasheet block check test signoff views clean
 
-all: install layout lef extract liberty verilog datasheet
+all: install layout lef extract liberty verilog datasheet block
 
 $(PYTHON):
 	python3 -m venv $(VENV)
@@ -33,6 +33,15 @@ verilog: install
 
 datasheet: install
 	$(PYTHON) -m wisp_rail datasheet --to build/doc/cells
+
+# the routed block, from scratch so that it holds the cells as now drawn
+BLOCK := build/block
+block: layout
+	rm -rf $(BLOCK)
+	mkdir -p $(BLOCK)
+	TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/core/config.mk \
+		WORK_HOME=$(CURDIR)/$(BLOCK) > $(BLOCK)/flow.txt 2>&1 || { tail -40 $(BLOCK)/flow.txt; exit 1; }
+	tail -25 $(BLOCK)/flow.txt
 
 check: test signoff
 

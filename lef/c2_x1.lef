@@ -14,7 +14,7 @@ MACRO c2_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.510 1.075 1.840 1.245 ;
+        RECT 1.510 1.075 1.840 1.275 ;
     END
   END A
   PIN B
@@ -22,7 +22,7 @@ MACRO c2_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.280 1.075 2.610 1.245 ;
+        RECT 2.280 1.075 2.615 1.275 ;
     END
   END B
   PIN Y
@@ -77,8 +77,8 @@ MACRO c2_x1
       POLYGON 0.670 1.525 0.750 1.525 0.750 0.595 0.920 0.595 0.920 1.525 1.000 1.525 1.000 1.695 0.670 1.695 ;
       RECT 2.840 0.995 3.010 1.645 ;
     LAYER met1 ;
-      RECT 0.310 0.735 3.450 0.965 ;
-      RECT 0.650 1.415 3.110 1.645 ;
+      POLYGON 3.150 1.035 3.150 0.920 0.610 0.920 0.610 1.035 0.380 1.035 0.380 0.665 0.610 0.665 0.610 0.780 3.150 0.780 3.150 0.665 3.380 0.665 3.380 1.035 ;
+      POLYGON 2.810 1.715 2.810 1.600 0.950 1.600 0.950 1.715 0.720 1.715 0.720 1.345 0.950 1.345 0.950 1.460 2.810 1.460 2.810 1.345 3.040 1.345 3.040 1.715 ;
   END
 END c2_x1
 

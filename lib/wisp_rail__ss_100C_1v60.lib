@@ -113,9 +113,9 @@ library (wisp_rail__ss_100C_1v60) {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00335843;
-      rise_capacitance : 0.00335843;
-      fall_capacitance : 0.00331282;
+      capacitance : 0.00336335;
+      rise_capacitance : 0.00336335;
+      fall_capacitance : 0.00331768;
       max_transition : 1.2;
       internal_power () {
         when : "!B&!Y";
@@ -124,7 +124,7 @@ library (wisp_rail__ss_100C_1v60) {
             "0.01, 0.04, 0.12, 0.4, 1.2" \
           );
           values ( \
-            "-0.00368145, -0.00364953, -0.00363626, -0.00363359, -0.00363282" \
+            "-0.00368576, -0.00365388, -0.00364061, -0.00363793, -0.00363716" \
           );
         }
         fall_power (pin_energy_x1) {
@@ -132,7 +132,7 @@ library (wisp_rail__ss_100C_1v60) {
             "0.01, 0.04, 0.12, 0.4, 1.2" \
           );
           values ( \
-            "0.00368298, 0.00363161, 0.00363134, 0.00363156, 0.00363143" \
+            "0.00368748, 0.00363604, 0.00363579, 0.00363601, 0.00363587" \
           );
         }
       }
@@ -143,7 +143,7 @@ library (wisp_rail__ss_100C_1v60) {
             "0.01, 0.04, 0.12, 0.4, 1.2" \
           );
           values ( \
-            "-0.00313024, -0.0033297, -0.00343992, -0.00350351, -0.00353392" \
+            "-0.00313003, -0.0033298, -0.00344039, -0.00350422, -0.00353478" \
           );
         }
         fall_power (pin_energy_x1) {
@@ -151,7 +151,7 @@ library (wisp_rail__ss_100C_1v60) {
             "0.01, 0.04, 0.12, 0.4, 1.2" \
           );
           values ( \
-            "0.00382605, 0.00382706, 0.00385715, 0.00386072, 0.00386706" \
+            "0.00382849, 0.00382947, 0.00385958, 0.00386315, 0.00386948" \
           );
         }
       }
@@ -160,9 +160,9 @@ library (wisp_rail__ss_100C_1v60) {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0038342;
-      rise_capacitance : 0.00381372;
-      fall_capacitance : 0.0038342;
+      capacitance : 0.00383963;
+      rise_capacitance : 0.00381884;
+      fall_capacitance : 0.00383963;
       max_transition : 1.2;
       internal_power () {
         when : "!A&!Y";
@@ -171,7 +171,7 @@ library (wisp_rail__ss_100C_1v60) {
             "0.01, 0.04, 0.12, 0.4, 1.2" \
           );
           values ( \
-            "-0.00411512, -0.0041076, -0.00408265, -0.00407678, -0.00407276" \
+            "-0.00411525, -0.00410785, -0.00408292, -0.00407703, -0.00407302" \
           );
         }
         fall_power (pin_energy_x1) {
@@ -179,7 +179,7 @@ library (wisp_rail__ss_100C_1v60) {
             "0.01, 0.04, 0.12, 0.4, 1.2" \
           );
           values ( \
-            "0.00473349, 0.00473901, 0.004748, 0.00475165, 0.00475735" \
+            "0.00473356, 0.00473929, 0.00474831, 0.00475196, 0.00475766" \
           );
         }
       }
@@ -190,7 +190,7 @@ library (wisp_rail__ss_100C_1v60) {
             "0.01, 0.04, 0.12, 0.4, 1.2" \
           );
           values ( \
-            "-0.00309911, -0.00313014, -0.0031708, -0.00319603, -0.00320292" \
+            "-0.00309241, -0.00312336, -0.00316412, -0.00318944, -0.00319639" \
           );
         }
         fall_power (pin_energy_x1) {
@@ -198,7 +198,7 @@ library (wisp_rail__ss_100C_1v60) {
             "0.01, 0.04, 0.12, 0.4, 1.2" \
           );
           values ( \
-            "0.00422302, 0.00421057, 0.00423501, 0.00423639, 0.00423692" \
+            "0.0042178, 0.00420543, 0.00422991, 0.00423129, 0.00423182" \
           );
         }
       }
@@ -224,11 +224,11 @@ library (wisp_rail__ss_100C_1v60) {
             "0.0005, 0.002, 0.006, 0.018, 0.05" \
           );
           values ( \
-            "0.132912, 0.151421, 0.197438, 0.328146, 0.669468", \
-            "0.142488, 0.160799, 0.206654, 0.337419, 0.678791", \
-            "0.165291, 0.183424, 0.229097, 0.36007, 0.701793", \
-            "0.220939, 0.239315, 0.285022, 0.416224, 0.75877", \
-            "0.293833, 0.313536, 0.360449, 0.491513, 0.834428" \
+            "0.13222, 0.150703, 0.196663, 0.327322, 0.668616", \
+            "0.141778, 0.160061, 0.205894, 0.336605, 0.677941", \
+            "0.164578, 0.182706, 0.228327, 0.359252, 0.700943", \
+            "0.220161, 0.23853, 0.284201, 0.415368, 0.757871", \
+            "0.292824, 0.312551, 0.359464, 0.490502, 0.833391" \
           );
         }
         rise_transition (delay_x1) {
@@ -239,11 +239,11 @@ library (wisp_rail__ss_100C_1v60) {
             "0.0005, 0.002, 0.006, 0.018, 0.05" \
           );
           values ( \
-            "0.0682734, 0.0905176, 0.151885, 0.339162, 0.840689", \
-            "0.0683744, 0.090646, 0.151794, 0.339016, 0.840526", \
-            "0.0682433, 0.0905077, 0.151747, 0.338924, 0.840428", \
-            "0.0724122, 0.0937954, 0.153628, 0.339412, 0.840426", \
-            "0.0837656, 0.103439, 0.159732, 0.341649, 0.841558" \
+            "0.0678492, 0.0900902, 0.151347, 0.338648, 0.84019", \
+            "0.0678379, 0.0901351, 0.151299, 0.338516, 0.840033", \
+            "0.0678326, 0.0900442, 0.151212, 0.338408, 0.83993", \
+            "0.0720354, 0.093344, 0.153131, 0.338912, 0.839936", \
+            "0.0832128, 0.102894, 0.159194, 0.341116, 0.841064" \
           );
         }
       }
@@ -258,11 +258,11 @@ library (wisp_rail__ss_100C_1v60) {
             "0.0005, 0.002, 0.006, 0.018, 0.05" \
           );
           values ( \
-            "0.0104963, 0.0107372, 0.0111182, 0.0115201, 0.0117907", \
-            "0.010161, 0.01038, 0.010745, 0.011165, 0.0114556", \
-            "0.00997792, 0.0101659, 0.0105048, 0.0109574, 0.011299", \
-            "0.00968811, 0.0098255, 0.0100968, 0.0105668, 0.0110361", \
-            "0.0101507, 0.0102336, 0.0104204, 0.0108042, 0.0113196" \
+            "0.0103806, 0.0106197, 0.0109972, 0.0113951, 0.0116634", \
+            "0.010045, 0.0102623, 0.010624, 0.0110399, 0.0113281", \
+            "0.00986213, 0.0100486, 0.0103845, 0.0108329, 0.0111715", \
+            "0.00957518, 0.00971145, 0.00998029, 0.0104456, 0.0109106", \
+            "0.0100408, 0.0101228, 0.0103077, 0.0106878, 0.0111984" \
           );
         }
       }
@@ -280,11 +280,11 @@ library (wisp_rail__ss_100C_1v60) {
             "0.0005, 0.002, 0.006, 0.018, 0.05" \
           );
           values ( \
-            "0.273044, 0.286954, 0.317047, 0.384769, 0.529656", \
-            "0.282792, 0.296781, 0.326891, 0.394617, 0.539468", \
-            "0.30743, 0.32132, 0.351359, 0.419085, 0.563957", \
-            "0.391537, 0.405375, 0.435376, 0.503325, 0.648503", \
-            "0.576884, 0.59251, 0.626229, 0.700557, 0.851465" \
+            "0.271984, 0.285935, 0.316017, 0.383681, 0.528487", \
+            "0.281753, 0.295737, 0.325842, 0.393521, 0.538289", \
+            "0.306397, 0.32028, 0.350313, 0.417986, 0.562779", \
+            "0.390477, 0.404313, 0.434315, 0.50222, 0.647321", \
+            "0.575501, 0.591121, 0.624901, 0.699203, 0.850058" \
           );
         }
         fall_transition (delay_x1) {
@@ -295,11 +295,11 @@ library (wisp_rail__ss_100C_1v60) {
             "0.0005, 0.002, 0.006, 0.018, 0.05" \
           );
           values ( \
-            "0.0586675, 0.0681279, 0.090905, 0.153747, 0.320218", \
-            "0.0587266, 0.0679069, 0.0908166, 0.153671, 0.32004", \
-            "0.0584166, 0.0679021, 0.0906793, 0.153642, 0.320075", \
-            "0.0590637, 0.0683799, 0.0912159, 0.153964, 0.320134", \
-            "0.0730893, 0.0827027, 0.105544, 0.167067, 0.328538" \
+            "0.0582317, 0.0676411, 0.0904396, 0.15326, 0.3197", \
+            "0.0580024, 0.0673507, 0.090195, 0.153133, 0.319562", \
+            "0.0579468, 0.0674281, 0.0902753, 0.153132, 0.319579", \
+            "0.0584079, 0.0679103, 0.0907194, 0.1534, 0.319649", \
+            "0.0723523, 0.0820224, 0.105029, 0.166537, 0.328021" \
           );
         }
       }
@@ -314,11 +314,11 @@ library (wisp_rail__ss_100C_1v60) {
             "0.0005, 0.002, 0.006, 0.018, 0.05" \
           );
           values ( \
-            "0.0185665, 0.0187559, 0.0191254, 0.0196094, 0.019962", \
-            "0.0183986, 0.0185806, 0.0189395, 0.019408, 0.0197392", \
-            "0.018273, 0.0184477, 0.0187945, 0.0192584, 0.0195905", \
-            "0.0181385, 0.0182817, 0.0185891, 0.0190628, 0.0194532", \
-            "0.0187899, 0.0188628, 0.0190686, 0.0194962, 0.0199626" \
+            "0.0185126, 0.0187007, 0.019067, 0.0195461, 0.0198952", \
+            "0.0183441, 0.018525, 0.0188807, 0.0193443, 0.0196721", \
+            "0.0182182, 0.0183916, 0.0187353, 0.0191943, 0.0195231", \
+            "0.018084, 0.0182262, 0.0185306, 0.0190002, 0.0193869", \
+            "0.0187374, 0.0188099, 0.019014, 0.0194373, 0.0198991" \
           );
         }
       }
@@ -336,11 +336,11 @@ library (wisp_rail__ss_100C_1v60) {
             "0.0005, 0.002, 0.006, 0.018, 0.05" \
           );
           values ( \
-            "0.13433, 0.152855, 0.199009, 0.329634, 0.670705", \
-            "0.144913, 0.163322, 0.209314, 0.34017, 0.681315", \
-            "0.172899, 0.190942, 0.236502, 0.367613, 0.709387", \
-            "0.236649, 0.254814, 0.300431, 0.431917, 0.774612", \
-            "0.315418, 0.334539, 0.3805, 0.510967, 0.854332" \
+            "0.133602, 0.152148, 0.198244, 0.328815, 0.669854", \
+            "0.144218, 0.162599, 0.208536, 0.339344, 0.680459", \
+            "0.172206, 0.190222, 0.235729, 0.366793, 0.708532", \
+            "0.235835, 0.25399, 0.2996, 0.431037, 0.773691", \
+            "0.314318, 0.333474, 0.379439, 0.509889, 0.853235" \
           );
         }
         rise_transition (delay_x1) {
@@ -351,11 +351,11 @@ library (wisp_rail__ss_100C_1v60) {
             "0.0005, 0.002, 0.006, 0.018, 0.05" \
           );
           values ( \
-            "0.0682114, 0.0906532, 0.151951, 0.339213, 0.840715", \
-            "0.0684343, 0.0906572, 0.151785, 0.339084, 0.840607", \
-            "0.0683265, 0.0905914, 0.151701, 0.338942, 0.840451", \
-            "0.0725372, 0.0939707, 0.153937, 0.339802, 0.840372", \
-            "0.0842822, 0.103395, 0.159279, 0.341811, 0.842528" \
+            "0.0678092, 0.090086, 0.151429, 0.338701, 0.840218", \
+            "0.0679623, 0.0901919, 0.151317, 0.338596, 0.840119", \
+            "0.0678912, 0.0901445, 0.151239, 0.338458, 0.839958", \
+            "0.0720321, 0.0934756, 0.153458, 0.339332, 0.839874", \
+            "0.083759, 0.102802, 0.158727, 0.341272, 0.842035" \
           );
         }
       }
@@ -370,11 +370,11 @@ library (wisp_rail__ss_100C_1v60) {
             "0.0005, 0.002, 0.006, 0.018, 0.05" \
           );
           values ( \
-            "0.010668, 0.0109224, 0.0113239, 0.0117182, 0.0119563", \
-            "0.010584, 0.0108121, 0.0111979, 0.0116222, 0.011875", \
-            "0.0102949, 0.0104756, 0.0108098, 0.0112836, 0.0116326", \
-            "0.00981221, 0.00993285, 0.0101783, 0.0106328, 0.01112", \
-            "0.010404, 0.0104699, 0.0106261, 0.0109675, 0.0114524" \
+            "0.0105586, 0.010811, 0.0112087, 0.0115985, 0.011834", \
+            "0.0104738, 0.0106999, 0.0110819, 0.0115017, 0.0117519", \
+            "0.0101846, 0.0103636, 0.0106947, 0.0111637, 0.0115093", \
+            "0.00970467, 0.00982436, 0.0100674, 0.0105173, 0.0109994", \
+            "0.0102989, 0.010364, 0.0105185, 0.0108563, 0.0113364" \
           );
         }
       }
@@ -392,11 +392,11 @@ library (wisp_rail__ss_100C_1v60) {
             "0.0005, 0.002, 0.006, 0.018, 0.05" \
           );
           values ( \
-            "0.283248, 0.297338, 0.327675, 0.395585, 0.540647", \
-            "0.287834, 0.301893, 0.332223, 0.400138, 0.54509", \
-            "0.30945, 0.323377, 0.353437, 0.42118, 0.566073", \
-            "0.410678, 0.424379, 0.454209, 0.522014, 0.667146", \
-            "0.639147, 0.654694, 0.68772, 0.760806, 0.911177" \
+            "0.282276, 0.296402, 0.326725, 0.394575, 0.539557", \
+            "0.286844, 0.300937, 0.331252, 0.399103, 0.543974", \
+            "0.30846, 0.322384, 0.352438, 0.420131, 0.564941", \
+            "0.4097, 0.423397, 0.453222, 0.520977, 0.66603", \
+            "0.637666, 0.653215, 0.686337, 0.759414, 0.909747" \
           );
         }
         fall_transition (delay_x1) {
@@ -407,11 +407,11 @@ library (wisp_rail__ss_100C_1v60) {
             "0.0005, 0.002, 0.006, 0.018, 0.05" \
           );
           values ( \
-            "0.0587411, 0.0682017, 0.0909769, 0.153901, 0.320505", \
-            "0.0586867, 0.0681196, 0.0908713, 0.153722, 0.320203", \
-            "0.0587312, 0.0679095, 0.0908283, 0.153696, 0.320057", \
-            "0.0586942, 0.0682432, 0.0911291, 0.153878, 0.320141", \
-            "0.0771578, 0.0858823, 0.107172, 0.166986, 0.329174" \
+            "0.0583043, 0.0677243, 0.0905235, 0.153426, 0.319998", \
+            "0.0582373, 0.0676291, 0.0904088, 0.153241, 0.31969", \
+            "0.0580153, 0.0673639, 0.0902084, 0.153158, 0.319579", \
+            "0.0582212, 0.0678249, 0.0907102, 0.153395, 0.319644", \
+            "0.0764818, 0.0852323, 0.106456, 0.166442, 0.328662" \
           );
         }
       }
@@ -426,11 +426,11 @@ library (wisp_rail__ss_100C_1v60) {
             "0.0005, 0.002, 0.006, 0.018, 0.05" \
           );
           values ( \
-            "0.0194516, 0.0196489, 0.0200337, 0.0205143, 0.020835", \
-            "0.0191046, 0.0192962, 0.0196731, 0.0201454, 0.0204551", \
-            "0.0187015, 0.018877, 0.019227, 0.0196809, 0.0199796", \
-            "0.0185911, 0.0187224, 0.0190074, 0.0194572, 0.0198199", \
-            "0.0196135, 0.0196584, 0.0198232, 0.020214, 0.0206558" \
+            "0.0193941, 0.0195899, 0.0199716, 0.0204469, 0.0207638", \
+            "0.0190459, 0.019236, 0.0196096, 0.0200765, 0.0203824", \
+            "0.0186414, 0.0188158, 0.0191624, 0.0196111, 0.019906", \
+            "0.0185319, 0.0186621, 0.0189444, 0.0193892, 0.0197476", \
+            "0.0195555, 0.0196001, 0.0197636, 0.0201502, 0.0205868" \
           );
         }
       }

@@ -71,7 +71,7 @@ library (wisp_rail__tt_025C_1v80) {
     }
     leakage_power () {
       when : "A&!B&!Y";
-      value : 0.244747;
+      value : 0.244746;
     }
     leakage_power () {
       when : "!A&B&!Y";
@@ -79,7 +79,7 @@ library (wisp_rail__tt_025C_1v80) {
     }
     leakage_power () {
       when : "A&B&Y";
-      value : 0.031894;
+      value : 0.0318939;
     }
     leakage_power () {
       when : "!A&B&Y";
@@ -113,9 +113,9 @@ library (wisp_rail__tt_025C_1v80) {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00343338;
-      rise_capacitance : 0.00343338;
-      fall_capacitance : 0.00337844;
+      capacitance : 0.00343833;
+      rise_capacitance : 0.00343833;
+      fall_capacitance : 0.00338335;
       max_transition : 1.2;
       internal_power () {
         when : "!B&!Y";
@@ -124,7 +124,7 @@ library (wisp_rail__tt_025C_1v80) {
             "0.01, 0.04, 0.12, 0.4, 1.2" \
           );
           values ( \
-            "-0.00469602, -0.00464156, -0.00462517, -0.00462166, -0.00462058" \
+            "-0.00470147, -0.00464708, -0.00463067, -0.00462715, -0.00462607" \
           );
         }
         fall_power (pin_energy_x1) {
@@ -132,7 +132,7 @@ library (wisp_rail__tt_025C_1v80) {
             "0.01, 0.04, 0.12, 0.4, 1.2" \
           );
           values ( \
-            "0.0046588, 0.00461857, 0.00462737, 0.00462942, 0.00462959" \
+            "0.00466437, 0.0046241, 0.00463295, 0.004635, 0.00463517" \
           );
         }
       }
@@ -143,7 +143,7 @@ library (wisp_rail__tt_025C_1v80) {
             "0.01, 0.04, 0.12, 0.4, 1.2" \
           );
           values ( \
-            "-0.00409723, -0.00434845, -0.0044397, -0.00448962, -0.00451602" \
+            "-0.00409678, -0.00434872, -0.00444037, -0.00449053, -0.00451708" \
           );
         }
         fall_power (pin_energy_x1) {
@@ -151,7 +151,7 @@ library (wisp_rail__tt_025C_1v80) {
             "0.01, 0.04, 0.12, 0.4, 1.2" \
           );
           values ( \
-            "0.00484368, 0.00487094, 0.00491669, 0.00492054, 0.00492715" \
+            "0.0048469, 0.00487412, 0.00491994, 0.00492378, 0.00493035" \
           );
         }
       }
@@ -160,9 +160,9 @@ library (wisp_rail__tt_025C_1v80) {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00390908;
-      rise_capacitance : 0.00389233;
-      fall_capacitance : 0.00390908;
+      capacitance : 0.00391456;
+      rise_capacitance : 0.00389763;
+      fall_capacitance : 0.00391456;
       max_transition : 1.2;
       internal_power () {
         when : "!A&!Y";
@@ -171,7 +171,7 @@ library (wisp_rail__tt_025C_1v80) {
             "0.01, 0.04, 0.12, 0.4, 1.2" \
           );
           values ( \
-            "-0.00529167, -0.00527054, -0.0052369, -0.00522955, -0.00522588" \
+            "-0.0052918, -0.00527093, -0.00523725, -0.00522989, -0.00522621" \
           );
         }
         fall_power (pin_energy_x1) {
@@ -179,7 +179,7 @@ library (wisp_rail__tt_025C_1v80) {
             "0.01, 0.04, 0.12, 0.4, 1.2" \
           );
           values ( \
-            "0.00597544, 0.00600759, 0.00602603, 0.00603079, 0.00603487" \
+            "0.00597571, 0.0060079, 0.00602642, 0.00603118, 0.00603525" \
           );
         }
       }
@@ -190,7 +190,7 @@ library (wisp_rail__tt_025C_1v80) {
             "0.01, 0.04, 0.12, 0.4, 1.2" \
           );
           values ( \
-            "-0.00402289, -0.00403413, -0.00406629, -0.00408743, -0.00409597" \
+            "-0.00401418, -0.00402547, -0.00405779, -0.00407905, -0.00408766" \
           );
         }
         fall_power (pin_energy_x1) {
@@ -198,7 +198,7 @@ library (wisp_rail__tt_025C_1v80) {
             "0.01, 0.04, 0.12, 0.4, 1.2" \
           );
           values ( \
-            "0.00529883, 0.00529657, 0.00533578, 0.00533833, 0.00534066" \
+            "0.00529191, 0.00528994, 0.00532919, 0.00533172, 0.00533405" \
           );
         }
       }
@@ -224,11 +224,11 @@ library (wisp_rail__tt_025C_1v80) {
             "0.0005, 0.002, 0.006, 0.018, 0.05" \
           );
           values ( \
-            "0.0865722, 0.100099, 0.134266, 0.23213, 0.487567", \
-            "0.0940134, 0.107293, 0.141382, 0.239404, 0.495145", \
-            "0.109039, 0.122244, 0.155992, 0.254077, 0.51026", \
-            "0.126761, 0.140087, 0.173593, 0.271265, 0.527916", \
-            "0.102066, 0.116763, 0.151316, 0.248554, 0.505166" \
+            "0.0860876, 0.0996152, 0.13373, 0.231569, 0.486975", \
+            "0.0935469, 0.106822, 0.140859, 0.238842, 0.494559", \
+            "0.108541, 0.121754, 0.155457, 0.253519, 0.509666", \
+            "0.126184, 0.139521, 0.172996, 0.270654, 0.527271", \
+            "0.101279, 0.116, 0.150578, 0.247806, 0.504408" \
           );
         }
         rise_transition (delay_x1) {
@@ -239,11 +239,11 @@ library (wisp_rail__tt_025C_1v80) {
             "0.0005, 0.002, 0.006, 0.018, 0.05" \
           );
           values ( \
-            "0.0494577, 0.0664172, 0.112835, 0.254854, 0.634562", \
-            "0.0495137, 0.0662116, 0.112659, 0.254692, 0.634449", \
-            "0.0502418, 0.0668774, 0.113034, 0.254755, 0.634433", \
-            "0.0543843, 0.0700618, 0.114608, 0.255267, 0.634638", \
-            "0.0648184, 0.0791046, 0.120259, 0.257093, 0.635586" \
+            "0.0490318, 0.0660755, 0.112491, 0.254506, 0.634204", \
+            "0.0491464, 0.0658919, 0.112332, 0.254354, 0.634096", \
+            "0.0498341, 0.0665577, 0.112693, 0.254411, 0.634077", \
+            "0.054012, 0.0697697, 0.114273, 0.254893, 0.634295", \
+            "0.0645211, 0.0786576, 0.119838, 0.256702, 0.635238" \
           );
         }
       }
@@ -258,11 +258,11 @@ library (wisp_rail__tt_025C_1v80) {
             "0.0005, 0.002, 0.006, 0.018, 0.05" \
           );
           values ( \
-            "0.0125647, 0.0128951, 0.0134323, 0.0140156, 0.0143937", \
-            "0.0121103, 0.0123958, 0.0128981, 0.0135374, 0.0139993", \
-            "0.0118639, 0.0120764, 0.0124884, 0.0131379, 0.0136972", \
-            "0.0119336, 0.0120586, 0.0123423, 0.0129019, 0.0135854", \
-            "0.0139485, 0.0140102, 0.0141831, 0.0146344, 0.0154008" \
+            "0.0124216, 0.0127495, 0.013282, 0.013859, 0.0142332", \
+            "0.0119679, 0.0122513, 0.0127494, 0.0133824, 0.0138395", \
+            "0.0117218, 0.0119337, 0.0123419, 0.0129851, 0.0135387", \
+            "0.0117965, 0.0119201, 0.0122009, 0.0127548, 0.0134314", \
+            "0.0138136, 0.0138745, 0.0140456, 0.014493, 0.0152534" \
           );
         }
       }
@@ -280,11 +280,11 @@ library (wisp_rail__tt_025C_1v80) {
             "0.0005, 0.002, 0.006, 0.018, 0.05" \
           );
           values ( \
-            "0.181771, 0.191589, 0.212772, 0.259663, 0.357362", \
-            "0.190664, 0.200461, 0.221602, 0.268562, 0.366244", \
-            "0.21481, 0.224539, 0.245595, 0.292476, 0.390197", \
-            "0.296905, 0.306868, 0.328499, 0.37631, 0.474718", \
-            "0.48132, 0.492478, 0.516784, 0.570023, 0.674109" \
+            "0.18104, 0.190875, 0.212061, 0.258929, 0.356571", \
+            "0.189964, 0.199776, 0.220905, 0.26782, 0.365447", \
+            "0.21406, 0.223812, 0.2449, 0.291735, 0.3894", \
+            "0.296111, 0.3061, 0.327738, 0.375536, 0.473898", \
+            "0.480255, 0.491441, 0.515827, 0.56905, 0.6731" \
           );
         }
         fall_transition (delay_x1) {
@@ -295,11 +295,11 @@ library (wisp_rail__tt_025C_1v80) {
             "0.0005, 0.002, 0.006, 0.018, 0.05" \
           );
           values ( \
-            "0.0416634, 0.0476096, 0.0627997, 0.103631, 0.210635", \
-            "0.0414065, 0.0480574, 0.0627907, 0.103516, 0.210614", \
-            "0.0414854, 0.047912, 0.0627284, 0.103616, 0.210619", \
-            "0.0447904, 0.050856, 0.0654595, 0.105253, 0.211317", \
-            "0.0557231, 0.0624022, 0.0776658, 0.117473, 0.220119" \
+            "0.0413817, 0.0472436, 0.0625126, 0.103289, 0.210262", \
+            "0.0408507, 0.0476816, 0.062404, 0.103137, 0.210275", \
+            "0.0412223, 0.0473739, 0.0624564, 0.10329, 0.210256", \
+            "0.0443892, 0.0505928, 0.065074, 0.104959, 0.210968", \
+            "0.0551821, 0.0618796, 0.0772908, 0.117088, 0.219775" \
           );
         }
       }
@@ -314,11 +314,11 @@ library (wisp_rail__tt_025C_1v80) {
             "0.0005, 0.002, 0.006, 0.018, 0.05" \
           );
           values ( \
-            "0.0232774, 0.0234837, 0.0239141, 0.0244999, 0.0249331", \
-            "0.0230338, 0.0232195, 0.0236269, 0.02419, 0.0245991", \
-            "0.0228847, 0.0230574, 0.023441, 0.0240012, 0.0244247", \
-            "0.0230944, 0.0231328, 0.0235085, 0.0240712, 0.0245915", \
-            "0.0260124, 0.0259966, 0.0261105, 0.0265401, 0.0270909" \
+            "0.0232047, 0.0234102, 0.023838, 0.0244184, 0.0248477", \
+            "0.02296, 0.0231456, 0.02355, 0.0241078, 0.024513", \
+            "0.0228107, 0.0229831, 0.023364, 0.0239192, 0.0243388", \
+            "0.0230274, 0.0230628, 0.0234334, 0.0239918, 0.0245074", \
+            "0.0259399, 0.0259249, 0.0260392, 0.0264653, 0.0270109" \
           );
         }
       }
@@ -336,11 +336,11 @@ library (wisp_rail__tt_025C_1v80) {
             "0.0005, 0.002, 0.006, 0.018, 0.05" \
           );
           values ( \
-            "0.0874705, 0.101032, 0.13535, 0.233156, 0.488396", \
-            "0.0964691, 0.109847, 0.143967, 0.242033, 0.497617", \
-            "0.116224, 0.129435, 0.163071, 0.26117, 0.51744", \
-            "0.137461, 0.150568, 0.183881, 0.281652, 0.538587", \
-            "0.11784, 0.132021, 0.165725, 0.262349, 0.518878" \
+            "0.0869933, 0.100554, 0.134819, 0.232596, 0.487803", \
+            "0.0960161, 0.109348, 0.143452, 0.241473, 0.497031", \
+            "0.115711, 0.128935, 0.162553, 0.260606, 0.516839", \
+            "0.136858, 0.149976, 0.183259, 0.281018, 0.53792", \
+            "0.11699, 0.131196, 0.16491, 0.261552, 0.518069" \
           );
         }
         rise_transition (delay_x1) {
@@ -351,11 +351,11 @@ library (wisp_rail__tt_025C_1v80) {
             "0.0005, 0.002, 0.006, 0.018, 0.05" \
           );
           values ( \
-            "0.0496012, 0.0664087, 0.112838, 0.254866, 0.634587", \
-            "0.0495124, 0.0660596, 0.112689, 0.25475, 0.634473", \
-            "0.0500679, 0.0669676, 0.113059, 0.254759, 0.634405", \
-            "0.054186, 0.0698031, 0.114601, 0.255733, 0.634911", \
-            "0.0647617, 0.0784399, 0.119601, 0.256962, 0.635934" \
+            "0.0491984, 0.0660853, 0.112502, 0.254522, 0.63423", \
+            "0.0492058, 0.0657726, 0.112292, 0.254378, 0.634125", \
+            "0.0498515, 0.0665852, 0.112692, 0.254398, 0.634044", \
+            "0.0538181, 0.0695181, 0.114266, 0.25536, 0.63457", \
+            "0.0642874, 0.0781325, 0.119249, 0.256592, 0.635569" \
           );
         }
       }
@@ -370,11 +370,11 @@ library (wisp_rail__tt_025C_1v80) {
             "0.0005, 0.002, 0.006, 0.018, 0.05" \
           );
           values ( \
-            "0.0128902, 0.0132348, 0.0137999, 0.0143762, 0.0147063", \
-            "0.0126841, 0.0129731, 0.0134865, 0.0141345, 0.0145633", \
-            "0.0122718, 0.0124582, 0.0128489, 0.0135025, 0.014084", \
-            "0.0122228, 0.0123302, 0.0125829, 0.0131004, 0.0137756", \
-            "0.0146013, 0.0146441, 0.0147775, 0.0151582, 0.0158482" \
+            "0.0127544, 0.0130966, 0.0136567, 0.0142263, 0.0145522", \
+            "0.0125484, 0.0128349, 0.0133436, 0.0139848, 0.014409", \
+            "0.0121382, 0.0123228, 0.0127094, 0.0133562, 0.0139312", \
+            "0.0120919, 0.0121981, 0.012448, 0.01296, 0.013628", \
+            "0.0144717, 0.0145138, 0.0146456, 0.0150227, 0.015707" \
           );
         }
       }
@@ -392,11 +392,11 @@ library (wisp_rail__tt_025C_1v80) {
             "0.0005, 0.002, 0.006, 0.018, 0.05" \
           );
           values ( \
-            "0.189511, 0.199491, 0.220907, 0.268021, 0.365905", \
-            "0.192842, 0.202699, 0.223997, 0.271063, 0.368813", \
-            "0.217583, 0.227298, 0.248326, 0.295227, 0.392918", \
-            "0.321468, 0.331287, 0.352532, 0.400013, 0.498255", \
-            "0.53148, 0.543146, 0.568131, 0.621424, 0.724781" \
+            "0.188858, 0.198847, 0.220259, 0.267342, 0.365166", \
+            "0.192173, 0.202041, 0.223331, 0.270361, 0.368048", \
+            "0.216914, 0.226645, 0.247663, 0.29452, 0.392156", \
+            "0.320674, 0.330521, 0.351825, 0.39929, 0.497479", \
+            "0.530271, 0.541971, 0.567055, 0.620354, 0.723702" \
           );
         }
         fall_transition (delay_x1) {
@@ -407,11 +407,11 @@ library (wisp_rail__tt_025C_1v80) {
             "0.0005, 0.002, 0.006, 0.018, 0.05" \
           );
           values ( \
-            "0.0419545, 0.0477264, 0.0630394, 0.103814, 0.210877", \
-            "0.0418105, 0.0478368, 0.0629394, 0.10357, 0.210583", \
-            "0.0414909, 0.0480849, 0.0628468, 0.103561, 0.210633", \
-            "0.0449983, 0.0512325, 0.0657145, 0.105115, 0.211123", \
-            "0.0629805, 0.0691668, 0.0833031, 0.120066, 0.220766" \
+            "0.0415933, 0.0473969, 0.0627181, 0.103449, 0.210498", \
+            "0.0413486, 0.0475603, 0.0625729, 0.103211, 0.210263", \
+            "0.0409059, 0.0477193, 0.0624605, 0.10318, 0.210294", \
+            "0.0444419, 0.0508673, 0.0653695, 0.10474, 0.210803", \
+            "0.0623502, 0.0687142, 0.0828528, 0.119496, 0.220386" \
           );
         }
       }
@@ -426,11 +426,11 @@ library (wisp_rail__tt_025C_1v80) {
             "0.0005, 0.002, 0.006, 0.018, 0.05" \
           );
           values ( \
-            "0.0245033, 0.0247187, 0.025172, 0.0257554, 0.0261474", \
-            "0.0237686, 0.0239638, 0.0243922, 0.024955, 0.025334", \
-            "0.0233676, 0.0235339, 0.0239106, 0.0244495, 0.0248266", \
-            "0.0238542, 0.0239864, 0.0242514, 0.0247895, 0.025285", \
-            "0.0275897, 0.0275133, 0.0275175, 0.0278428, 0.028337" \
+            "0.0244264, 0.0246404, 0.0250909, 0.0256683, 0.0260561", \
+            "0.023689, 0.0238833, 0.0243085, 0.0248654, 0.0252401", \
+            "0.0232866, 0.0234528, 0.0238267, 0.02436, 0.0247327", \
+            "0.0237679, 0.023906, 0.0241708, 0.0247035, 0.0251936", \
+            "0.0275071, 0.0274323, 0.0274379, 0.0277609, 0.0282497" \
           );
         }
       }

@@ -106,3 +106,37 @@ def test_kit_gate_margin_read_from_kit():
             near = round(min(x0 - left, right - x1), 3)
             least = near if least is None else min(least, near)
     assert least == frame.KIT_GATE_MARGIN
+
+
+def slice_with_pin(wire_y0):
+    drawing = slice_with_gate(frame.gate_keepout())
+    drawing.rect("li1.pin", 1.065, 1.105, 1.235, 1.275)
+    drawing.rect("met1", 0.3, wire_y0, 1.6, wire_y0 + 0.14)
+    return drawing
+
+
+def test_pin_access_at_met1_space():
+    # the router's pad reaches 1.305 at track 1.19
+    drawing = slice_with_pin(1.445)
+    assert frame.access_points(drawing, drawing.on("li1.pin")[0], 4) == [(1.15, 1.19)]
+    frame.check(drawing, 4)
+
+
+def test_pin_access_past_met1_space_refused():
+    drawing = slice_with_pin(1.44)
+    assert frame.access_points(drawing, drawing.on("li1.pin")[0], 4) == []
+    with pytest.raises(frame.FrameError):
+        frame.check(drawing, 4)
+
+
+def test_pin_access_needs_room_for_the_cut():
+    drawing = slice_with_gate(frame.gate_keepout())
+    drawing.rect("li1.pin", 1.07, 1.105, 1.235, 1.275)
+    with pytest.raises(frame.FrameError):
+        frame.check(drawing, 4)
+
+
+def test_router_pads_both_ways():
+    wide, tall = frame.router_pads()
+    assert (wide.width, wide.height) == (0.29, 0.23)
+    assert (tall.width, tall.height) == (0.23, 0.29)

@@ -24,7 +24,7 @@ module c2_x1 (
     end
 
     specify
-        (A +=> Y) = (0.156, 0.246);
+        (A +=> Y) = (0.155, 0.245);
         (B +=> Y) = (0.163, 0.248);
     endspecify
 endmodule

@@ -1,6 +1,8 @@
 """The slice frame: the numbers that let slices abut each other and the kit's unithd cells."""
 
-from .geometry import Drawing
+import math
+
+from .geometry import Box, Drawing
 from .rules import rule, snap
 
 HEIGHT = 2.72
@@ -57,8 +59,39 @@ class FrameError(ValueError):
     pass
 
 
+def router_pads():
+    """The met1 landing of a router's li1 to met1 via, about its centre, both ways round."""
+    half = rule("mcon.size") / 2
+    near, far = half + rule("met1.mcon_enclosure"), half + rule("met1.mcon_enclosure_one_way")
+    return [Box(-far, -near, far, near), Box(-near, -far, near, far)]
+
+
+def distance(a, b):
+    dx = max(0.0, b.x0 - a.x1, a.x0 - b.x1)
+    dy = max(0.0, b.y0 - a.y1, a.y0 - b.y1)
+    return math.hypot(dx, dy)
+
+
+def access_points(drawing, pin, columns):
+    """Pin grid points of a li1 pin where a router's via lands clear of the slice's own met1."""
+    half, space = rule("mcon.size") / 2, rule("met1.space")
+    metal = drawing.on("met1")
+    points = []
+    for x, y in pin_points(columns):
+        cut = Box(x - half, y - half, x + half, y + half)
+        if not (pin.x0 <= cut.x0 + 1e-9 and cut.x1 <= pin.x1 + 1e-9 and pin.y0 <= cut.y0 + 1e-9 and cut.y1 <= pin.y1 + 1e-9):
+            continue
+        for pad in router_pads():
+            pad = pad.moved(x, y)
+            if all(distance(pad, wire) >= space - 1e-9 for wire in metal):
+                points.append((x, y))
+                break
+    return points
+
+
 def check(drawing, columns):
-    """Refuse a slice whose gates come too near a side, or whose pFET gates reach the hvtp strip."""
+    """Refuse a slice whose gates come too near a side, whose pFET gates reach the hvtp strip,
+    or whose li1 pins give a router no via on the pin grid."""
     right, keepout = width(columns), gate_keepout()
     gates = drawing.overlaps("poly", "diff")
     wells = drawing.on("nwell")
@@ -72,6 +105,10 @@ def check(drawing, columns):
     for box in pfet_gates:
         if box.y1 > p_ceiling() + 1e-9:
             raise FrameError(f"a pFET gate at ({box.x0}, {box.y0}) reaches {box.y1} um, over {p_ceiling()} um (hvtp.4, the layer's {rule('hvtp.gate_space')} um)")
+    for pin in drawing.on("li1.pin"):
+        if not access_points(drawing, pin, columns):
+            raise FrameError(f"the pin at ({pin.x0}, {pin.y0}; {pin.x1}, {pin.y1}) has no pin grid point where an mcon fits "
+                             f"and its met1 landing keeps {rule('met1.space')} um from the slice's met1 (met1.2)")
     return drawing
 
 

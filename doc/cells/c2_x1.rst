@@ -22,13 +22,13 @@ Input capacitance in fF. From ``lib/wisp_rail__tt_025C_1v80.lib`` and ``lib/wisp
    * - A
      - input
      - Input of Y
-     - 3.43
+     - 3.44
      - 3.36
    * - B
      - input
      - Input of Y
      - 3.91
-     - 3.83
+     - 3.84
    * - Y
      - output
      - Output, held between set and reset
@@ -122,30 +122,30 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - rise
      - ``B``
      - Y rise
-     - 109.0
-     - 156.0
-     - 510.3
+     - 108.5
+     - 155.5
+     - 509.7
    * - A
      - fall
      - ``!B``
      - Y fall
-     - 214.8
-     - 245.6
-     - 390.2
+     - 214.1
+     - 244.9
+     - 389.4
    * - B
      - rise
      - ``A``
      - Y rise
-     - 116.2
-     - 163.1
-     - 517.4
+     - 115.7
+     - 162.6
+     - 516.8
    * - B
      - fall
      - ``!A``
      - Y fall
-     - 217.6
-     - 248.3
-     - 392.9
+     - 216.9
+     - 247.7
+     - 392.2
 
 Output slew
 ~~~~~~~~~~~
@@ -167,30 +167,30 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - rise
      - ``B``
      - Y rise
-     - 50.2
-     - 113.0
-     - 634.4
+     - 49.8
+     - 112.7
+     - 634.1
    * - A
      - fall
      - ``!B``
      - Y fall
-     - 41.5
-     - 62.7
-     - 210.6
+     - 41.2
+     - 62.5
+     - 210.3
    * - B
      - rise
      - ``A``
      - Y rise
-     - 50.1
-     - 113.1
-     - 634.4
+     - 49.9
+     - 112.7
+     - 634.0
    * - B
      - fall
      - ``!A``
      - Y fall
-     - 41.5
-     - 62.8
-     - 210.6
+     - 40.9
+     - 62.5
+     - 210.3
 
 Energy
 ~~~~~~
@@ -211,17 +211,17 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - A
      - Y
      - ``B``
-     - 12.49
+     - 12.34
      - ``!B``
-     - 23.44
-     - 35.93
+     - 23.36
+     - 35.71
    * - B
      - Y
      - ``A``
-     - 12.85
+     - 12.71
      - ``!A``
-     - 23.91
-     - 36.76
+     - 23.83
+     - 36.54
 
 Energy in fJ of an input edge that leaves every output unchanged, at an input slew of 120 ps. A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. From ``lib/wisp_rail__tt_025C_1v80.lib``, written by ``python -m wisp_rail liberty``.
 
@@ -251,8 +251,8 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - 0.79
    * - B
      - ``A & Y``
-     - -4.07
-     - 5.34
+     - -4.06
+     - 5.33
      - 1.27
 
 Leakage
@@ -304,30 +304,30 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - rise
      - ``B``
      - Y rise
-     - 165.3
-     - 229.1
-     - 701.8
+     - 164.6
+     - 228.3
+     - 700.9
    * - A
      - fall
      - ``!B``
      - Y fall
-     - 307.4
-     - 351.4
-     - 564.0
+     - 306.4
+     - 350.3
+     - 562.8
    * - B
      - rise
      - ``A``
      - Y rise
-     - 172.9
-     - 236.5
-     - 709.4
+     - 172.2
+     - 235.7
+     - 708.5
    * - B
      - fall
      - ``!A``
      - Y fall
-     - 309.4
-     - 353.4
-     - 566.1
+     - 308.5
+     - 352.4
+     - 564.9
 
 Output slew
 ~~~~~~~~~~~
@@ -349,30 +349,30 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - rise
      - ``B``
      - Y rise
-     - 68.2
-     - 151.7
-     - 840.4
+     - 67.8
+     - 151.2
+     - 839.9
    * - A
      - fall
      - ``!B``
      - Y fall
-     - 58.4
-     - 90.7
-     - 320.1
+     - 57.9
+     - 90.3
+     - 319.6
    * - B
      - rise
      - ``A``
      - Y rise
-     - 68.3
-     - 151.7
-     - 840.5
+     - 67.9
+     - 151.2
+     - 840.0
    * - B
      - fall
      - ``!A``
      - Y fall
-     - 58.7
-     - 90.8
-     - 320.1
+     - 58.0
+     - 90.2
+     - 319.6
 
 Energy
 ~~~~~~
@@ -393,17 +393,17 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - A
      - Y
      - ``B``
-     - 10.50
+     - 10.38
      - ``!B``
-     - 18.79
-     - 29.30
+     - 18.74
+     - 29.12
    * - B
      - Y
      - ``A``
-     - 10.81
+     - 10.69
      - ``!A``
-     - 19.23
-     - 30.04
+     - 19.16
+     - 29.86
 
 Energy in fJ of an input edge that leaves every output unchanged, at an input slew of 120 ps. A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. From ``lib/wisp_rail__ss_100C_1v60.lib``, written by ``python -m wisp_rail liberty``.
 
@@ -419,7 +419,7 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
    * - A
      - ``!B & !Y``
      - -3.64
-     - 3.63
+     - 3.64
      - 0.00
    * - A
      - ``B & Y``
@@ -433,9 +433,9 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - 0.67
    * - B
      - ``A & Y``
-     - -3.17
-     - 4.24
-     - 1.06
+     - -3.16
+     - 4.23
+     - 1.07
 
 Leakage
 ~~~~~~~

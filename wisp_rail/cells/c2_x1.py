@@ -12,11 +12,11 @@ from n to the output inverter run on met1 tracks 0.85 and 1.53, which leaves
 track 1.19 free over the A and B pins.
 """
 
-from ..frame import HEIGHT, LI1_RAIL_WIDTH, NWELL_Y, PIN_PITCH_Y, PIN_Y0, check, diff_keepout, frame, p_ceiling, width
+from ..frame import HEIGHT, LI1_RAIL_WIDTH, NWELL_Y, PIN_PITCH_X, PIN_PITCH_Y, PIN_X0, PIN_Y0, check, diff_keepout, frame, p_ceiling, width
 from ..geometry import Box
 from ..pcells import Region, fet, via
 from ..pcells.fet import end_length
-from ..rules import rule, snap
+from ..rules import GRID, rule, snap
 from . import pins
 
 NAME = "c2_x1"
@@ -49,7 +49,7 @@ def draw():
     p_top = snap(p_high + size + rule("licon.diff_enclosure"))
     inverter_top = p_ceiling()
     y_low = snap(low + li_reach)
-    track_low, track_high = snap(PIN_Y0 + 2 * PIN_PITCH_Y), snap(PIN_Y0 + 4 * PIN_PITCH_Y)
+    track_low, track_mid, track_high = (snap(PIN_Y0 + k * PIN_PITCH_Y) for k in (2, 3, 4))
 
     # gate centres, left to right
     left = diff_keepout()
@@ -151,18 +151,25 @@ def draw():
     # li1: gate pads
     mcon = rule("mcon.size")
     pad_y = drawing.rect("li1", y_licon.x0, snap(track_low - mcon / 2), y_licon.x1, band + size + li_reach)
-    a_pin = drawing.rect("li1", a_licon.x0 - li_reach, band, a_licon.x1 + li_reach, band + size)
-    b_pin = drawing.rect("li1", b_licon.x0 - li_reach, band, b_licon.x1 + li_reach, band + size)
+    # input pins: over the gate contact, and an mcon's room on the nearest grid column and track 1.19
+    def input_pin(licon):
+        column = min((snap(PIN_X0 + PIN_PITCH_X * i) for i in range(COLUMNS)), key=lambda x: abs(x - licon.cx))
+        return drawing.rect("li1", snap(min(licon.x0 - li_reach, column - mcon / 2)), band,
+                            snap(max(licon.x1 + li_reach, column + mcon / 2)), snap(max(band + size, track_mid + mcon / 2)))
+
+    a_pin, b_pin = input_pin(a_licon), input_pin(b_licon)
     pad_n = drawing.rect("li1", n_licon.x0, band - li_reach, n_licon.x1, snap(track_high + mcon / 2 + rule("met1.mcon_enclosure")))
 
     # met1: Y back to its gate, n on to the inverter
     for track, (xa, xb) in ((track_low, (pad_y.cx, out_x)), (track_high, (n_x, pad_n.cx))):
         ends = []
         for x in (xa, xb):
-            stack = via("li1", "met1", Box(snap(x - mcon / 2), snap(track - mcon / 2), snap(x + mcon / 2), snap(track + mcon / 2)))
+            # a box taller than wide stands the pad upright, off the track, so track 1.19 stays free
+            stack = via("li1", "met1", Box(snap(x - mcon / 2), snap(track - mcon / 2 - GRID), snap(x + mcon / 2), snap(track + mcon / 2 + GRID)))
             drawing.add(stack)
             ends.append(stack.extent("met1"))
-        drawing.rect("met1", ends[0].x0, min(e.y0 for e in ends), ends[1].x1, max(e.y1 for e in ends))
+        half_wire = rule("met1.width") / 2
+        drawing.rect("met1", ends[0].x0, snap(track - half_wire), ends[1].x1, snap(track + half_wire))
 
     # lvt implant over the n side
     drawing.rect("lvtn", 0, 0, right, snap(n_top + rule("lvtn.gate_enclosure")))

@@ -1,0 +1,165 @@
+Using the library
+=================
+
+The cells are drawn on the kit's ``unithd`` site, 2.72 um high, with the rails, wells and
+implants of ``sky130_fd_sc_hd``. They share rows with the kit's cells and route with the
+stock sky130hd platform of OpenROAD-flow-scripts (ORFS), which also places the kit's tap
+and fill cells around them.
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Files
+     - Made by
+   * - LEF abstract
+     - ``lef/*.lef``
+     - committed
+   * - Liberty, tt 1.80 V 25 C
+     - ``lib/wisp_rail__tt_025C_1v80.lib``
+     - committed
+   * - Liberty, ss 1.60 V 100 C
+     - ``lib/wisp_rail__ss_100C_1v60.lib``
+     - committed
+   * - Verilog with path delays
+     - ``verilog/*.v``
+     - committed
+   * - GDS
+     - ``build/gds/*.gds``
+     - ``make layout``
+
+The GDS is not committed. Run ``make layout`` in a clone of the library before the flow
+reaches its final merge.
+
+An ORFS design
+--------------
+
+Add these lines to the design's ``config.mk``, with ``WISP_RAIL`` set to the clone:
+
+.. code-block:: make
+
+   WISP_RAIL ?= /path/to/wisp-rail
+   export ADDITIONAL_LEFS += $(wildcard $(WISP_RAIL)/lef/*.lef)
+   export ADDITIONAL_LIBS += $(WISP_RAIL)/lib/wisp_rail__tt_025C_1v80.lib
+   export ADDITIONAL_GDS  += $(wildcard $(WISP_RAIL)/build/gds/*.gds)
+   export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+
+The last line is needed only where the ports are buffered. Without it the resizer chose
+``sky130_fd_sc_hd__clkdlybuf4s50_1``, a delay cell, for the 33 port buffers of the routed
+block below (``make block`` before the line was added).
+
+The cells are instantiated by name in structural Verilog, as in ``blocks/core/core.v``.
+The Liberty of a corner is one file that holds every cell, so the design takes one
+``ADDITIONAL_LIBS`` entry whatever cells it uses. The platform times the design at tt only. The ss Liberty
+is there for the user's own slow-corner analysis and has not been run through the flow.
+
+An asynchronous design has no clock. A virtual clock with zero input and output delay
+lets the flow time every path from the input rails to the outputs, and its period is
+then the latency bound. The C-element's arcs are ``combinational`` timing arcs with
+``when`` conditions, so OpenSTA times them like any gate's.
+
+.. code-block:: tcl
+
+   create_clock -name vclk -period 2.0
+   set_input_delay  0 -clock vclk [all_inputs]
+   set_output_delay 0 -clock vclk [all_outputs]
+
+The routed block
+----------------
+
+``blocks/core/`` holds a block that ``make block`` runs through ORFS into ``build/block/``.
+Its final ODB and GDS are the ``[routed]`` entry of ``signoff/wisp_rail.toml``, and
+signoff's routed check runs DRC and LVS on the GDS and checks that every row cell of the
+library is placed in it as now drawn.
+
+The block is the completion detector of a 16-bit dual-rail word. Each pair is valid once
+one of its rails is high, and a tree of C-elements joins the 16 valid signals, so
+``done`` rises once every pair holds a codeword and falls once every pair has returned to
+the spacer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``d0[15:0]``
+     - in
+     - rail 0 of each bit
+   * - ``d1[15:0]``
+     - in
+     - rail 1 of each bit
+   * - ``done``
+     - out
+     - completion of the word
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Cells
+   * - pair valid, ``d0 + d1``
+     - 16 ``sky130_fd_sc_hd__or2_1``
+   * - completion tree, 16 to 1 in four levels
+     - 15 ``c2_x1``
+   * - port buffers, inserted by the flow
+     - 33 ``sky130_fd_sc_hd__buf_2``
+
+The floorplan is a 60 um square core in an 80 um die, so that the platform's power grid
+has two met4 and two met5 straps over it. ``OR_SEED`` is fixed at 1 and ``NUM_CORES`` is
+what ``nproc`` reports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - standard-cell area
+     - 473 um\ :sup:`2` (14 % of the core)
+   * - worst latency from a rail to ``done``, tt Liberty
+     - 1.38 ns (falling, as the word returns to the spacer)
+   * - signoff routed check
+     - DRC clean in Magic and KLayout, LVS matched
+   * - flow time on 2 cores
+     - RUNTIME
+
+The area and latency are from ``build/block/logs`` and ``reports/`` of ``make block``
+(``6_report.log`` and ``6_finish.rpt``), and the time from the ``block`` stage of
+``.ci/run`` on a clean clone under ``taskset -c 0,1``.
+
+Adding a cell
+-------------
+
+``ADDITIONAL_LEFS`` and ``ADDITIONAL_GDS`` take every file in ``lef/`` and
+``build/gds/``, and the Liberty of each corner holds every cell, so a new cell needs no
+change to ``config.mk``. It must be wired into ``core.v`` in the change that adds it to
+``[library] cells``, because signoff's routed check fails while a row cell of the library
+is missing from the block. A cell goes where it does its work in the datapath, never as
+a lone instance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Place in the block
+   * - ``cd_or2_x1``
+     - replaces the kit's ``or2_1`` as pair valid
+   * - ``c2_x2``, ``c3_x1``
+     - the completion tree, ``c2_x2`` where a join drives a long net and ``c3_x1``
+       where three signals join
+   * - ``dl_and2_x1``, ``dl_xor2_x1``, ``dl_maj3_x1``, ``dims_and2_x1``
+     - a dual-rail function of two input words, ahead of the completion detector
+   * - ``fa_dl_x1``, ``fa_dims_x1``
+     - the adder bits, with their own completion trees
+   * - ``iso_spc_x1``
+     - on the input rails from the neighbouring power domain
+   * - ``ls_dr_x1``
+     - on the input rails from the VDDL domain, placed in one column under the VDDL
+       met4 stripe by the floorplan script
+   * - ``th13_x1``, ``th23_x1``, ``th23w2_x1``, ``th33w2_x1``
+     - an NCL slice of the datapath beside the Direct-logic one
+   * - ``hs_dvs_x1``
+     - the handshake, acknowledging the input word from ``done``

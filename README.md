@@ -17,7 +17,7 @@ The other cells of the plan are listed in `signoff/pending` until they are drawn
 ## Use
 
     make          # install the package in build/venv, draw, write LEF, extract, characterise,
-                  # write Verilog and datasheets
+                  # write Verilog and datasheets, and route the block in blocks/core
     make check    # unit tests, then signoff run signoff/wisp_rail.toml
 
 `make views` copies the LEF and Liberty just built over the committed ones in `lef/` and
@@ -29,6 +29,10 @@ The other cells of the plan are listed in `signoff/pending` until they are drawn
 | tt | `lib/wisp_rail__tt_025C_1v80.lib` | tt, 1.80 V, 25 C |
 | ss | `lib/wisp_rail__ss_100C_1v60.lib` | ss, 1.60 V, 100 C |
 
+`make block` runs OpenROAD-flow-scripts on `blocks/core/`, a dual-rail completion
+detector built from the library's cells, into `build/block/`. `doc/usage.rst` gives the
+`config.mk` lines that add the library to another ORFS design.
+
 The characteriser (`python -m wisp_rail liberty`) runs one ngspice session for each cell
 and corner on the netlist that `signoff extract` writes, one session per core. The
 Liberty files are written with the `liberty-parser` package from PyPI, which also reads
@@ -38,8 +42,10 @@ them back for the Verilog path delays and the datasheets. The method is describe
 ## Tools
 
 The build needs Python 3.10 or newer with venv, GNU make, Magic, Netgen, KLayout,
-ngspice and Icarus Verilog, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs
-what is missing. The package's own dependencies (gdstk, liberty-parser, sympy) come from
+ngspice and Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and OpenROAD, Yosys and
+OpenROAD-flow-scripts (its `flow/` folder as `$FLOW_HOME`) for the block. `.ci/run` installs
+the Debian packages that are missing and stops if signoff, OpenROAD, Yosys, ORFS or the
+kit is missing. The package's own dependencies (gdstk, liberty-parser, sympy) come from
 PyPI into `build/venv`.
 
 The project is signed off by `signoff`, which must be on the PATH. Its last line is
@@ -59,5 +65,6 @@ item that failed is listed in `signoff/pending`, the one list of what is not met
 | `cells/` | hand-written schematics |
 | `lef/`, `lib/`, `verilog/` | committed views, written by `python -m wisp_rail` |
 | `doc/cells/` | datasheets, written by `python -m wisp_rail datasheet` |
+| `blocks/core/` | the routed block: structural Verilog, ORFS `config.mk`, constraints |
 | `signoff/` | signoff configuration, locked limits, open items |
 | `doc/` | reference manual |
