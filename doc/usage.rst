@@ -121,14 +121,17 @@ what ``nproc`` reports.
      - 473 um\ :sup:`2` (14 % of the core)
    * - worst latency from a rail to ``done``, tt Liberty
      - 1.38 ns (falling, as the word returns to the spacer)
+   * - instances, with taps, fill and decap
+     - 513
    * - signoff routed check
-     - DRC clean in Magic and KLayout, LVS matched
-   * - flow time on 2 cores
-     - RUNTIME
+     - no DRC violation in Magic or KLayout, 474 devices matched by LVS
+   * - ``make block`` on 2 cores
+     - 109 s
 
-The area and latency are from ``build/block/logs`` and ``reports/`` of ``make block``
-(``6_report.log`` and ``6_finish.rpt``), and the time from the ``block`` stage of
-``.ci/run`` on a clean clone under ``taskset -c 0,1``.
+All figures are from one run of ``.ci/run`` on a clean clone under ``taskset -c 0,1``:
+the area from ``6_report.log`` and the latency from ``6_finish.rpt`` in
+``build/block/``, the instances and the check from signoff's ``report.json``, and the time
+from the ``block`` stage, which also draws the layouts.
 
 Adding a cell
 -------------
