@@ -6,6 +6,7 @@ import pytest
 
 from wisp_rail import frame, library
 from wisp_rail.cells import DRAWN
+from wisp_rail.characterise.liberty import read
 from wisp_rail.views import lef, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,26 +36,31 @@ def test_lef_refuses_unlabelled_pin():
         lef.abstract("lonely", drawing, cell, frame.width(2))
 
 
-def test_verilog_holds_state(tmp_path):
+def simulate(tmp_path, stimulus, *flags):
+    """The c2_x1 model with its tt path delays under a bench of A and B edges; the lines it prints."""
     model = tmp_path / "c2_x1.v"
     model.write_text(verilog.model(library.CELLS["c2_x1"], verilog.Timing.read(TYPICAL), "lib"))
     bench = tmp_path / "bench.v"
-    bench.write_text("""`timescale 1ns / 1ps
+    bench.write_text(f"""`timescale 1ns / 1ps
 module bench;
     reg A = 0, B = 0;
     wire Y;
     c2_x1 dut (.A(A), .B(B), .Y(Y));
     initial begin
-        #1 A = 1; #1 $display("%b", Y);
-        #1 B = 1; #1 $display("%b", Y);
-        #1 A = 0; #1 $display("%b", Y);
-        #1 B = 0; #1 $display("%b", Y);
-        #1 B = 1; #1 $display("%b", Y);
+{stimulus}
     end
 endmodule
 """)
-    subprocess.run(["iverilog", "-o", str(tmp_path / "sim"), str(model), str(bench)], check=True)
-    out = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], check=True, capture_output=True, text=True).stdout.split()
+    subprocess.run(["iverilog", *flags, "-o", str(tmp_path / "sim"), str(model), str(bench)], check=True)
+    return subprocess.run(["vvp", "-n", str(tmp_path / "sim")], check=True, capture_output=True, text=True).stdout.split()
+
+
+def test_verilog_holds_state(tmp_path):
+    out = simulate(tmp_path, """        #1 A = 1; #1 $display("%b", Y);
+        #1 B = 1; #1 $display("%b", Y);
+        #1 A = 0; #1 $display("%b", Y);
+        #1 B = 0; #1 $display("%b", Y);
+        #1 B = 1; #1 $display("%b", Y);""")
     assert out == ["0", "1", "1", "0", "0"]
 
 
@@ -68,9 +74,7 @@ def test_library_refuses_garbled_cell():
 
 
 def liberty_rise(pin):
-    from liberty.parser import parse_liberty
-
-    cell = next(cell for cell in parse_liberty(TYPICAL.read_text()).get_groups("cell") if cell.args[0].value == "c2_x1")
+    cell = next(cell for cell in read(TYPICAL).get_groups("cell") if cell.args[0].value == "c2_x1")
     output = next(group for group in cell.get_groups("pin") if group.args[0].value == "Y")
     timing = next(group for group in output.get_groups("timing")
                   if group["related_pin"].value == pin and group.get_groups("cell_rise"))
@@ -85,24 +89,10 @@ def test_specify_delay_is_the_middle_table_entry():
 
 
 def test_specify_delay_reaches_simulation(tmp_path):
-    model = tmp_path / "c2_x1.v"
-    model.write_text(verilog.model(library.CELLS["c2_x1"], verilog.Timing.read(TYPICAL), "lib"))
-    bench = tmp_path / "bench.v"
-    bench.write_text("""`timescale 1ns / 1ps
-module bench;
-    reg A = 0, B = 0;
-    wire Y;
-    c2_x1 dut (.A(A), .B(B), .Y(Y));
-    initial begin
-        #1 B = 1;
+    out = simulate(tmp_path, """        #1 B = 1;
         #1 A = 1;
-        @(posedge Y) $display("%0.3f", $realtime - 2.0);
-    end
-endmodule
-""")
-    subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "sim"), str(model), str(bench)], check=True)
-    out = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], check=True, capture_output=True, text=True).stdout
-    assert float(out.split()[0]) == pytest.approx(liberty_rise("A"), abs=0.0015)
+        @(posedge Y) $display("%0.3f", $realtime - 2.0);""", "-gspecify")
+    assert float(out[0]) == pytest.approx(liberty_rise("A"), abs=0.0015)
 
 
 def test_timing_refuses_missing_and_garbled_liberty(tmp_path):

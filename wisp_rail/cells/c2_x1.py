@@ -12,7 +12,7 @@ from n to the output inverter run on met1 tracks 0.85 and 1.53, which leaves
 track 1.19 free over the A and B pins.
 """
 
-from ..frame import HEIGHT, LI1_RAIL_WIDTH, NWELL_Y, PIN_PITCH_X, PIN_PITCH_Y, PIN_X0, PIN_Y0, check, diff_keepout, frame, p_ceiling, width
+from ..frame import HEIGHT, LI1_RAIL_WIDTH, NWELL_Y, PIN_PITCH_Y, PIN_Y0, check, diff_keepout, frame, p_ceiling, width
 from ..geometry import Box
 from ..pcells import Region, fet, via
 from ..pcells.fet import end_length
@@ -153,7 +153,7 @@ def draw():
     pad_y = drawing.rect("li1", y_licon.x0, snap(track_low - mcon / 2), y_licon.x1, band + size + li_reach)
     # input pins: over the gate contact, and an mcon's room on the nearest grid column and track 1.19
     def input_pin(licon):
-        column = min((snap(PIN_X0 + PIN_PITCH_X * i) for i in range(COLUMNS)), key=lambda x: abs(x - licon.cx))
+        column = pins.nearest_column(licon.cx, COLUMNS)
         return drawing.rect("li1", snap(min(licon.x0 - li_reach, column - mcon / 2)), band,
                             snap(max(licon.x1 + li_reach, column + mcon / 2)), snap(max(band + size, track_mid + mcon / 2)))
 

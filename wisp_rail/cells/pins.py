@@ -17,10 +17,17 @@ def signal(drawing, name, box, columns, layer="li1"):
     return x, y
 
 
+def grid_columns(columns):
+    return [snap(PIN_X0 + PIN_PITCH_X * i) for i in range(columns)]
+
+
+def nearest_column(x, columns):
+    return min(grid_columns(columns), key=lambda column: abs(column - x))
+
+
 def aligned(least, reach, columns):
     """The smallest centre at or right of least whose span of +-reach covers a pin grid column."""
-    for i in range(columns):
-        column = snap(PIN_X0 + PIN_PITCH_X * i)
+    for column in grid_columns(columns):
         if column + reach >= least - 1e-9:
             return snap(max(least, column - reach))
     raise PinError(f"no pin grid column lies right of {least} um in {columns} columns")

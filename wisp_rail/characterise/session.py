@@ -106,14 +106,15 @@ class Session:
 
         # an edge that moves several outputs is simulated once for all their arcs
         self.switching = {}
+        planned = set()
         for number, arc in enumerate(self.arcs):
             for event in arc.events:
-                if event in self.switching:
+                if event in planned:
                     continue
+                planned.add(event)
                 for i in range(len(self.table.slews)):
                     for j in range(len(self.table.loads)):
                         self.switching[event, i, j] = add("arc", self.walks[event.before], event, number, i, j)
-                self.switching[event] = number
         middle = self.table.middle[1]
         for number, group in enumerate(self.quiet):
             for event in group.events:
