@@ -44,7 +44,19 @@ def check(cell):
     return cell
 
 
+# dual-rail pairs: never 11, and a rail resets only once every input is back at the spacer
+PAIRS = "!(A0 & A1) & !(B0 & B1)"
+SPACER = "!A0 & !A1 & !B0 & !B1"
+
 CELLS = {cell.name: check(cell) for cell in [
     Cell("c2_x1", ("A", "B"), ("Y",), set={"Y": "A & B"}, reset={"Y": "!A & !B"},
          about="Muller C-element: Y rises once both inputs are high, falls once both are low, and holds otherwise"),
+    Cell("dl_and2_x1", ("A0", "A1", "B0", "B1"), ("Y0", "Y1"),
+         set={"Y0": "A0 & B0 | A0 & B1 | A1 & B0", "Y1": "A1 & B1"},
+         reset={"Y0": SPACER, "Y1": SPACER}, legal=PAIRS, four_phase=True,
+         about="dual-rail AND: a rail rises once both pairs hold a codeword of its value, and falls once both are back at 00"),
+    Cell("dl_xor2_x1", ("A0", "A1", "B0", "B1"), ("Y0", "Y1"),
+         set={"Y0": "A0 & B0 | A1 & B1", "Y1": "A1 & B0 | A0 & B1"},
+         reset={"Y0": SPACER, "Y1": SPACER}, legal=PAIRS, four_phase=True,
+         about="dual-rail XOR: a rail rises once both pairs hold a codeword of its value, and falls once both are back at 00"),
 ]}
