@@ -27,9 +27,18 @@ Findings of the first review
      - No ratioed keeper on the reset side. The hold-low path is the rail's feedback nFET
        in series with a bank of the input nFETs, which opens when the last input returns.
        Only a weak hold-high pFET remains, and it meets the lvt set network alone.
-     - Writability check of every 2, 4 and 6 high reset stack at ss, with dl_and2_x1
-       (``brief:review:R1_writability``); late and rails11 rows of the dualrail and strong
-       benches at ss; signoff logic at ss.
+     - The writability study (``python -m wisp_rail.characterise.writability``) sets each
+       rail by each minterm against its hold-high pFET and resets it through its stack, with
+       the rail held at its old value. It was run on 2026-12-20 on the schematic netlists,
+       not the extracted ones, at ss 100 C and at the kit's skewed sections fs (slow nFETs,
+       fast pFETs) and sf (the reverse) at 100 C and -40 C, all at 1.60 V. Every case passed.
+       In dl_and2_x1 and dl_xor2_x1 the highest set node was 0.324 V against a switching
+       point of 0.816 V (fs, 100 C), and the least set margin 0.489 V (sf, 100 C). The least
+       set margin of c2_x1 was 0.598 V (sf, -40 C). Every reset node reached 1.600 V, at
+       worst 0.784 V above the switching point (fs, 100 C). The extracted netlists, and the
+       6 high stacks that no drawn cell has yet, are still to be run
+       (``brief:review:R1_writability``). The late and rails11 rows of the dualrail and
+       strong benches at ss and signoff logic at ss cover it too.
    * - R2
      - Driven to full VPWR, a level shifter whose pull-downs cannot flip from a 1.08 V
        input passes logic and arcs, with delays optimistic by ten times.
