@@ -1,0 +1,1 @@
+* run at tt, 1.8 V, 25 C

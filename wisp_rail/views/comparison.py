@@ -1,0 +1,281 @@
+"""doc/comparison.rst: transistor counts and dualrail figures beside the reference document's and the kit pair's."""
+
+import argparse
+import csv
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import library
+from ..benches import dualrail
+from ..schematic import Count, SchematicError, transistors
+from .datasheet import heading, table
+
+COMMAND = "python -m wisp_rail.views.comparison"
+DEFAULT_RUN = "build/signoff/wisp_rail"
+DOCUMENT = "Area and Speed Oriented Implementations of Asynchronous Logic Operating Under Strong Constraints"
+# the document's page "Comparison": transistors of a Direct-logic gate and of its DIMS equivalent, by inputs
+REFERENCE = {2: (22, 24), 3: (34, 64)}
+KIT_SPICE = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_PAIR = ("sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__or2_1")
+HEADER = ["row", "where", "value", "unit", "netlist"]
+NETLISTS = {"schematic": "schematic", "layout": "extracted"}
+STYLES = {"c2_x1": "Muller C-element", "dl_and2_x1": "Direct logic", "dl_xor2_x1": "Direct logic",
+          "kit_and2_or2": "kit, single-rail"}
+DECK_FIGURES = ("input_ramp_ps", "max_step_ps")
+FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class ComparisonError(ValueError):
+    pass
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ComparisonError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ComparisonError(f"{where}: {text!r} is not a number")
+    return value
+
+
+def read_values(path, names):
+    """{(row, where): (value, netlist)} of the named rows in a run's spec/values.csv."""
+    if not path.is_file():
+        raise ComparisonError(f"no {path}: run signoff first")
+    with open(path, newline="") as stream:
+        rows = list(csv.reader(stream))
+    if not rows or rows[0] != HEADER:
+        raise ComparisonError(f"{path}: the header is {rows[0] if rows else 'missing'}, not {HEADER}")
+    found = {}
+    for line, row in enumerate(rows[1:], 2):
+        if len(row) != len(HEADER):
+            raise ComparisonError(f"{path}:{line}: {len(row)} fields where the header names {len(HEADER)}")
+        name, where, value, _, netlist = row
+        if name not in names:
+            continue
+        if netlist not in NETLISTS:
+            raise ComparisonError(f"{path}:{line}: netlist {netlist!r}")
+        if (name, where) in found:
+            raise ComparisonError(f"{path}:{line}: {name} at {where} twice")
+        found[name, where] = (number(value, f"{path}:{line}"), netlist)
+    return found
+
+
+def read_figures(path, names=None):
+    """The name = number lines of a log, or those of the names given."""
+    if not path.is_file():
+        raise ComparisonError(f"no {path}")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match and (names is None or match[1].lower() in names):
+            found[match[1].lower()] = number(match[2], f"{path}: {match[1]}")
+    return found
+
+
+def conditions(path):
+    if not path.is_file():
+        raise ComparisonError(f"no {path}")
+    first = path.read_text(errors="replace").split("\n", 1)[0]
+    match = re.fullmatch(r"\* run at (\S+), (\S+) V, (\S+) C", first.strip())
+    if not match:
+        raise ComparisonError(f"{path}: the first line {first!r} names no corner")
+    return match[1], number(match[2], str(path)), number(match[3], str(path))
+
+
+def simulated(path, cell):
+    """schematic or layout: an extracted subcircuit carries its parasitic capacitors and resistors."""
+    if not path.is_file():
+        raise ComparisonError(f"no {path}")
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", path.read_text(errors="replace"))
+    if not match:
+        raise ComparisonError(f"{path} has no .subckt {cell}")
+    elements = [line.strip()[:1].lower() for line in match[0].splitlines()[1:-1]]
+    return "layout" if {"c", "r"} & set(elements) else "schematic"
+
+
+@dataclass
+class Corner:
+    run: Path
+    name: str
+    vdd: float
+    temp: float
+    netlists: dict
+    figures: dict
+    folder: Path
+
+    def figure(self, name):
+        if name not in self.figures:
+            raise ComparisonError(f"{self.folder / 'post.log'} has no {name}")
+        return self.figures[name]
+
+
+def rows(device):
+    return ["early", "late"] + ["rails11"] * bool(device.pairs)
+
+
+def cells():
+    return [device for device in dualrail.DEVICES if device.name in library.CELLS]
+
+
+def corners(run):
+    """Every corner of a run, its rows from spec/values.csv and its other figures from the bench's own files."""
+    run = Path(run)
+    names = {f"{device.name}_{kind}" for device in cells() for kind in rows(device)}
+    values = read_values(run / "spec" / "values.csv", names)
+    wheres = list(dict.fromkeys(where for _, where in values))
+    if not wheres:
+        raise ComparisonError(f"{run / 'spec' / 'values.csv'} holds no row of the dualrail bench")
+    found = []
+    for where in wheres:
+        folder = run / "spec" / "dualrail" / re.sub(r"[^\w.+-]", "_", where)
+        figures = read_figures(folder / "post.log") | read_figures(folder / "run.log", DECK_FIGURES)
+        name, vdd, temp = conditions(folder / "run.sp")
+        netlists = {device.name: simulated(folder / "cells.spice", device.name) for device in cells()}
+        netlists["kit_and2_or2"] = {simulated(folder / "cells.spice", cell) for cell in KIT_PAIR}
+        if len(netlists["kit_and2_or2"]) != 1:
+            raise ComparisonError(f"{folder / 'cells.spice'}: one cell of the kit pair is extracted and one is not")
+        netlists["kit_and2_or2"] = netlists["kit_and2_or2"].pop()
+        for device in cells():
+            for row in (f"{device.name}_{kind}" for kind in rows(device)):
+                if (row, where) not in values:
+                    raise ComparisonError(f"{run / 'spec' / 'values.csv'} has no {row} at {where}")
+                value, netlist = values[row, where]
+                if netlist != netlists[device.name]:
+                    raise ComparisonError(f"{run}: {row} at {where} is on the {netlist} netlist in values.csv, "
+                                          f"but {folder / 'cells.spice'} holds the {netlists[device.name]}")
+                if figures.get(row) != value:
+                    raise ComparisonError(f"{run}: {row} at {where} is {value:g} in values.csv but "
+                                          f"{figures.get(row)} in {folder / 'post.log'}")
+        found.append(Corner(run, name, vdd, temp, netlists, figures, folder))
+    return found
+
+
+def counts(root="."):
+    found = {}
+    for device in cells():
+        found[device.name] = transistors(Path(root) / "cells" / f"{device.name}.spice", device.name)
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise ComparisonError("PDK_ROOT is not set, so the kit pair can't be counted")
+    kit = Path(pdk) / "sky130A" / KIT_SPICE
+    parts = [transistors(kit, name) for name in KIT_PAIR]
+    found["kit_and2_or2"] = Count(sum(part.nfet for part in parts), sum(part.pfet for part in parts))
+    return found
+
+
+def label(name):
+    return "and2_1 plus or2_1" if name == "kit_and2_or2" else name
+
+
+def whole(value):
+    return f"{value:.0f}"
+
+
+def count_section(found):
+    lines = heading("Transistors", "-")
+    lines += [f"The library's cells are counted in their schematics (``cells/NAME.spice``) and the kit pair in the kit's "
+              f"``{KIT_SPICE}``. The document's counts are those of its page \"Comparison\" at two inputs.", ""]
+    body = []
+    for device in dualrail.DEVICES:
+        count = found[device.name]
+        inputs = f"{len(device.groups)} pairs" if device.pairs else f"{len(device.groups)} single-rail"
+        direct, dims = REFERENCE[2] if device.name.startswith("dl_") else ("", "")
+        body.append([label(device.name), STYLES[device.name], inputs, str(count.nfet), str(count.pfet),
+                     str(count.total), str(direct), str(dims)])
+    lines += table(["Circuit", "Style", "Inputs", "nFETs", "pFETs", "Transistors", "Document, Direct logic",
+                    "Document, DIMS"], body, [14, 14, 10, 7, 7, 10, 12, 12])
+    direct, dims = REFERENCE[3]
+    lines += [f"At three inputs the document gives {direct} transistors for Direct logic against {dims} for DIMS. "
+              "No three-input cell is in the dualrail bench. The document's delays are in a unit that its "
+              "slides do not state, so they are not set beside ours.", ""]
+    return lines
+
+
+def corner_section(corner):
+    lines = heading(f"Figures at {corner.name} ({corner.vdd:.2f} V, {corner.temp:g} C)", "-")
+    lines += [f"From the run in ``{corner.run}``: the rows early, late and "
+              f"both rails high of the library's cells from its ``spec/values.csv``, the other figures from "
+              f"``{corner.folder.relative_to(corner.run)}/post.log``. The inputs reached the cell pins with "
+              f"a slew of up to {corner.figure('input_slew_ps'):.0f} ps (20 % to 80 %) from ramps of "
+              f"{corner.figure('input_ramp_ps'):.0f} ps, and the time step was at most "
+              f"{corner.figure('max_step_ps'):.0f} ps.", ""]
+    plans = dualrail.plans()
+    body = []
+    for device in dualrail.DEVICES:
+        name = device.name
+        rails = whole(corner.figure(f"{name}_rails11")) if device.pairs else ""
+        body.append([label(name), NETLISTS[corner.netlists[name]], f"{corner.figure(f'{name}_set_ps'):.1f}",
+                     f"{corner.figure(f'{name}_return_ps'):.1f}", f"{corner.figure(f'{name}_cycle_ps'):.1f}",
+                     str(len(plans[name])), whole(corner.figure(f"{name}_early")),
+                     whole(corner.figure(f"{name}_late")), rails])
+    return lines + table(["Circuit", "Netlist", "Codeword delay (ps)", "Return delay (ps)", "Cycle (ps)", "Sequences",
+                          "Early", "Late", "Both rails high (samples)"], body, [14, 9, 10, 10, 10, 9, 7, 7, 10])
+
+
+def page(runs, root="."):
+    if not runs:
+        raise ComparisonError("no run given")
+    every = [corner for run in runs for corner in corners(run)]
+    try:
+        found = counts(root)
+    except SchematicError as error:
+        raise ComparisonError(str(error)) from error
+    sources = " ".join(f"--run {run}" for run in runs)
+    lines = [f".. written by `{COMMAND} {sources}` from the runs' spec/values.csv and dualrail logs and from the "
+             "schematics; edit those, not this", ""]
+    lines += heading("Comparison", "=")
+    lines += [
+        "The Direct-logic cells build each output rail as one generalized C-element, set by the minterms of that "
+        "rail and reset once every input is back at the spacer. This page sets their transistor counts and the "
+        f"figures of the dualrail bench beside the counts of *{DOCUMENT}* (page \"Comparison\") and beside the kit's "
+        "single-rail pair, in which sky130_fd_sc_hd__and2_1 drives Y1 and sky130_fd_sc_hd__or2_1 drives Y0. "
+        "The counts are compared and are not pass marks.", ""]
+    plain = [label(device.name) for device in dualrail.DEVICES
+             if any(corner.netlists[device.name] == "schematic" for corner in every)]
+    if plain:
+        lines += [f"Note that the figures of {', '.join(plain)} below were simulated on schematics, not on extracted "
+                  "layouts, so they are not sign-off figures.", ""]
+    lines += count_section(found)
+
+    lines += heading("Bench", "-")
+    lines += [
+        "The dualrail bench (``benches/dualrail.sp``) takes every cell through every codeword, every order of "
+        "arrival and every order of return, from the spacer and back. Each input is driven through a "
+        "sky130_fd_sc_hd__buf_1, and each output rail drives four sky130_fd_sc_hd__inv_1 inputs. A delay is "
+        "taken from the last input's 50 % crossing to the 50 % crossing of the output rail. The cycle is the "
+        "worst codeword delay plus the worst return delay, which is the part of the four-phase cycle that the "
+        "gate itself adds.", "",
+        "A sequence is early where an output rail rises through 10 % of VPWR before the last input arrives, and "
+        "late where a high rail falls through 90 % of VPWR before the last input returns. Both rails high counts "
+        "the simulator's samples at which both rails of an output pair are above half of VPWR. The kit pair is "
+        "not delay-insensitive. Its or2_1 rail rises as soon as one pair holds a 0 and, where only one pair does, "
+        "falls as soon as that pair returns. Its and2_1 rail falls on the first input to return. Its early and "
+        "late counts are therefore not zero, and its delays from the last input can be negative.", ""]
+    for corner in every:
+        lines += corner_section(corner)
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=f"{COMMAND}")
+    parser.add_argument("--run", action="append", help=f"a signoff run's folder, once per run (default {DEFAULT_RUN})")
+    parser.add_argument("--to", default="doc/comparison.rst")
+    args = parser.parse_args(argv)
+    try:
+        text = page(args.run or [DEFAULT_RUN])
+    except ComparisonError as error:
+        print(f"comparison failed: {error}", file=sys.stderr)
+        return 1
+    Path(args.to).write_text(text)
+    print(f"wrote {args.to}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
