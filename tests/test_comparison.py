@@ -43,7 +43,10 @@ def test_kit_pair_count_by_hand(at_root):
 def test_page_names_its_run(at_root, run):
     text = comparison.page([run])
     assert text.startswith(".. written by `python -m wisp_rail.views.comparison --run ")
-    assert f"From the run in ``{run}``: " in text
+    assert f"From the ``signoff sim`` in ``{run}``: " in text
+    assert "The figures below come from ``signoff sim``, which is not a sign-off." in text
+    (run / "report.json").write_text("{}")
+    assert f"From the ``signoff run`` in ``{run}``: " in comparison.page([run])
     assert ("the figures of c2_x1, dl_and2_x1, dl_xor2_x1, and2_1 plus or2_1 below were simulated on schematics"
             in text)
     assert "Figures at tt (1.80 V, 25 C)" in text

@@ -115,6 +115,11 @@ class Corner:
         return self.figures[name]
 
 
+def command(run):
+    """signoff run leaves its report.json in the folder, and signoff sim does not."""
+    return "signoff run" if (Path(run) / "report.json").is_file() else "signoff sim"
+
+
 def rows(device):
     return ["early", "late"] + ["rails11"] * bool(device.pairs)
 
@@ -199,7 +204,7 @@ def count_section(found):
 
 def corner_section(corner):
     lines = heading(f"Figures at {corner.name} ({corner.vdd:.2f} V, {corner.temp:g} C)", "-")
-    lines += [f"From the run in ``{corner.run}``: the rows early, late and "
+    lines += [f"From the ``{command(corner.run)}`` in ``{corner.run}``: the rows early, late and "
               f"both rails high of the library's cells from its ``spec/values.csv``, the other figures from "
               f"``{corner.folder.relative_to(corner.run)}/post.log``. The inputs reached the cell pins with "
               f"a slew of up to {corner.figure('input_slew_ps'):.0f} ps (20 % to 80 %) from ramps of "
@@ -241,6 +246,10 @@ def page(runs, root="."):
     if plain:
         lines += [f"Note that the figures of {', '.join(plain)} below were simulated on schematics, not on extracted "
                   "layouts, so they are not sign-off figures.", ""]
+    simulated_only = [run for run in runs if command(run) == "signoff sim"]
+    if simulated_only:
+        which = "The" if len(simulated_only) == len(runs) else "Some"
+        lines += [f"{which} figures below come from ``signoff sim``, which is not a sign-off.", ""]
     lines += count_section(found)
 
     lines += heading("Bench", "-")
