@@ -1,0 +1,179 @@
+.. written by `python -m wisp_rail.views.comparison --run build/signoff/dualrail_schematic` from the runs' spec/values.csv and dualrail logs and from the schematics; edit those, not this
+
+Comparison
+==========
+
+The Direct-logic cells build each output rail as one generalized C-element, set by the minterms of that rail and reset once every input is back at the spacer. This page sets their transistor counts and the figures of the dualrail bench beside the counts of *Area and Speed Oriented Implementations of Asynchronous Logic Operating Under Strong Constraints* (page "Comparison") and beside the kit's single-rail pair, in which sky130_fd_sc_hd__and2_1 drives Y1 and sky130_fd_sc_hd__or2_1 drives Y0. The counts are compared and are not pass marks.
+
+Note that the figures of c2_x1, dl_and2_x1, dl_xor2_x1, and2_1 plus or2_1 below were simulated on schematics, not on extracted layouts, so they are not sign-off figures.
+
+The figures below come from ``signoff sim``, which is not a sign-off.
+
+Transistors
+-----------
+
+The library's cells are counted in their schematics (``cells/NAME.spice``) and the kit pair in the kit's ``libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice``. The document's counts are those of its page "Comparison" at two inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 10 7 7 10 12 12
+
+   * - Circuit
+     - Style
+     - Inputs
+     - nFETs
+     - pFETs
+     - Transistors
+     - Document, Direct logic
+     - Document, DIMS
+   * - c2_x1
+     - Muller C-element
+     - 2 single-rail
+     - 6
+     - 6
+     - 12
+     -
+     -
+   * - dl_and2_x1
+     - Direct logic
+     - 2 pairs
+     - 14
+     - 12
+     - 26
+     - 22
+     - 24
+   * - dl_xor2_x1
+     - Direct logic
+     - 2 pairs
+     - 14
+     - 12
+     - 26
+     - 22
+     - 24
+   * - and2_1 plus or2_1
+     - kit, single-rail
+     - 2 pairs
+     - 6
+     - 6
+     - 12
+     -
+     -
+
+At three inputs the document gives 34 transistors for Direct logic against 64 for DIMS. No three-input cell is in the dualrail bench. The document's delays are in a unit that its slides do not state, so they are not set beside ours.
+
+Bench
+-----
+
+The dualrail bench (``benches/dualrail.sp``) takes every cell through every codeword, every order of arrival and every order of return, from the spacer and back. Each input is driven through a sky130_fd_sc_hd__buf_1, and each output rail drives four sky130_fd_sc_hd__inv_1 inputs. A delay is taken from the last input's 50 % crossing to the 50 % crossing of the output rail. The cycle is the worst codeword delay plus the worst return delay, which is the part of the four-phase cycle that the gate itself adds.
+
+A sequence is early where an output rail rises through 10 % of VPWR before the last input arrives, and late where a high rail falls through 90 % of VPWR before the last input returns. Both rails high counts the simulator's samples at which both rails of an output pair are above half of VPWR. The kit pair is not delay-insensitive. Its or2_1 rail rises as soon as one pair holds a 0 and, where only one pair does, falls as soon as that pair returns. Its and2_1 rail falls on the first input to return. Its early and late counts are therefore not zero, and its delays from the last input can be negative.
+
+Figures at tt (1.80 V, 25 C)
+----------------------------
+
+From the ``signoff sim`` in ``build/signoff/dualrail_schematic``: the rows early, late and both rails high of the library's cells from its ``spec/values.csv``, the other figures from ``spec/dualrail/tt/post.log``. The inputs reached the cell pins with a slew of up to 50 ps (20 % to 80 %) from ramps of 100 ps, and the time step was at most 10 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 9 10 10 10 9 7 7 10
+
+   * - Circuit
+     - Netlist
+     - Codeword delay (ps)
+     - Return delay (ps)
+     - Cycle (ps)
+     - Sequences
+     - Early
+     - Late
+     - Both rails high (samples)
+   * - c2_x1
+     - schematic
+     - 136.1
+     - 157.3
+     - 293.4
+     - 4
+     - 0
+     - 0
+     -
+   * - dl_and2_x1
+     - schematic
+     - 156.4
+     - 276.7
+     - 433.1
+     - 16
+     - 0
+     - 0
+     - 0
+   * - dl_xor2_x1
+     - schematic
+     - 154.2
+     - 266.9
+     - 421.1
+     - 16
+     - 0
+     - 0
+     - 0
+   * - and2_1 plus or2_1
+     - schematic
+     - 128.2
+     - 194.4
+     - 322.6
+     - 16
+     - 8
+     - 8
+     - 0
+
+Figures at ss (1.60 V, 100 C)
+-----------------------------
+
+From the ``signoff sim`` in ``build/signoff/dualrail_schematic``: the rows early, late and both rails high of the library's cells from its ``spec/values.csv``, the other figures from ``spec/dualrail/ss/post.log``. The inputs reached the cell pins with a slew of up to 68 ps (20 % to 80 %) from ramps of 100 ps, and the time step was at most 10 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 9 10 10 10 9 7 7 10
+
+   * - Circuit
+     - Netlist
+     - Codeword delay (ps)
+     - Return delay (ps)
+     - Cycle (ps)
+     - Sequences
+     - Early
+     - Late
+     - Both rails high (samples)
+   * - c2_x1
+     - schematic
+     - 190.4
+     - 229.3
+     - 419.7
+     - 4
+     - 0
+     - 0
+     -
+   * - dl_and2_x1
+     - schematic
+     - 228.4
+     - 406.4
+     - 634.8
+     - 16
+     - 0
+     - 0
+     - 0
+   * - dl_xor2_x1
+     - schematic
+     - 224.7
+     - 391.1
+     - 615.8
+     - 16
+     - 0
+     - 0
+     - 0
+   * - and2_1 plus or2_1
+     - schematic
+     - 190.9
+     - 325.5
+     - 516.4
+     - 16
+     - 8
+     - 8
+     - 0
