@@ -63,18 +63,34 @@ def extracted(run, cell):
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_page_with_one_cell_extracted(at_root, run):
-    extracted(run, "c2_x1")
-    for kind in ("early", "late"):
-        rewrite(run / "spec" / "values.csv", f"c2_x1_{kind},tt,0.0,sequences,schematic", f"c2_x1_{kind},tt,0.0,sequences,layout")
+def test_page_with_some_cells_extracted(at_root, run):
+    for cell in ("c2_x1", "sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__or2_1"):
+        extracted(run, cell)
     text = comparison.page([run])
     assert "   * - c2_x1\n     - extracted\n     - 136.1" in text
-    assert "the figures of dl_and2_x1, dl_xor2_x1, and2_1 plus or2_1 below were simulated on schematics" in text
+    assert "   * - and2_1 plus or2_1\n     - extracted\n" in text
+    assert "the figures of dl_and2_x1, dl_xor2_x1 below were simulated on schematics" in text
+
+
+def test_every_cell_extracted(at_root, run):
+    for cell in ("c2_x1", "dl_and2_x1", "dl_xor2_x1", "sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__or2_1"):
+        extracted(run, cell)
+    path = run / "spec" / "values.csv"
+    path.write_text(path.read_text().replace(",schematic", ",layout"))
+    text = comparison.page([run])
+    assert "simulated on schematics" not in text
 
 
 def test_netlist_that_disagrees_with_values_fails(at_root, run):
-    extracted(run, "dl_and2_x1")
+    for cell in ("c2_x1", "dl_and2_x1", "dl_xor2_x1", "sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__or2_1"):
+        extracted(run, cell)
     with pytest.raises(comparison.ComparisonError, match="on the schematic netlist in values.csv"):
+        comparison.page([run])
+
+
+def test_layout_in_values_with_a_schematic_cell_fails(at_root, run):
+    rewrite(run / "spec" / "values.csv", "c2_x1_early,tt,0.0,sequences,schematic", "c2_x1_early,tt,0.0,sequences,layout")
+    with pytest.raises(comparison.ComparisonError, match="on the layout netlist in values.csv"):
         comparison.page([run])
 
 

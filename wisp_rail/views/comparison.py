@@ -146,14 +146,17 @@ def corners(run):
         if len(netlists["kit_and2_or2"]) != 1:
             raise ComparisonError(f"{folder / 'cells.spice'}: one cell of the kit pair is extracted and one is not")
         netlists["kit_and2_or2"] = netlists["kit_and2_or2"].pop()
+        # values.csv marks every row of a session schematic where any of its cells is one
+        session = "schematic" if "schematic" in netlists.values() else "layout"
         for device in cells():
             for row in (f"{device.name}_{kind}" for kind in rows(device)):
                 if (row, where) not in values:
                     raise ComparisonError(f"{run / 'spec' / 'values.csv'} has no {row} at {where}")
                 value, netlist = values[row, where]
-                if netlist != netlists[device.name]:
-                    raise ComparisonError(f"{run}: {row} at {where} is on the {netlist} netlist in values.csv, "
-                                          f"but {folder / 'cells.spice'} holds the {netlists[device.name]}")
+                if netlist != session:
+                    raise ComparisonError(f"{run}: {row} at {where} is on the {netlist} netlist in values.csv, but "
+                                          f"{folder / 'cells.spice'} holds {'no' if session == 'layout' else 'a'} "
+                                          "schematic")
                 if figures.get(row) != value:
                     raise ComparisonError(f"{run}: {row} at {where} is {value:g} in values.csv but "
                                           f"{figures.get(row)} in {folder / 'post.log'}")
