@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/wisp_rail.toml
 TIMING := lib/wisp_rail__tt_025C_1v80.lib
 
-.PHONY: all install layout lef extract liberty verilog datasheet block check test signoff views clean
+.PHONY: all install layout lef extract liberty verilog datasheet block check test signoff writability comparison views clean
 
 all: install layout lef extract liberty verilog datasheet block
 
@@ -43,13 +43,21 @@ block: layout
 		WORK_HOME=$(CURDIR)/$(BLOCK) > $(BLOCK)/flow.txt 2>&1 || { tail -40 $(BLOCK)/flow.txt; exit 1; }
 	tail -25 $(BLOCK)/flow.txt
 
-check: test signoff
+check: test writability signoff comparison
+
+# set and reset networks against the hold devices, on the extracted netlists; a miss is reported, not fatal
+writability: extract
+	$(PYTHON) -m wisp_rail.characterise.writability --netlists build/extracted/{cell}.spice
 
 test: install
 	$(PYTHON) -m pytest -q
 
 signoff:
 	signoff run $(CONFIG)
+
+# transistor counts and dualrail figures of the run just made, beside the reference counts and the kit pair
+comparison: install
+	$(PYTHON) -m wisp_rail.views.comparison --to build/doc/comparison.rst
 
 # copy the views just built over the committed ones, after a change to a cell or the library
 views: lef liberty
