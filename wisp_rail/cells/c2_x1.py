@@ -12,12 +12,11 @@ from n to the output inverter run on met1 tracks 0.85 and 1.53, which leaves
 track 1.19 free over the A and B pins.
 """
 
-from ..frame import HEIGHT, LI1_RAIL_WIDTH, NWELL_Y, PIN_PITCH_Y, PIN_Y0, check, diff_keepout, frame, p_ceiling, width
-from ..geometry import Box
-from ..pcells import Region, fet, via
+from ..frame import check, diff_keepout, frame, p_ceiling, width
+from ..pcells import Region, fet
 from ..pcells.fet import end_length
-from ..rules import GRID, rule, snap
-from . import pins
+from ..rules import rule, snap
+from . import parts, pins
 
 NAME = "c2_x1"
 COLUMNS = 8
@@ -32,24 +31,16 @@ def draw():
     endcap = rule("poly.endcap")
     poly_reach = rule("licon.poly_enclosure")
     beside = rule("licon.gate_space")
-    rail = LI1_RAIL_WIDTH / 2
     drawing = frame(COLUMNS)
     right = width(COLUMNS)
 
     # heights: two licon levels in each diffusion, one in the gate band
-    n_bottom = snap(rule("poly.space") / 2 + endcap)
-    low = snap(rail + li_gap)
-    n_low = snap(n_bottom + rule("licon.diff_enclosure"))
-    n_high = snap(low + size + li_gap + li_reach)
-    n_top = snap(n_high + size + rule("licon.diff_enclosure"))
-    band = snap(n_top + rule("licon.poly_to_diff"))
-    p_bottom = snap(max(band + size + rule("licon.poly_to_pdiff"), NWELL_Y[0] + rule("nwell.pdiff_enclosure")))
-    p_low = snap(p_bottom + rule("licon.diff_enclosure"))
-    p_high = snap(p_low + size + li_gap)
-    p_top = snap(p_high + size + rule("licon.diff_enclosure"))
+    heights = parts.rows()
+    n_bottom, low, n_low, n_high, n_top = heights.n_bottom, heights.low, heights.n_low, heights.n_high, heights.n_top
+    band, p_bottom, p_low, p_high, p_top = heights.band, heights.p_bottom, heights.p_low, heights.p_high, heights.p_top
     inverter_top = p_ceiling()
     y_low = snap(low + li_reach)
-    track_low, track_mid, track_high = (snap(PIN_Y0 + k * PIN_PITCH_Y) for k in (2, 3, 4))
+    track_low, track_mid, track_high = (parts.track(k) for k in (2, 3, 4))
 
     # gate centres, left to right
     left = diff_keepout()
@@ -106,12 +97,6 @@ def draw():
     for x in g:
         drawing.rect("poly", x - half, n_top + endcap, x + half, p_bottom - endcap)
 
-    poly_one_way = rule("licon.poly_enclosure_one_way")
-
-    def gate_pad(x):
-        drawing.rect("poly", x - size / 2 - poly_reach, band - poly_one_way, x + size / 2 + poly_reach, band + size + poly_one_way)
-        return drawing.rect("licon", x - size / 2, band, x + size / 2, band + size)
-
     # poly: the A gates meet over the band, the B gates above the p network
     drawing.rect("poly", g[2] - half, band - poly_reach, g[3] + half, band + size + poly_reach)
     a_licon = drawing.rect("licon", a_x - size / 2, band, a_x + size / 2, band + size)
@@ -119,9 +104,7 @@ def draw():
     for x in (g[1], g[4]):
         drawing.rect("poly", x - half, p_top, x + half, bar + gate_length)
     drawing.rect("poly", g[1] - half, bar, g[4] + half, bar + gate_length)
-    y_licon, b_licon, n_licon = gate_pad(g[0]), gate_pad(g[4]), gate_pad(g[5])
-    npc = rule("npc.poly_licon_enclosure")
-    drawing.rect("npc", 0, band - npc, right, band + size + npc)
+    y_licon, b_licon, n_licon = (parts.gate_pad(drawing, x, band) for x in (g[0], g[4], g[5]))
 
     # li1: h low past n, up over s, high past VGND
     first = snap(g[0] - half - beside - size / 2)
@@ -138,8 +121,8 @@ def draw():
 
     # li1: rail contacts
     for x in (a_x, rail_x):
-        drawing.rect("li1", x - size / 2 - li_reach, -rail, x + size / 2 + li_reach, n_low + size)
-        drawing.rect("li1", x - size / 2 - li_reach, p_high, x + size / 2 + li_reach, HEIGHT + rail)
+        parts.ground_contact(drawing, x, n_low + size)
+        parts.supply_contact(drawing, x, p_high)
 
     # li1: n from its n contact up to its p contact
     drawing.rect("li1", n_x - size / 2, n_high - li_reach, n_x + size / 2, p_low + size)
@@ -151,28 +134,16 @@ def draw():
     # li1: gate pads
     mcon = rule("mcon.size")
     pad_y = drawing.rect("li1", y_licon.x0, snap(track_low - mcon / 2), y_licon.x1, band + size + li_reach)
-    # input pins: over the gate contact, and an mcon's room on the nearest grid column and track 1.19
-    def input_pin(licon):
-        column = pins.nearest_column(licon.cx, COLUMNS)
-        return drawing.rect("li1", snap(min(licon.x0 - li_reach, column - mcon / 2)), band,
-                            snap(max(licon.x1 + li_reach, column + mcon / 2)), snap(max(band + size, track_mid + mcon / 2)))
 
-    a_pin, b_pin = input_pin(a_licon), input_pin(b_licon)
+    # input pins: over the gate contact, and an mcon's room on the nearest grid column and track 1.19
+    a_pin, b_pin = (pins.gate_pin(drawing, licon, COLUMNS, track_mid) for licon in (a_licon, b_licon))
     pad_n = drawing.rect("li1", n_licon.x0, band - li_reach, n_licon.x1, snap(track_high + mcon / 2 + rule("met1.mcon_enclosure")))
 
-    # met1: Y back to its gate, n on to the inverter
-    for track, (xa, xb) in ((track_low, (pad_y.cx, out_x)), (track_high, (n_x, pad_n.cx))):
-        ends = []
-        for x in (xa, xb):
-            # a box taller than wide stands the pad upright, off the track, so track 1.19 stays free
-            stack = via("li1", "met1", Box(snap(x - mcon / 2), snap(track - mcon / 2 - GRID), snap(x + mcon / 2), snap(track + mcon / 2 + GRID)))
-            drawing.add(stack)
-            ends.append(stack.extent("met1"))
-        half_wire = rule("met1.width") / 2
-        drawing.rect("met1", ends[0].x0, snap(track - half_wire), ends[1].x1, snap(track + half_wire))
+    # met1: Y back to its gate, n on to the inverter, which leaves track 1.19 free
+    parts.met1_wire(drawing, track_low, (pad_y.cx, out_x))
+    parts.met1_wire(drawing, track_high, (n_x, pad_n.cx))
 
-    # lvt implant over the n side
-    drawing.rect("lvtn", 0, 0, right, snap(n_top + rule("lvtn.gate_enclosure")))
+    parts.implants(drawing, COLUMNS, heights)
 
     pins.signal(drawing, "A", a_pin, COLUMNS)
     pins.signal(drawing, "B", b_pin, COLUMNS)

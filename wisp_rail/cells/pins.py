@@ -1,5 +1,5 @@
 from ..frame import PIN_PITCH_X, PIN_X0, pin_points
-from ..rules import snap
+from ..rules import rule, snap
 
 
 class PinError(ValueError):
@@ -31,3 +31,11 @@ def aligned(least, reach, columns):
         if column + reach >= least - 1e-9:
             return snap(max(least, column - reach))
     raise PinError(f"no pin grid column lies right of {least} um in {columns} columns")
+
+
+def gate_pin(drawing, licon, columns, y):
+    """li1 over a gate contact, widened to an mcon's room on the nearest pin column and raised to y."""
+    half, reach = rule("mcon.size") / 2, rule("li1.licon_enclosure_one_way")
+    column = nearest_column(licon.cx, columns)
+    return drawing.rect("li1", snap(min(licon.x0 - reach, column - half)), licon.y0,
+                        snap(max(licon.x1 + reach, column + half)), snap(max(licon.y1, y + half)))

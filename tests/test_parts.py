@@ -1,0 +1,74 @@
+import hashlib
+
+import pytest
+
+from wisp_rail.cells import DRAWN, parts, pins
+from wisp_rail.geometry import Box, Drawing
+from wisp_rail.rules import rule
+
+# sha256 of c2_x1's sorted shapes and labels; its committed LEF and Liberty were made from this drawing
+C2_X1_DIGEST = "6734eea273fd86400a8909de031e35b1d2ee4447352869c8d9afab6d23fc3f5c"
+
+
+def digest(drawing):
+    shapes = sorted(f"{layer} {b.x0:.3f} {b.y0:.3f} {b.x1:.3f} {b.y1:.3f}" for layer, boxes in drawing.shapes.items() for b in boxes)
+    labels = sorted(f"{label.layer} {label.text} {label.x:.3f} {label.y:.3f}" for label in drawing.labels)
+    return hashlib.sha256("\n".join(shapes + labels).encode()).hexdigest()
+
+
+def test_c2_x1_unchanged():
+    assert digest(DRAWN["c2_x1"].draw()) == C2_X1_DIGEST
+
+
+def test_rows():
+    rows = parts.rows()
+    assert (rows.n_bottom, rows.n_top, rows.band, rows.p_bottom, rows.p_top) == (0.235, 0.885, 1.075, 1.485, 2.075)
+    assert rows.n_width == 0.65 and rows.p_width == 0.59
+    assert rows.band - rows.n_top == pytest.approx(rule("licon.poly_to_diff"))
+    assert rows.p_bottom - rows.band - rule("licon.size") >= rule("licon.poly_to_pdiff") - 1e-9
+    assert rows.n_high - rows.low - rule("licon.size") == pytest.approx(rule("li1.space") + rule("li1.licon_enclosure_one_way"))
+
+
+def test_track():
+    assert [parts.track(k) for k in range(1, 7)] == [0.51, 0.85, 1.19, 1.53, 1.87, 2.21]
+
+
+def test_gate_pad():
+    drawing = Drawing()
+    licon = parts.gate_pad(drawing, 1.0, 1.075)
+    assert licon == Box(0.915, 1.075, 1.085, 1.245)
+    assert drawing.on("poly") == [Box(0.865, 0.995, 1.135, 1.325)]
+
+
+def test_upright_via_pad_is_taller_than_wide():
+    # 0.23 by 0.29 um around the mcon, then taller to the met1 area
+    drawing = Drawing()
+    pad = parts.upright_via(drawing, 1.0, 0.85)
+    assert (pad.width, pad.height) == (0.23, 0.37)
+    assert pad.width * pad.height >= rule("met1.area")
+    assert len(drawing.on("mcon")) == 1
+
+
+@pytest.mark.parametrize("xs", [(0.5, 2.0), (2.0, 0.5), (1.2, 0.5, 2.0)])
+def test_met1_wire_spans_every_via(xs):
+    drawing = Drawing()
+    wire = parts.met1_wire(drawing, 1.53, xs)
+    assert len(drawing.on("mcon")) == len(xs)
+    assert wire.x0 == min(xs) - 0.115 and wire.x1 == max(xs) + 0.115
+    assert wire.height == rule("met1.width")
+
+
+def test_rail_contacts_reach_the_rails():
+    drawing = Drawing()
+    ground = parts.ground_contact(drawing, 0.5, 0.445)
+    supply = parts.supply_contact(drawing, 0.5, 1.865)
+    assert ground == Box(0.335, -0.085, 0.665, 0.445)
+    assert supply == Box(0.335, 1.865, 0.665, 2.805)
+
+
+def test_gate_pin_reaches_the_track():
+    drawing = Drawing()
+    licon = Box(1.0, 1.075, 1.17, 1.245)
+    pin = pins.gate_pin(drawing, licon, 4, 1.19)
+    assert pin == Box(0.92, 1.075, 1.25, 1.275)
+    assert pins.signal(drawing, "A", pin, 4) == (1.15, 1.19)

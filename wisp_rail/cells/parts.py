@@ -1,0 +1,98 @@
+"""Pieces that the drawn slices share: row heights, gate pads, met1 wires, rail contacts and implants."""
+
+from dataclasses import dataclass
+
+from ..frame import HEIGHT, LI1_RAIL_WIDTH, NWELL_Y, PIN_PITCH_Y, PIN_Y0, width
+from ..geometry import Box
+from ..pcells import via
+from ..rules import GRID, rule, snap
+
+
+@dataclass(frozen=True)
+class Rows:
+    """Heights of a slice's two diffusions, each with a low and a high licon level, and the gate band between."""
+
+    n_bottom: float
+    low: float
+    n_low: float
+    n_high: float
+    n_top: float
+    band: float
+    p_bottom: float
+    p_low: float
+    p_high: float
+    p_top: float
+
+    @property
+    def n_width(self):
+        return snap(self.n_top - self.n_bottom)
+
+    @property
+    def p_width(self):
+        return snap(self.p_top - self.p_bottom)
+
+
+def rows():
+    size, li_gap = rule("licon.size"), rule("li1.space")
+    enclosure = rule("licon.diff_enclosure")
+
+    # n: poly end caps stay half a poly space inside the slice; the low level clears the li1 rail
+    n_bottom = snap(rule("poly.space") / 2 + rule("poly.endcap"))
+    low = snap(LI1_RAIL_WIDTH / 2 + li_gap)
+    n_low = snap(n_bottom + enclosure)
+    n_high = snap(low + size + li_gap + rule("li1.licon_enclosure_one_way"))
+    n_top = snap(n_high + size + enclosure)
+
+    # one row of gate contacts, then p as low as the n-well allows
+    band = snap(n_top + rule("licon.poly_to_diff"))
+    p_bottom = snap(max(band + size + rule("licon.poly_to_pdiff"), NWELL_Y[0] + rule("nwell.pdiff_enclosure")))
+    p_low = snap(p_bottom + enclosure)
+    p_high = snap(p_low + size + li_gap)
+    p_top = snap(p_high + size + enclosure)
+    return Rows(n_bottom, low, n_low, n_high, n_top, band, p_bottom, p_low, p_high, p_top)
+
+
+def track(index):
+    """Height of row index of the pin grid, where a met1 track runs: 1 for 0.51 um up to 6 for 2.21 um."""
+    return snap(PIN_Y0 + PIN_PITCH_Y * index)
+
+
+def gate_pad(drawing, x, band):
+    """A poly pad with its licon in the gate band, centred on x."""
+    size = rule("licon.size")
+    reach, one_way = rule("licon.poly_enclosure"), rule("licon.poly_enclosure_one_way")
+    drawing.rect("poly", x - size / 2 - reach, band - one_way, x + size / 2 + reach, band + size + one_way)
+    return drawing.rect("licon", x - size / 2, band, x + size / 2, band + size)
+
+
+def upright_via(drawing, x, y):
+    """An mcon at (x, y) whose met1 pad stands taller than wide, which keeps the pad off the next track."""
+    half = rule("mcon.size") / 2
+    stack = via("li1", "met1", Box(snap(x - half), snap(y - half - GRID), snap(x + half), snap(y + half + GRID)))
+    drawing.add(stack)
+    return stack.extent("met1")
+
+
+def met1_wire(drawing, y, xs):
+    """A met1 wire along y joining an upright via at each x; li1 must lie under each via."""
+    ends = [upright_via(drawing, x, y) for x in sorted(xs)]
+    half = rule("met1.width") / 2
+    return drawing.rect("met1", ends[0].x0, snap(y - half), ends[-1].x1, snap(y + half))
+
+
+def ground_contact(drawing, x, top):
+    """li1 from the ground rail up to top, one licon wide about x with the li1 reach each side."""
+    half = rule("licon.size") / 2 + rule("li1.licon_enclosure_one_way")
+    return drawing.rect("li1", x - half, -LI1_RAIL_WIDTH / 2, x + half, top)
+
+
+def supply_contact(drawing, x, bottom):
+    half = rule("licon.size") / 2 + rule("li1.licon_enclosure_one_way")
+    return drawing.rect("li1", x - half, bottom, x + half, HEIGHT + LI1_RAIL_WIDTH / 2)
+
+
+def implants(drawing, columns, rows):
+    """NPC along the gate band and LVTN over the n side."""
+    right, npc = width(columns), rule("npc.poly_licon_enclosure")
+    drawing.rect("npc", 0, rows.band - npc, right, rows.band + rule("licon.size") + npc)
+    drawing.rect("lvtn", 0, 0, right, snap(rows.n_top + rule("lvtn.gate_enclosure")))
