@@ -1,9 +1,10 @@
 """Pieces that the drawn slices share: row heights, gate pads, met1 wires, rail contacts and implants."""
 
+import math
 from dataclasses import dataclass
 
 from ..frame import HEIGHT, LI1_RAIL_WIDTH, NWELL_Y, PIN_PITCH_Y, PIN_Y0, width
-from ..geometry import Box
+from ..geometry import Box, Drawing
 from ..pcells import via
 from ..rules import GRID, rule, snap
 
@@ -73,9 +74,26 @@ def upright_via(drawing, x, y):
     return stack.extent("met1")
 
 
-def met1_wire(drawing, y, xs):
-    """A met1 wire along y joining an upright via at each x; li1 must lie under each via."""
-    ends = [upright_via(drawing, x, y) for x in sorted(xs)]
+def flat_via(drawing, x, y):
+    """An mcon at (x, y) whose met1 pad lies along the track, which leaves the tracks above and below free."""
+    half = rule("mcon.size") / 2
+    stack = via("li1", "met1", Box(snap(x - half - GRID), snap(y - half), snap(x + half + GRID), snap(y + half)))
+    drawing.add(stack)
+    return stack.extent("met1")
+
+
+def via_step():
+    """Least distance between the centres of two flat vias of different nets on neighbouring tracks."""
+    pad = flat_via(Drawing(), 0, 0)
+    rise = PIN_PITCH_Y - pad.height
+    across = math.sqrt(max(0.0, rule("met1.space") ** 2 - rise ** 2))
+    return snap(math.ceil((pad.width + across) / GRID - 1e-6) * GRID)
+
+
+def met1_wire(drawing, y, xs, upright=True):
+    """A met1 wire along y joining a via at each x; li1 must lie under each via."""
+    place = upright_via if upright else flat_via
+    ends = [place(drawing, x, y) for x in sorted(xs)]
     half = rule("met1.width") / 2
     return drawing.rect("met1", ends[0].x0, snap(y - half), ends[-1].x1, snap(y + half))
 
