@@ -21,14 +21,14 @@ XMN11 h B0 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XMN12 h B1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 
 * reset, one stack of every input per rail
-XMP1 n1 A0 p1a VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
-XMP2 p1a A1 p1b VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
-XMP3 p1b B0 p1c VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
-XMP4 p1c B1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
-XMP5 n0 A0 p0a VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
-XMP6 p0a A1 p0b VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
-XMP7 p0b B0 p0c VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
-XMP8 p0c B1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMP1 n1 A0 p1a VPB sky130_fd_pr__pfet_01v8 w=0.675 l=0.15
+XMP2 p1a A1 p1b VPB sky130_fd_pr__pfet_01v8 w=0.675 l=0.15
+XMP3 p1b B0 p1c VPB sky130_fd_pr__pfet_01v8 w=0.675 l=0.15
+XMP4 p1c B1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.675 l=0.15
+XMP5 n0 A0 p0a VPB sky130_fd_pr__pfet_01v8 w=0.675 l=0.15
+XMP6 p0a A1 p0b VPB sky130_fd_pr__pfet_01v8 w=0.675 l=0.15
+XMP7 p0b B0 p0c VPB sky130_fd_pr__pfet_01v8 w=0.675 l=0.15
+XMP8 p0c B1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.675 l=0.15
 
 * hold high while the rail is low; the set network wins over it by width
 XMP9 n1 Y1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
