@@ -37,6 +37,41 @@ def test_c2_x1_counts():
     assert len(drawing.overlaps("poly", "diff")) == 12
 
 
+@pytest.mark.parametrize("name", ["dl_and2_x1", "dl_xor2_x1"])
+def test_direct_logic_counts(name):
+    devices = schematic_devices(name)
+    assert len(devices) == 26
+    assert sum(line[5] == "sky130_fd_pr__nfet_01v8_lvt" for line in devices) == 14
+    assert sum(line[5] == "sky130_fd_pr__pfet_01v8" for line in devices) == 12
+    assert len(DRAWN[name].draw().overlaps("poly", "diff")) == 26
+
+
+@pytest.mark.parametrize("name", ["dl_and2_x1", "dl_xor2_x1"])
+def test_direct_logic_gate_widths(name):
+    """Each drawn gate is L 0.15 um, and its W and kind match one schematic device, one for one."""
+    widths = {"n": [], "p": []}
+    for line in schematic_devices(name):
+        fields = dict(item.split("=") for item in line[6:])
+        assert float(fields["l"]) == 0.15
+        widths["n" if "nfet" in line[5] else "p"].append(float(fields["w"]))
+    drawing = DRAWN[name].draw()
+    well = drawing.on("nwell")[0]
+    drawn = {"n": [], "p": []}
+    for gate in drawing.overlaps("poly", "diff"):
+        assert gate.width == pytest.approx(0.15)
+        drawn["p" if well.contains(gate.cx, gate.cy) else "n"].append(gate.height)
+    for kind in widths:
+        assert sorted(drawn[kind]) == pytest.approx(sorted(widths[kind]))
+
+
+def test_and_and_xor_differ_only_in_set_drains():
+    """The two cells share every device and differ in the routing of their set drains."""
+    first, second = (DRAWN[name].draw() for name in ("dl_and2_x1", "dl_xor2_x1"))
+    for layer in ("diff", "poly", "licon"):
+        assert sorted(first.on(layer), key=str) == sorted(second.on(layer), key=str)
+    assert sorted(first.on("met1"), key=str) != sorted(second.on("met1"), key=str)
+
+
 def test_pin_off_grid_refused():
     drawing = Drawing()
     with pytest.raises(pins.PinError):

@@ -3,6 +3,7 @@ import hashlib
 import pytest
 
 from wisp_rail.cells import DRAWN, parts, pins
+from wisp_rail.frame import distance
 from wisp_rail.geometry import Box, Drawing
 from wisp_rail.rules import rule
 
@@ -72,3 +73,27 @@ def test_gate_pin_reaches_the_track():
     pin = pins.gate_pin(drawing, licon, 4, 1.19)
     assert pin == Box(0.92, 1.075, 1.25, 1.275)
     assert pins.signal(drawing, "A", pin, 4) == (1.15, 1.19)
+
+
+def test_flat_via_pad_lies_along_the_track():
+    drawing = Drawing()
+    pad = parts.flat_via(drawing, 1.0, 0.85)
+    assert (pad.width, pad.height) == (0.37, 0.23)
+    assert pad.width * pad.height >= rule("met1.area")
+
+
+def test_via_step_keeps_met1_space_across_tracks():
+    step = parts.via_step()
+    assert step == 0.46
+    drawing = Drawing()
+    first, second = parts.flat_via(drawing, 0.0, 0.85), parts.flat_via(drawing, step, 1.19)
+    assert distance(first, second) >= rule("met1.space") - 1e-9
+    closer = parts.flat_via(Drawing(), step - 0.005, 1.19)
+    assert distance(first, closer) < rule("met1.space")
+
+
+def test_flat_met1_wire():
+    drawing = Drawing()
+    wire = parts.met1_wire(drawing, 1.53, (2.0, 0.5), upright=False)
+    assert (wire.x0, wire.x1) == (0.315, 2.185)
+    assert all(box.height in (0.14, 0.23) for box in drawing.on("met1"))
