@@ -14,7 +14,7 @@ MACRO dl_and2_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.445 0.995 2.620 1.325 ;
+        RECT 2.275 0.995 2.615 1.325 ;
     END
   END A0
   PIN A1
@@ -22,7 +22,7 @@ MACRO dl_and2_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.905 0.995 3.120 1.325 ;
+        RECT 2.835 0.995 3.075 1.325 ;
     END
   END A1
   PIN B0
@@ -30,7 +30,7 @@ MACRO dl_and2_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.365 0.995 3.800 1.325 ;
+        RECT 3.365 0.995 3.625 1.325 ;
     END
   END B0
   PIN B1
@@ -38,7 +38,7 @@ MACRO dl_and2_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.405 0.995 4.915 1.325 ;
+        RECT 4.285 0.995 4.455 1.325 ;
     END
   END B1
   PIN Y0
@@ -46,7 +46,7 @@ MACRO dl_and2_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 11.185 2.125 11.525 2.295 ;
+        RECT 10.635 2.125 10.895 2.295 ;
     END
   END Y0
   PIN Y1
@@ -54,7 +54,7 @@ MACRO dl_and2_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.145 0.425 0.365 0.595 ;
+        RECT 0.145 0.425 0.370 0.595 ;
     END
   END Y1
   PIN VGND
@@ -93,41 +93,41 @@ MACRO dl_and2_x1
   END VPWR
   OBS
     LAYER li1 ;
-      POLYGON 11.960 0.085 10.970 0.085 10.970 0.585 10.800 0.585 10.800 0.085 5.845 0.085 5.845 0.585 5.675 0.585 5.675 0.085 4.140 0.085 4.140 0.585 3.970 0.585 3.970 0.085 2.870 0.085 2.870 0.585 2.700 0.585 2.700 0.085 0.920 0.085 0.920 0.585 0.750 0.585 0.750 0.085 0.000 0.085 0.000 -0.085 11.960 -0.085 ;
-      POLYGON 0.000 2.635 0.875 2.635 0.875 1.785 1.045 1.785 1.045 2.635 4.650 2.635 4.650 1.785 4.820 1.785 4.820 2.635 10.520 2.635 10.520 1.870 10.690 1.870 10.690 2.635 11.960 2.635 11.960 2.805 0.000 2.805 ;
-      RECT 0.195 0.255 0.365 0.425 ;
-      RECT 0.195 0.595 0.365 2.115 ;
-      POLYGON 2.110 2.115 2.110 2.035 1.310 2.035 1.310 1.245 0.705 1.245 0.705 1.325 0.535 1.325 0.535 0.995 0.705 0.995 0.705 1.075 1.310 1.075 1.310 0.255 1.480 0.255 1.480 1.865 2.110 1.865 2.110 1.785 2.280 1.785 2.280 2.115 ;
-      RECT 1.770 0.995 1.940 1.325 ;
-      RECT 2.110 0.255 2.280 0.595 ;
-      RECT 2.450 1.325 2.620 2.295 ;
-      RECT 2.950 1.325 3.120 1.955 ;
-      RECT 3.290 0.255 3.460 0.595 ;
-      POLYGON 3.800 1.445 4.140 1.445 4.140 1.665 3.630 1.665 3.630 1.325 3.800 1.325 ;
-      RECT 4.525 0.255 4.695 0.595 ;
-      POLYGON 5.085 0.255 5.255 0.255 5.255 2.125 7.645 2.125 7.645 0.255 7.815 0.255 7.815 2.295 5.085 2.295 ;
-      RECT 5.925 0.995 6.095 1.615 ;
-      RECT 6.385 0.255 6.555 1.275 ;
-      RECT 6.965 0.255 7.135 0.935 ;
-      RECT 7.305 0.995 7.475 1.955 ;
-      RECT 7.985 0.995 8.155 2.295 ;
-      RECT 8.325 0.255 8.495 0.935 ;
-      RECT 8.665 0.995 8.835 1.955 ;
-      RECT 9.005 0.255 9.175 1.275 ;
-      RECT 9.345 0.995 9.515 2.295 ;
-      RECT 9.685 0.255 9.855 2.115 ;
-      POLYGON 11.525 0.255 11.525 2.125 11.355 2.125 11.355 1.665 10.025 1.665 10.025 0.995 10.195 0.995 10.195 1.495 11.355 1.495 11.355 0.255 ;
-      RECT 10.240 0.255 10.410 0.595 ;
-      RECT 11.015 0.765 11.185 1.325 ;
+      POLYGON 11.960 0.085 10.310 0.085 10.310 0.585 10.140 0.585 10.140 0.085 5.365 0.085 5.365 0.585 5.195 0.585 5.195 0.085 3.875 0.085 3.875 0.585 3.705 0.585 3.705 0.085 2.695 0.085 2.695 0.585 2.525 0.585 2.525 0.085 0.865 0.085 0.865 0.585 0.695 0.585 0.695 0.085 0.000 0.085 0.000 -0.085 11.960 -0.085 ;
+      POLYGON 0.000 2.635 0.820 2.635 0.820 1.785 0.990 1.785 0.990 2.635 4.295 2.635 4.295 1.785 4.465 1.785 4.465 2.635 9.860 2.635 9.860 1.870 10.030 1.870 10.030 2.635 11.960 2.635 11.960 2.805 0.000 2.805 ;
+      RECT 0.200 0.255 0.370 0.425 ;
+      RECT 0.200 0.595 0.370 2.115 ;
+      POLYGON 1.935 2.115 1.935 2.035 1.255 2.035 1.255 1.245 0.710 1.245 0.710 1.325 0.540 1.325 0.540 0.995 0.710 0.995 0.710 1.075 1.255 1.075 1.255 0.255 1.425 0.255 1.425 1.865 1.935 1.865 1.935 1.785 2.105 1.785 2.105 2.115 ;
+      RECT 1.595 0.995 1.885 1.325 ;
+      RECT 1.935 0.255 2.105 0.595 ;
+      RECT 2.275 1.325 2.445 2.295 ;
+      RECT 2.835 1.325 3.005 1.955 ;
+      RECT 3.115 0.255 3.285 0.595 ;
+      POLYGON 3.455 1.325 3.625 1.325 3.625 1.445 3.955 1.445 3.955 1.665 3.455 1.665 ;
+      RECT 4.170 0.255 4.340 0.595 ;
+      POLYGON 4.730 0.255 4.900 0.255 4.900 2.125 7.045 2.125 7.045 0.255 7.215 0.255 7.215 2.295 4.730 2.295 ;
+      POLYGON 5.195 1.665 5.195 1.445 5.445 1.445 5.445 0.995 5.615 0.995 5.615 1.665 ;
+      RECT 5.785 0.255 5.955 1.275 ;
+      RECT 6.365 0.255 6.535 0.935 ;
+      RECT 6.705 0.995 6.875 1.955 ;
+      RECT 7.385 0.995 7.555 2.295 ;
+      RECT 7.725 0.255 7.895 0.935 ;
+      RECT 8.065 0.995 8.235 1.955 ;
+      RECT 8.405 0.255 8.575 1.275 ;
+      RECT 8.745 0.995 8.915 2.295 ;
+      RECT 9.085 0.255 9.255 2.115 ;
+      POLYGON 10.635 2.125 10.635 1.665 9.425 1.665 9.425 0.995 9.595 0.995 9.595 1.495 10.635 1.495 10.635 0.255 10.805 0.255 10.805 2.125 ;
+      RECT 9.580 0.255 9.750 0.595 ;
+      RECT 10.295 0.765 10.465 1.325 ;
     LAYER met1 ;
-      POLYGON 1.670 1.305 1.670 1.260 0.465 1.260 0.465 1.305 0.095 1.305 0.095 1.075 0.465 1.075 0.465 1.120 1.670 1.120 1.670 1.075 2.040 1.075 2.040 1.305 ;
-      POLYGON 6.865 0.965 6.865 0.920 1.580 0.920 1.580 0.965 1.210 0.965 1.210 0.735 1.580 0.735 1.580 0.780 6.865 0.780 6.865 0.735 7.235 0.735 7.235 0.965 ;
-      POLYGON 10.140 0.625 10.140 0.580 4.795 0.580 4.795 0.625 4.425 0.625 4.425 0.580 3.560 0.580 3.560 0.625 3.190 0.625 3.190 0.580 2.380 0.580 2.380 0.625 2.010 0.625 2.010 0.395 2.380 0.395 2.380 0.440 3.190 0.440 3.190 0.395 3.560 0.395 3.560 0.440 4.425 0.440 4.425 0.395 4.795 0.395 4.795 0.440 10.140 0.440 10.140 0.395 10.510 0.395 10.510 0.625 ;
-      POLYGON 9.245 2.325 9.245 2.280 8.255 2.280 8.255 2.325 7.885 2.325 7.885 2.280 2.720 2.280 2.720 2.325 2.350 2.325 2.350 2.095 2.720 2.095 2.720 2.140 7.885 2.140 7.885 2.095 8.255 2.095 8.255 2.140 9.245 2.140 9.245 2.095 9.615 2.095 9.615 2.325 ;
-      POLYGON 8.565 1.985 8.565 1.940 7.575 1.940 7.575 1.985 7.205 1.985 7.205 1.940 3.220 1.940 3.220 1.985 2.850 1.985 2.850 1.755 3.220 1.755 3.220 1.800 7.205 1.800 7.205 1.755 7.575 1.755 7.575 1.800 8.565 1.800 8.565 1.755 8.935 1.755 8.935 1.985 ;
-      POLYGON 5.825 1.645 5.825 1.600 4.240 1.600 4.240 1.645 3.870 1.645 3.870 1.415 4.240 1.415 4.240 1.460 5.825 1.460 5.825 1.415 6.195 1.415 6.195 1.645 ;
-      POLYGON 8.905 1.305 8.905 1.260 6.655 1.260 6.655 1.305 6.285 1.305 6.285 1.075 6.655 1.075 6.655 1.120 8.905 1.120 8.905 1.075 9.275 1.075 9.275 1.305 ;
-      POLYGON 10.915 0.965 10.915 0.920 9.955 0.920 9.955 0.965 9.585 0.965 9.585 0.920 8.595 0.920 8.595 0.965 8.225 0.965 8.225 0.735 8.595 0.735 8.595 0.780 9.585 0.780 9.585 0.735 9.955 0.735 9.955 0.780 10.915 0.780 10.915 0.735 11.285 0.735 11.285 0.965 ;
+      POLYGON 1.615 1.305 1.615 1.260 0.470 1.260 0.470 1.305 0.100 1.305 0.100 1.075 0.470 1.075 0.470 1.120 1.615 1.120 1.615 1.075 1.985 1.075 1.985 1.305 ;
+      POLYGON 6.265 0.965 6.265 0.920 1.525 0.920 1.525 0.965 1.155 0.965 1.155 0.735 1.525 0.735 1.525 0.780 6.265 0.780 6.265 0.735 6.635 0.735 6.635 0.965 ;
+      POLYGON 9.480 0.625 9.480 0.580 4.440 0.580 4.440 0.625 4.070 0.625 4.070 0.580 3.385 0.580 3.385 0.625 3.015 0.625 3.015 0.580 2.205 0.580 2.205 0.625 1.835 0.625 1.835 0.395 2.205 0.395 2.205 0.440 3.015 0.440 3.015 0.395 3.385 0.395 3.385 0.440 4.070 0.440 4.070 0.395 4.440 0.395 4.440 0.440 9.480 0.440 9.480 0.395 9.850 0.395 9.850 0.625 ;
+      POLYGON 8.645 2.325 8.645 2.280 7.655 2.280 7.655 2.325 7.285 2.325 7.285 2.280 2.545 2.280 2.545 2.325 2.175 2.325 2.175 2.095 2.545 2.095 2.545 2.140 7.285 2.140 7.285 2.095 7.655 2.095 7.655 2.140 8.645 2.140 8.645 2.095 9.015 2.095 9.015 2.325 ;
+      POLYGON 7.965 1.985 7.965 1.940 6.975 1.940 6.975 1.985 6.605 1.985 6.605 1.940 3.105 1.940 3.105 1.985 2.735 1.985 2.735 1.755 3.105 1.755 3.105 1.800 6.605 1.800 6.605 1.755 6.975 1.755 6.975 1.800 7.965 1.800 7.965 1.755 8.335 1.755 8.335 1.985 ;
+      POLYGON 5.095 1.645 5.095 1.600 4.055 1.600 4.055 1.645 3.685 1.645 3.685 1.415 4.055 1.415 4.055 1.460 5.095 1.460 5.095 1.415 5.465 1.415 5.465 1.645 ;
+      POLYGON 8.305 1.305 8.305 1.260 6.055 1.260 6.055 1.305 5.685 1.305 5.685 1.075 6.055 1.075 6.055 1.120 8.305 1.120 8.305 1.075 8.675 1.075 8.675 1.305 ;
+      POLYGON 10.195 0.965 10.195 0.920 9.355 0.920 9.355 0.965 8.985 0.965 8.985 0.920 7.995 0.920 7.995 0.965 7.625 0.965 7.625 0.735 7.995 0.735 7.995 0.780 8.985 0.780 8.985 0.735 9.355 0.735 9.355 0.780 10.195 0.780 10.195 0.735 10.565 0.735 10.565 0.965 ;
   END
 END dl_and2_x1
 
