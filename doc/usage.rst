@@ -75,10 +75,13 @@ Its final ODB and GDS are the ``[routed]`` entry of ``signoff/wisp_rail.toml``, 
 signoff's routed check runs DRC and LVS on the GDS and checks that every row cell of the
 library is placed in it as now drawn.
 
-The block is the completion detector of a 16-bit dual-rail word. Each pair is valid once
-one of its rails is high, and a tree of C-elements joins the 16 valid signals, so
-``done`` rises once every pair holds a codeword and falls once every pair has returned to
-the spacer.
+The block is an 8-bit dual-rail half adder with completion detection. Each bit takes a
+pair of each input word through a ``dl_xor2_x1`` for the sum and a ``dl_and2_x1`` for the
+carry. Each of the 16 result pairs is valid once one of its rails is high, and a tree of
+C-elements joins the 16 valid signals, so ``done`` rises once every result pair holds a
+codeword and falls once every one has returned to the spacer. Because the Direct-logic
+gates keep the strong constraint, ``done`` also tells that every input pair has arrived
+or returned.
 
 .. list-table::
    :header-rows: 1
@@ -86,27 +89,35 @@ the spacer.
    * - Port
      - Direction
      - Function
-   * - ``d0[15:0]``
+   * - ``a0[7:0]``, ``a1[7:0]``
      - in
-     - rail 0 of each bit
-   * - ``d1[15:0]``
+     - rails 0 and 1 of each bit of the first word
+   * - ``b0[7:0]``, ``b1[7:0]``
      - in
-     - rail 1 of each bit
+     - rails 0 and 1 of each bit of the second word
+   * - ``s0[7:0]``, ``s1[7:0]``
+     - out
+     - sum, a xor b, per bit
+   * - ``c0[7:0]``, ``c1[7:0]``
+     - out
+     - carry, a and b, per bit
    * - ``done``
      - out
-     - completion of the word
+     - completion of the result word
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
      - Cells
-   * - pair valid, ``d0 + d1``
+   * - sum and carry of each bit
+     - 8 ``dl_xor2_x1``, 8 ``dl_and2_x1``
+   * - pair valid, ``y0 + y1`` of each result pair
      - 16 ``sky130_fd_sc_hd__or2_1``
    * - completion tree, 16 to 1 in four levels
      - 15 ``c2_x1``
    * - port buffers, inserted by the flow
-     - 33 ``sky130_fd_sc_hd__buf_2``
+     - BUFFERS ``sky130_fd_sc_hd__buf_2``
 
 The floorplan is a 60 um square core in an 80 um die, so that the platform's power grid
 has two met4 and two met5 straps over it. ``OR_SEED`` is fixed at 1 and ``NUM_CORES`` is

@@ -44,7 +44,9 @@ def check(cell):
     return cell
 
 
-# dual-rail pairs: never 11, and a rail resets only once every input is back at the spacer
+# dual-rail pairs: never 11, and a rail resets only once every input is back at the spacer.
+# the gates are walked through every legal input, not the four-phase order alone, because
+# a pair that moves from one codeword to the other reaches arcs such as A0 fall to Y1 fall
 PAIRS = "!(A0 & A1) & !(B0 & B1)"
 SPACER = "!A0 & !A1 & !B0 & !B1"
 
@@ -53,10 +55,10 @@ CELLS = {cell.name: check(cell) for cell in [
          about="Muller C-element: Y rises once both inputs are high, falls once both are low, and holds otherwise"),
     Cell("dl_and2_x1", ("A0", "A1", "B0", "B1"), ("Y0", "Y1"),
          set={"Y0": "A0 & B0 | A0 & B1 | A1 & B0", "Y1": "A1 & B1"},
-         reset={"Y0": SPACER, "Y1": SPACER}, legal=PAIRS, four_phase=True,
+         reset={"Y0": SPACER, "Y1": SPACER}, legal=PAIRS,
          about="dual-rail AND: a rail rises once both pairs hold a codeword of its value, and falls once both are back at 00"),
     Cell("dl_xor2_x1", ("A0", "A1", "B0", "B1"), ("Y0", "Y1"),
          set={"Y0": "A0 & B0 | A1 & B1", "Y1": "A1 & B0 | A0 & B1"},
-         reset={"Y0": SPACER, "Y1": SPACER}, legal=PAIRS, four_phase=True,
+         reset={"Y0": SPACER, "Y1": SPACER}, legal=PAIRS,
          about="dual-rail XOR: a rail rises once both pairs hold a codeword of its value, and falls once both are back at 00"),
 ]}

@@ -54,11 +54,16 @@ def middle(table, path):
 def specify(cell, timing):
     lines = ["    specify"]
     for (pin, output), entry in sorted(timing.delays(cell.name).items()):
-        if "rise" not in entry or "fall" not in entry:
-            raise TimingError(f"{cell.name}: {pin} to {output} lacks a rise or a fall delay")
+        edges = [edge for edge in ("rise", "fall") if edge in entry]
+        if not edges:
+            raise TimingError(f"{cell.name}: {pin} to {output} has neither a rise nor a fall delay")
         senses = entry["senses"]
         arrow = {frozenset({"positive_unate"}): "+=>", frozenset({"negative_unate"}): "-=>"}.get(frozenset(senses), "=>")
-        lines.append(f"        ({pin} {arrow} {output}) = ({entry['rise']:.3f}, {entry['fall']:.3f});")
+        if len(edges) == 2:
+            lines.append(f"        ({pin} {arrow} {output}) = ({entry['rise']:.3f}, {entry['fall']:.3f});")
+        else:
+            # a pin that moves the output one way only, as A0 falling drops Y1 of dl_and2_x1
+            lines.append(f"        ({pin} {arrow} {output}) = {entry[edges[0]]:.3f};")
     lines.append("    endspecify")
     return lines
 

@@ -11,6 +11,8 @@ two corners and a Verilog model with path delays each.
 | Cell | Function | Pins | Columns | Area (um2) |
 |---|---|---|---|---|
 | c2_x1 | Muller C-element, Y = AB + Y(A + B) | A B Y | 8 | 10.01 |
+| dl_and2_x1 | dual-rail AND in Direct logic, Y1 = A1 B1, Y0 = A0 B0 + A0 B1 + A1 B0 | A0 A1 B0 B1 Y0 Y1 | 26 | 32.53 |
+| dl_xor2_x1 | dual-rail XOR in Direct logic, Y1 = A1 B0 + A0 B1, Y0 = A0 B0 + A1 B1 | A0 A1 B0 B1 Y0 Y1 | 26 | 32.53 |
 
 The other cells of the plan are listed in `signoff/pending` until they are drawn.
 
@@ -18,7 +20,8 @@ The other cells of the plan are listed in `signoff/pending` until they are drawn
 
     make          # install the package in build/venv, draw, write LEF, extract, characterise,
                   # write Verilog and datasheets, and route the block in blocks/core
-    make check    # unit tests, then signoff run signoff/wisp_rail.toml
+    make check    # unit tests, the writability study, signoff run signoff/wisp_rail.toml,
+                  # then the comparison page of that run in build/doc/comparison.rst
 
 `make views` copies the LEF and Liberty just built over the committed ones in `lef/` and
 `lib/`, then writes `verilog/` and `doc/cells/` from them, after a change to a cell or to
@@ -29,8 +32,8 @@ The other cells of the plan are listed in `signoff/pending` until they are drawn
 | tt | `lib/wisp_rail__tt_025C_1v80.lib` | tt, 1.80 V, 25 C |
 | ss | `lib/wisp_rail__ss_100C_1v60.lib` | ss, 1.60 V, 100 C |
 
-`make block` runs OpenROAD-flow-scripts on `blocks/core/`, a dual-rail completion
-detector built from the library's cells, into `build/block/`. `doc/usage.rst` gives the
+`make block` runs OpenROAD-flow-scripts on `blocks/core/`, an 8-bit dual-rail half
+adder with completion detection built from the library's cells, into `build/block/`. `doc/usage.rst` gives the
 `config.mk` lines that add the library to another ORFS design.
 
 The characteriser (`python -m wisp_rail liberty`) runs one ngspice session for each cell
@@ -61,10 +64,13 @@ item that failed is listed in `signoff/pending`, the one list of what is not met
 | `wisp_rail/pcells/` | the `fet` and `via` PCells |
 | `wisp_rail/cells/` | one layout generator per cell |
 | `wisp_rail/library.py` | pins, function and legal inputs of each cell |
-| `wisp_rail/characterise/` | the characteriser: states and walks, ngspice sessions, measurements, Liberty |
+| `wisp_rail/characterise/` | the characteriser: states and walks, ngspice sessions, measurements, Liberty; the writability study |
+| `wisp_rail/benches/` | bench decks and their post-processing |
+| `benches/` | bench decks, written by `wisp_rail.benches` |
 | `cells/` | hand-written schematics |
 | `lef/`, `lib/`, `verilog/` | committed views, written by `python -m wisp_rail` |
 | `doc/cells/` | datasheets, written by `python -m wisp_rail datasheet` |
+| `doc/comparison.rst` | counts and dualrail figures beside the reference and the kit, written by `python -m wisp_rail.views.comparison` |
 | `blocks/core/` | the routed block: structural Verilog, ORFS `config.mk`, constraints |
 | `signoff/` | signoff configuration, locked limits, open items |
 | `doc/` | reference manual |
