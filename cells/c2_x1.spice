@@ -5,11 +5,11 @@
 .subckt c2_x1 A B Y VGND VNB VPB VPWR
 
 * set and hold to ground
-XMN1 h Y n VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMN2 n B s VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMN3 s A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMN4 VGND A h VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMN5 h B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+XMN1 h Y n VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMN2 n B s VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMN3 s A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMN4 VGND A h VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMN5 h B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
 
 * reset and hold to supply
 XMP1 k Y n VPB sky130_fd_pr__pfet_01v8 w=0.59 l=0.15
@@ -19,7 +19,7 @@ XMP4 VPWR A k VPB sky130_fd_pr__pfet_01v8 w=0.59 l=0.15
 XMP5 k B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.59 l=0.15
 
 * output inverter
-XMN6 VGND n Y VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+XMN6 VGND n Y VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
 XMP6 VPWR n Y VPB sky130_fd_pr__pfet_01v8 w=0.675 l=0.15
 
 .ends c2_x1

@@ -5,12 +5,12 @@
 .subckt dl_xor2_x1 A0 A1 B0 B1 Y0 Y1 VGND VNB VPB VPWR
 
 * set: each B device serves one minterm of each rail, as A0 and A1 are never high together
-XMN1 n1 A1 q VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMN2 n0 A0 q VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMN3 q B0 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMN4 n1 A0 r VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMN5 n0 A1 r VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMN6 r B1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+XMN1 n1 A1 q VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMN2 n0 A0 q VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMN3 q B0 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMN4 n1 A0 r VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMN5 n0 A1 r VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMN6 r B1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
 
 * hold low while the rail is high and any input is still high
 XMN7 n1 Y1 h VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
@@ -35,9 +35,9 @@ XMP9 n1 Y1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMP10 n0 Y0 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
 * output inverters
-XMN13 Y1 n1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+XMN13 Y1 n1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
 XMP11 Y1 n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.675 l=0.15
-XMN14 Y0 n0 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+XMN14 Y0 n0 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
 XMP12 Y0 n0 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.675 l=0.15
 
 .ends dl_xor2_x1

@@ -14,7 +14,7 @@ MACRO dl_xor2_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.275 0.995 2.615 1.325 ;
+        RECT 2.275 1.000 2.615 1.330 ;
     END
   END A0
   PIN A1
@@ -22,7 +22,7 @@ MACRO dl_xor2_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.835 0.995 3.075 1.325 ;
+        RECT 2.835 1.000 3.075 1.330 ;
     END
   END A1
   PIN B0
@@ -30,7 +30,7 @@ MACRO dl_xor2_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.365 0.995 3.625 1.325 ;
+        RECT 3.365 1.000 3.625 1.330 ;
     END
   END B0
   PIN B1
@@ -38,7 +38,7 @@ MACRO dl_xor2_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.285 0.995 4.455 1.325 ;
+        RECT 4.285 1.000 4.455 1.330 ;
     END
   END B1
   PIN Y0
@@ -93,32 +93,32 @@ MACRO dl_xor2_x1
   END VPWR
   OBS
     LAYER li1 ;
-      POLYGON 11.960 0.085 10.310 0.085 10.310 0.585 10.140 0.585 10.140 0.085 5.365 0.085 5.365 0.585 5.195 0.585 5.195 0.085 3.875 0.085 3.875 0.585 3.705 0.585 3.705 0.085 2.695 0.085 2.695 0.585 2.525 0.585 2.525 0.085 0.865 0.085 0.865 0.585 0.695 0.585 0.695 0.085 0.000 0.085 0.000 -0.085 11.960 -0.085 ;
+      POLYGON 11.960 0.085 10.390 0.085 10.390 0.580 10.060 0.580 10.060 0.085 5.445 0.085 5.445 0.580 5.115 0.580 5.115 0.085 3.955 0.085 3.955 0.580 3.625 0.580 3.625 0.085 2.775 0.085 2.775 0.580 2.445 0.580 2.445 0.085 0.945 0.085 0.945 0.580 0.615 0.580 0.615 0.085 0.000 0.085 0.000 -0.085 11.960 -0.085 ;
       POLYGON 0.000 2.635 0.820 2.635 0.820 1.785 0.990 1.785 0.990 2.635 4.295 2.635 4.295 1.785 4.465 1.785 4.465 2.635 9.860 2.635 9.860 1.870 10.030 1.870 10.030 2.635 11.960 2.635 11.960 2.805 0.000 2.805 ;
-      RECT 0.200 0.255 0.370 0.425 ;
+      RECT 0.200 0.330 0.370 0.425 ;
       RECT 0.200 0.595 0.370 2.115 ;
-      POLYGON 1.935 2.115 1.935 2.035 1.255 2.035 1.255 1.245 0.710 1.245 0.710 1.325 0.540 1.325 0.540 0.995 0.710 0.995 0.710 1.075 1.255 1.075 1.255 0.255 1.425 0.255 1.425 1.865 1.935 1.865 1.935 1.785 2.105 1.785 2.105 2.115 ;
-      RECT 1.595 0.995 1.885 1.325 ;
-      RECT 1.935 0.255 2.105 0.595 ;
-      RECT 2.275 1.325 2.445 2.295 ;
-      RECT 2.835 1.325 3.005 1.955 ;
-      RECT 3.115 0.255 3.285 0.595 ;
-      POLYGON 3.625 1.445 3.955 1.445 3.955 1.665 3.455 1.665 3.455 1.325 3.625 1.325 ;
-      RECT 4.170 0.255 4.340 0.595 ;
-      POLYGON 4.730 0.255 4.900 0.255 4.900 2.125 7.045 2.125 7.045 0.255 7.215 0.255 7.215 2.295 4.730 2.295 ;
-      POLYGON 5.195 1.445 5.445 1.445 5.445 0.995 5.615 0.995 5.615 1.665 5.195 1.665 ;
-      RECT 5.785 0.255 5.955 1.275 ;
-      POLYGON 6.245 1.445 6.365 1.445 6.365 0.255 6.535 0.255 6.535 1.665 6.245 1.665 ;
-      RECT 6.705 0.995 6.875 1.955 ;
-      RECT 7.385 0.995 7.555 2.295 ;
-      RECT 7.725 0.255 7.895 0.935 ;
-      RECT 8.065 0.995 8.235 1.955 ;
-      RECT 8.405 0.255 8.575 1.275 ;
-      RECT 8.745 0.995 8.915 2.295 ;
-      RECT 9.085 0.255 9.255 2.115 ;
-      POLYGON 10.635 2.125 10.635 1.665 9.425 1.665 9.425 0.995 9.595 0.995 9.595 1.495 10.635 1.495 10.635 0.255 10.805 0.255 10.805 2.125 ;
-      RECT 9.580 0.255 9.750 0.595 ;
-      RECT 10.295 0.765 10.465 1.325 ;
+      POLYGON 1.935 2.115 1.935 2.035 1.255 2.035 1.255 1.250 0.710 1.250 0.710 1.330 0.540 1.330 0.540 1.000 0.710 1.000 0.710 1.080 1.255 1.080 1.255 0.330 1.425 0.330 1.425 1.865 1.935 1.865 1.935 1.785 2.105 1.785 2.105 2.115 ;
+      RECT 1.595 1.000 1.885 1.330 ;
+      RECT 1.935 0.330 2.105 0.660 ;
+      RECT 2.275 1.330 2.445 2.295 ;
+      RECT 2.835 1.330 3.005 1.955 ;
+      RECT 3.115 0.330 3.285 0.660 ;
+      POLYGON 3.625 1.445 3.955 1.445 3.955 1.670 3.455 1.670 3.455 1.330 3.625 1.330 ;
+      RECT 4.170 0.330 4.340 0.660 ;
+      POLYGON 4.730 0.330 4.900 0.330 4.900 2.125 7.045 2.125 7.045 0.330 7.215 0.330 7.215 2.295 4.730 2.295 ;
+      POLYGON 5.195 1.445 5.445 1.445 5.445 1.000 5.615 1.000 5.615 1.670 5.195 1.670 ;
+      RECT 5.785 0.330 5.955 1.275 ;
+      POLYGON 6.245 1.445 6.365 1.445 6.365 0.330 6.535 0.330 6.535 1.670 6.245 1.670 ;
+      RECT 6.705 1.000 6.875 1.955 ;
+      RECT 7.385 1.000 7.555 2.295 ;
+      RECT 7.725 0.330 7.895 0.935 ;
+      RECT 8.065 1.000 8.235 1.955 ;
+      RECT 8.405 0.330 8.575 1.275 ;
+      RECT 8.745 1.000 8.915 2.295 ;
+      RECT 9.085 0.330 9.255 2.115 ;
+      POLYGON 10.635 2.125 10.635 1.670 9.425 1.670 9.425 1.000 9.595 1.000 9.595 1.500 10.635 1.500 10.635 0.330 10.805 0.330 10.805 2.125 ;
+      RECT 9.580 0.330 9.750 0.660 ;
+      RECT 10.295 0.765 10.465 1.330 ;
     LAYER met1 ;
       POLYGON 1.615 1.305 1.615 1.260 0.470 1.260 0.470 1.305 0.100 1.305 0.100 1.075 0.470 1.075 0.470 1.120 1.615 1.120 1.615 1.075 1.985 1.075 1.985 1.305 ;
       POLYGON 7.625 0.965 7.625 0.920 1.525 0.920 1.525 0.965 1.155 0.965 1.155 0.735 1.525 0.735 1.525 0.780 7.625 0.780 7.625 0.735 7.995 0.735 7.995 0.965 ;

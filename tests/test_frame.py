@@ -76,6 +76,31 @@ def test_pfet_gate_under_strip():
         frame.check(slice_with_gate(0.8, 1.5, frame.p_ceiling() + 0.005), 4)
 
 
+def slice_with_lvt_gate(lvtn_y0, gate_y0):
+    drawing = slice_with_gate(0.8, gate_y0, gate_y0 + 0.52)
+    drawing.rect("lvtn", 0, lvtn_y0, 1.84, gate_y0 + 0.7)
+    return drawing
+
+
+def test_lvtn_floor_from_the_rule_table():
+    assert frame.lvtn_floor() == rule("lvtn.space") / 2 == 0.19
+    assert frame.lvt_gate_floor() == 0.37
+
+
+def test_lvtn_and_gate_at_floor_accepted():
+    frame.check(slice_with_lvt_gate(0.19, 0.37), 4)
+
+
+def test_lvtn_under_floor_refused():
+    with pytest.raises(frame.FrameError, match="LVTN"):
+        frame.check(slice_with_lvt_gate(0.185, 0.37), 4)
+
+
+def test_lvt_gate_under_floor_refused():
+    with pytest.raises(frame.FrameError, match="lvt gate"):
+        frame.check(slice_with_lvt_gate(0.19, 0.365), 4)
+
+
 def test_slice_without_gate_refused():
     with pytest.raises(frame.FrameError):
         frame.check(frame.frame(2), 2)

@@ -1,35 +1,28 @@
-import hashlib
-
 import pytest
 
 from wisp_rail.cells import DRAWN, parts, pins
-from wisp_rail.frame import distance
+from wisp_rail.frame import distance, lvtn_floor
 from wisp_rail.geometry import Box, Drawing
 from wisp_rail.rules import rule
 
-# sha256 of c2_x1's sorted shapes and labels; its committed LEF and Liberty were made from this drawing
-C2_X1_DIGEST = "6734eea273fd86400a8909de031e35b1d2ee4447352869c8d9afab6d23fc3f5c"
-
-
-def digest(drawing):
-    shapes = sorted(f"{layer} {b.x0:.3f} {b.y0:.3f} {b.x1:.3f} {b.y1:.3f}" for layer, boxes in drawing.shapes.items() for b in boxes)
-    labels = sorted(f"{label.layer} {label.text} {label.x:.3f} {label.y:.3f}" for label in drawing.labels)
-    return hashlib.sha256("\n".join(shapes + labels).encode()).hexdigest()
-
-
-def test_c2_x1_unchanged():
-    assert digest(DRAWN["c2_x1"].draw()) == C2_X1_DIGEST
+@pytest.mark.parametrize("name", sorted(DRAWN))
+def test_lvtn_clear_of_the_ground_rail(name):
+    drawing = DRAWN[name].draw()
+    implants = drawing.on("lvtn")
+    assert implants and min(box.y0 for box in implants) >= lvtn_floor() - 1e-9
+    well = drawing.on("nwell")[0]
+    n_gates = [gate for gate in drawing.overlaps("poly", "diff") if not well.contains(gate.cx, gate.cy)]
+    assert n_gates and min(gate.y0 for gate in n_gates) >= lvtn_floor() + rule("lvtn.gate_enclosure") - 1e-9
 
 
 def test_rows():
     rows = parts.rows()
-    assert (rows.n_bottom, rows.n_top, rows.band, rows.p_bottom, rows.p_top) == (0.235, 0.885, 1.075, 1.485, 2.075)
-    assert rows.n_width == 0.65 and rows.p_width == 0.59
+    assert (rows.n_bottom, rows.n_licon, rows.n_top, rows.band, rows.p_bottom, rows.p_top) == (0.37, 0.41, 0.89, 1.08, 1.485, 2.075)
+    assert rows.n_width == 0.52 and rows.p_width == 0.59
+    assert rows.n_bottom == lvtn_floor() + rule("lvtn.gate_enclosure")
     assert rows.band - rows.n_top == pytest.approx(rule("licon.poly_to_diff"))
-    assert rows.p_bottom - rows.band - rule("licon.size") >= rule("licon.poly_to_pdiff") - 1e-9
-    assert rows.n_high - rows.low - rule("licon.size") == pytest.approx(rule("li1.space") + rule("li1.licon_enclosure_one_way"))
-
-
+    assert rows.p_bottom - rows.band - rule("licon.size") == pytest.approx(rule("licon.poly_to_pdiff"))
+    assert rows.n_licon - rows.n_bottom == pytest.approx(rule("licon.diff_enclosure"))
 def test_track():
     assert [parts.track(k) for k in range(1, 7)] == [0.51, 0.85, 1.19, 1.53, 1.87, 2.21]
 

@@ -28,6 +28,19 @@ VDDL_FLIPPED_Y = 1.70
 HVTP_DEPTH = 0.38
 
 
+def lvtn_floor():
+    """Lowest point of a slice's LVTN.
+
+    Rows that share a ground rail meet at y = 0, so LVTN kept half a space above it keeps
+    lvtn.2 to any LVTN in the flipped row, whatever cells stand there.
+    """
+    return snap(rule("lvtn.space") / 2)
+
+
+def lvt_gate_floor():
+    return snap(lvtn_floor() + rule("lvtn.gate_enclosure"))
+
+
 def width(columns):
     return snap(columns * COLUMN)
 
@@ -91,7 +104,8 @@ def access_points(drawing, pin, columns):
 
 def check(drawing, columns):
     """Refuse a slice whose gates come too near a side, whose pFET gates reach the hvtp strip,
-    or whose li1 pins give a router no via on the pin grid."""
+    whose LVTN or lvt gates come too near the ground rail, or whose li1 pins give a router no
+    via on the pin grid."""
     right, keepout = width(columns), gate_keepout()
     gates = drawing.overlaps("poly", "diff")
     wells = drawing.on("nwell")
@@ -105,6 +119,15 @@ def check(drawing, columns):
     for box in pfet_gates:
         if box.y1 > p_ceiling() + 1e-9:
             raise FrameError(f"a pFET gate at ({box.x0}, {box.y0}) reaches {box.y1} um, over {p_ceiling()} um (hvtp.4, the layer's {rule('hvtp.gate_space')} um)")
+    implants = drawing.on("lvtn")
+    for box in implants:
+        if box.y0 < lvtn_floor() - 1e-9:
+            raise FrameError(f"LVTN at ({box.x0}, {box.y0}) lies under {lvtn_floor()} um, half of lvtn.2 above the ground rail")
+    for box in gates:
+        lvt = any(box.x0 < implant.x1 and implant.x0 < box.x1 and box.y0 < implant.y1 and implant.y0 < box.y1 for implant in implants)
+        if lvt and box.y0 < lvt_gate_floor() - 1e-9:
+            raise FrameError(f"an lvt gate at ({box.x0}, {box.y0}) lies under {lvt_gate_floor()} um "
+                             f"(LVTN floor {lvtn_floor()} um plus lvtn.4b)")
     for pin in drawing.on("li1.pin"):
         if not access_points(drawing, pin, columns):
             raise FrameError(f"the pin at ({pin.x0}, {pin.y0}; {pin.x1}, {pin.y1}) has no pin grid point where an mcon fits "

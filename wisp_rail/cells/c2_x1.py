@@ -6,13 +6,15 @@ Both networks follow one gate order, so each poly line is a gate of each:
     p side  k  [Y]  n  [B]  r  [A]  VPWR  [A]  k  [B]  VPWR  [n]  Y
 
 The two A gates meet in a bar over the gate band, the two B gates in a bar above
-the p network. h and k pass the n node and a rail contact on two licon levels,
-with a jog over the bare region s/r. The feedback from Y to the first gate and
-from n to the output inverter run on met1 tracks 0.85 and 1.53, which leaves
-track 1.19 free over the A and B pins.
+the p network. k passes the n node and a rail contact on the two licon levels of
+the p diffusion, with a jog over the bare region r. The n diffusion has room for
+one licon level only, so h joins its two contacts on met1 track 0.51. The feedback
+from Y to the first gate and from n to the output inverter run on met1 tracks 0.85
+and 1.53, which leaves track 1.19 free over the A and B pins.
 """
 
 from ..frame import check, diff_keepout, frame, p_ceiling, width
+from ..geometry import Drawing
 from ..pcells import Region, fet
 from ..pcells.fet import end_length
 from ..rules import rule, snap
@@ -34,13 +36,12 @@ def draw():
     drawing = frame(COLUMNS)
     right = width(COLUMNS)
 
-    # heights: two licon levels in each diffusion, one in the gate band
+    # heights: one licon level in n, two in p, one in the gate band
     heights = parts.rows()
-    n_bottom, low, n_low, n_high, n_top = heights.n_bottom, heights.low, heights.n_low, heights.n_high, heights.n_top
+    n_bottom, n_licon, n_top = heights.n_bottom, heights.n_licon, heights.n_top
     band, p_bottom, p_low, p_high, p_top = heights.band, heights.p_bottom, heights.p_low, heights.p_high, heights.p_top
     inverter_top = p_ceiling()
-    y_low = snap(low + li_reach)
-    track_low, track_mid, track_high = (parts.track(k) for k in (2, 3, 4))
+    track_h, track_low, track_mid, track_high = (parts.track(k) for k in (1, 2, 3, 4))
 
     # gate centres, left to right
     left = diff_keepout()
@@ -76,7 +77,7 @@ def draw():
     # n diffusion
     n_rows = lambda *ys: [snap(y + size / 2 - n_bottom) for y in ys]
     nfet = fet("n", snap(n_top - n_bottom), 6, strap=None, regions=regions(
-        [n_rows(n_low), n_rows(n_high), [], n_rows(n_low), n_rows(n_high), n_rows(n_low), n_rows(y_low, n_high)], 6))
+        [n_rows(n_licon), n_rows(n_licon), [], n_rows(n_licon), n_rows(n_licon), n_rows(n_licon), n_rows(n_licon)], 6))
     drawing.add(nfet.drawing, left, n_bottom)
 
     # p diffusion: the network, then the wider inverter sharing its rail region
@@ -104,15 +105,16 @@ def draw():
     for x in (g[1], g[4]):
         drawing.rect("poly", x - half, p_top, x + half, bar + gate_length)
     drawing.rect("poly", g[1] - half, bar, g[4] + half, bar + gate_length)
-    y_licon, b_licon, n_licon = (parts.gate_pad(drawing, x, band) for x in (g[0], g[4], g[5]))
+    y_licon, b_licon, inverter_licon = (parts.gate_pad(drawing, x, band) for x in (g[0], g[4], g[5]))
 
-    # li1: h low past n, up over s, high past VGND
+    # h: both contacts on met1 track 1, under the n contact's li1
+    mcon = rule("mcon.size")
     first = snap(g[0] - half - beside - size / 2)
     end = snap(h_x + size / 2 + li_reach)
-    drawing.rect("li1", first - size / 2 - li_reach, low, first + size / 2 + li_reach, n_low + size)
-    drawing.rect("li1", first - size / 2 - li_reach, low, jog + size, low + size)
-    drawing.rect("li1", jog, low, jog + size, n_high + size)
-    drawing.rect("li1", jog, n_high, end, n_high + size)
+    drawing.rect("li1", first - size / 2 - li_reach, n_licon, first + size / 2 + li_reach, snap(track_h + mcon / 2))
+    drawing.rect("li1", h_x - size / 2, n_licon - li_reach, h_x + size / 2, n_licon + size + li_reach)
+    h_vias = [parts.flat_via(drawing, x, track_h) for x in (first, h_x)]
+    drawing.rect("met1", h_vias[0].x0, snap(track_h - rule("met1.width") / 2), h_vias[1].x1, snap(track_h + rule("met1.width") / 2))
 
     # li1: k high past n, down over r, low past VPWR
     drawing.rect("li1", first - size / 2 - li_reach, p_high, jog + size, p_high + size)
@@ -121,26 +123,28 @@ def draw():
 
     # li1: rail contacts
     for x in (a_x, rail_x):
-        parts.ground_contact(drawing, x, n_low + size)
+        parts.ground_contact(drawing, x, n_licon + size)
         parts.supply_contact(drawing, x, p_high)
 
     # li1: n from its n contact up to its p contact
-    drawing.rect("li1", n_x - size / 2, n_high - li_reach, n_x + size / 2, p_low + size)
+    drawing.rect("li1", n_x - size / 2, n_licon - li_reach, n_x + size / 2, p_low + size)
     drawing.rect("li1", n_x - size / 2 - li_reach, p_low, n_x + size / 2 + li_reach, p_low + size)
 
     # li1: Y over the output contacts, out to the pin grid
-    y_li = drawing.rect("li1", out_x - size / 2, low, snap(right - li_gap / 2), snap(p_low + pitch + size + li_reach))
+    y_li = drawing.rect("li1", out_x - size / 2, n_licon - li_reach, snap(right - li_gap / 2), snap(p_low + pitch + size + li_reach))
 
-    # li1: gate pads
-    mcon = rule("mcon.size")
-    pad_y = drawing.rect("li1", y_licon.x0, snap(track_low - mcon / 2), y_licon.x1, band + size + li_reach)
+    # li1: gate pads; Y's via stands over track 0.85, one met1 space above h's via beside it
+    feedback = snap(h_vias[0].y1 + rule("met1.space") + parts.flat_via(Drawing(), 0, 0).height / 2)
+    pad_y = drawing.rect("li1", y_licon.x0, snap(feedback - mcon / 2), y_licon.x1, band + size + li_reach)
 
     # input pins: over the gate contact, and an mcon's room on the nearest grid column and track 1.19
     a_pin, b_pin = (pins.gate_pin(drawing, licon, COLUMNS, track_mid) for licon in (a_licon, b_licon))
-    pad_n = drawing.rect("li1", n_licon.x0, band - li_reach, n_licon.x1, snap(track_high + mcon / 2 + rule("met1.mcon_enclosure")))
+    pad_n = drawing.rect("li1", inverter_licon.x0, band - li_reach, inverter_licon.x1, snap(track_high + mcon / 2 + rule("met1.mcon_enclosure")))
 
     # met1: Y back to its gate, n on to the inverter, which leaves track 1.19 free
-    parts.met1_wire(drawing, track_low, (pad_y.cx, out_x))
+    y_pad = parts.flat_via(drawing, pad_y.cx, feedback)
+    y_wire = parts.met1_wire(drawing, track_low, (out_x,))
+    drawing.rect("met1", y_pad.x0, y_wire.y0, y_wire.x1, y_wire.y1)
     parts.met1_wire(drawing, track_high, (n_x, pad_n.cx))
 
     parts.implants(drawing, COLUMNS, heights)

@@ -48,7 +48,7 @@ class Column:
 
 
 # device widths: the reset stacks at the widest finger under the hvtp strip, the holds at the least
-SET, HOLD, STACK, INVERTER_N = 0.65, 0.42, 0.675, 0.65
+SET, HOLD, STACK, INVERTER_N = 0.52, 0.42, 0.675, 0.52
 
 
 def columns(shared, single):
@@ -80,8 +80,7 @@ class Plan:
         size = rule("licon.size")
         self.half = size / 2
         self.reach = rule("li1.licon_enclosure_one_way")
-        # one licon level in each diffusion, clear of the li1 rails and of the gate band
-        self.n_licon = snap(LI1_RAIL_WIDTH / 2 + rule("li1.space") + self.reach)
+        self.n_licon = heights.n_licon
         self.p_licon = heights.p_high
         self.track = {k: parts.track(k) for k in range(1, 7)}
 
@@ -103,7 +102,9 @@ class Plan:
         return self.stripe(x, min(y0, down) if down is not None else y0, max(y1, up) if up is not None else y1)
 
     def ground(self, x):
-        return self.contact(N, x, down=-LI1_RAIL_WIDTH / 2)
+        """A ground contact that ends at its licon, wide instead of tall, which keeps gate stripes above it."""
+        self.licon(x, self.n_licon)
+        return parts.ground_contact(self.drawing, x, snap(self.n_licon + 2 * self.half))
 
     def supply(self, x, y=None):
         return self.contact(P, x, up=HEIGHT + LI1_RAIL_WIDTH / 2, y=y)
@@ -267,7 +268,7 @@ def _draw(name, slice_columns, shared, single, x, end, shift):
     # Y1: output stripe at the left end, to its hold gate on track 3, one via step from n1's via on track 2
     y1_x = snap(x[0] - end["outer"])
     contact(N, y1_x, up=heights.p_high)
-    contact(P, y1_x, down=heights.n_high)
+    contact(P, y1_x, down=heights.n_licon)
     n1_x = snap(x[1] - end["stripe"])
     y1_via = snap(n1_x + step)
     pad(1)
@@ -329,7 +330,7 @@ def _draw(name, slice_columns, shared, single, x, end, shift):
     # n0: its node through both rows, the inverter gate and the set drain on track 2
     n0_x = x[11] + end["stripe"]
     contact(N, n0_x, up=heights.p_high)
-    contact(P, n0_x, down=heights.n_high)
+    contact(P, n0_x, down=heights.n_licon)
     n0_gate = snap(x[13] - shift)
     pad(13, -shift, down=low[2])
 
@@ -352,7 +353,7 @@ def _draw(name, slice_columns, shared, single, x, end, shift):
     # Y0: hold gate along the low p level to the output stripe at the right end
     y0_x = snap(x[13] + end["outer"])
     contact(N, y0_x, up=heights.p_high)
-    contact(P, y0_x, down=heights.n_high, up=high[6])
+    contact(P, y0_x, down=heights.n_licon, up=high[6])
     pad(12, shift, up=level_low[1])
     li(x[12] + shift - plan.half, level_low[0], y0_x + plan.half, level_low[1])
 

@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from ..frame import HEIGHT, LI1_RAIL_WIDTH, NWELL_Y, PIN_PITCH_Y, PIN_Y0, width
+from ..frame import HEIGHT, LI1_RAIL_WIDTH, NWELL_Y, PIN_PITCH_Y, PIN_Y0, lvt_gate_floor, lvtn_floor, width
 from ..geometry import Box, Drawing
 from ..pcells import via
 from ..rules import GRID, rule, snap
@@ -11,12 +11,11 @@ from ..rules import GRID, rule, snap
 
 @dataclass(frozen=True)
 class Rows:
-    """Heights of a slice's two diffusions, each with a low and a high licon level, and the gate band between."""
+    """Heights of a slice's two diffusions and the gate band between: one licon level in n,
+    a low and a high one in p."""
 
     n_bottom: float
-    low: float
-    n_low: float
-    n_high: float
+    n_licon: float
     n_top: float
     band: float
     p_bottom: float
@@ -37,20 +36,19 @@ def rows():
     size, li_gap = rule("licon.size"), rule("li1.space")
     enclosure = rule("licon.diff_enclosure")
 
-    # n: poly end caps stay half a poly space inside the slice; the low level clears the li1 rail
-    n_bottom = snap(rule("poly.space") / 2 + rule("poly.endcap"))
-    low = snap(LI1_RAIL_WIDTH / 2 + li_gap)
-    n_low = snap(n_bottom + enclosure)
-    n_high = snap(low + size + li_gap + rule("li1.licon_enclosure_one_way"))
-    n_top = snap(n_high + size + enclosure)
+    # p as low as the n-well allows, the gate contacts right under it, n up to them
+    p_bottom = snap(NWELL_Y[0] + rule("nwell.pdiff_enclosure"))
+    band = snap(p_bottom - rule("licon.poly_to_pdiff") - size)
+    n_top = snap(min(band - rule("licon.poly_to_diff"), NWELL_Y[0] - rule("nwell.ndiff_space")))
 
-    # one row of gate contacts, then p as low as the n-well allows
-    band = snap(n_top + rule("licon.poly_to_diff"))
-    p_bottom = snap(max(band + size + rule("licon.poly_to_pdiff"), NWELL_Y[0] + rule("nwell.pdiff_enclosure")))
+    # n gates stand on the lvt gate floor, its licons as low as the li1 rail allows
+    n_bottom = snap(max(lvt_gate_floor(), rule("poly.space") / 2 + rule("poly.endcap")))
+    n_licon = snap(max(n_bottom + enclosure, LI1_RAIL_WIDTH / 2 + li_gap + rule("li1.licon_enclosure_one_way")))
+
     p_low = snap(p_bottom + enclosure)
     p_high = snap(p_low + size + li_gap)
     p_top = snap(p_high + size + enclosure)
-    return Rows(n_bottom, low, n_low, n_high, n_top, band, p_bottom, p_low, p_high, p_top)
+    return Rows(n_bottom, n_licon, n_top, band, p_bottom, p_low, p_high, p_top)
 
 
 def track(index):
@@ -110,7 +108,7 @@ def supply_contact(drawing, x, bottom):
 
 
 def implants(drawing, columns, rows):
-    """NPC along the gate band and LVTN over the n side."""
+    """NPC along the gate band and LVTN over the n side, from the frame's LVTN floor."""
     right, npc = width(columns), rule("npc.poly_licon_enclosure")
     drawing.rect("npc", 0, rows.band - npc, right, rows.band + rule("licon.size") + npc)
-    drawing.rect("lvtn", 0, 0, right, snap(rows.n_top + rule("lvtn.gate_enclosure")))
+    drawing.rect("lvtn", 0, lvtn_floor(), right, snap(rows.n_top + rule("lvtn.gate_enclosure")))
