@@ -6,7 +6,7 @@ MACRO dl_and2_x1
   CLASS CORE ;
   FOREIGN dl_and2_x1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 11.960 BY 2.720 ;
+  SIZE 11.040 BY 2.720 ;
   SYMMETRY X Y ;
   SITE unithd ;
   PIN A0
@@ -63,7 +63,7 @@ MACRO dl_and2_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 11.960 0.240 ;
+        RECT 0.000 -0.240 11.040 0.240 ;
     END
   END VGND
   PIN VNB
@@ -71,7 +71,7 @@ MACRO dl_and2_x1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 11.960 1.305 ;
+        RECT 0.000 0.000 11.040 1.305 ;
     END
   END VNB
   PIN VPB
@@ -79,7 +79,7 @@ MACRO dl_and2_x1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 12.150 2.910 ;
+        RECT -0.190 1.305 11.230 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -88,13 +88,13 @@ MACRO dl_and2_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 11.960 2.960 ;
+        RECT 0.000 2.480 11.040 2.960 ;
     END
   END VPWR
   OBS
     LAYER li1 ;
-      POLYGON 11.960 0.085 10.390 0.085 10.390 0.580 10.060 0.580 10.060 0.085 5.445 0.085 5.445 0.580 5.115 0.580 5.115 0.085 3.955 0.085 3.955 0.580 3.625 0.580 3.625 0.085 2.775 0.085 2.775 0.580 2.445 0.580 2.445 0.085 0.945 0.085 0.945 0.580 0.615 0.580 0.615 0.085 0.000 0.085 0.000 -0.085 11.960 -0.085 ;
-      POLYGON 0.000 2.635 0.820 2.635 0.820 1.785 0.990 1.785 0.990 2.635 4.295 2.635 4.295 1.785 4.465 1.785 4.465 2.635 9.860 2.635 9.860 1.870 10.030 1.870 10.030 2.635 11.960 2.635 11.960 2.805 0.000 2.805 ;
+      POLYGON 11.040 0.085 10.390 0.085 10.390 0.580 10.060 0.580 10.060 0.085 5.445 0.085 5.445 0.580 5.115 0.580 5.115 0.085 3.955 0.085 3.955 0.580 3.625 0.580 3.625 0.085 2.775 0.085 2.775 0.580 2.445 0.580 2.445 0.085 0.945 0.085 0.945 0.580 0.615 0.580 0.615 0.085 0.000 0.085 0.000 -0.085 11.040 -0.085 ;
+      POLYGON 0.000 2.635 0.820 2.635 0.820 1.785 0.990 1.785 0.990 2.635 4.295 2.635 4.295 1.785 4.465 1.785 4.465 2.635 9.860 2.635 9.860 1.870 10.030 1.870 10.030 2.635 11.040 2.635 11.040 2.805 0.000 2.805 ;
       RECT 0.200 0.330 0.370 0.425 ;
       RECT 0.200 0.595 0.370 2.115 ;
       POLYGON 1.935 2.115 1.935 2.035 1.255 2.035 1.255 1.250 0.710 1.250 0.710 1.330 0.540 1.330 0.540 1.000 0.710 1.000 0.710 1.080 1.255 1.080 1.255 0.330 1.425 0.330 1.425 1.865 1.935 1.865 1.935 1.785 2.105 1.785 2.105 2.115 ;

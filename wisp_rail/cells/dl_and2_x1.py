@@ -3,7 +3,7 @@ from . import direct
 NAME = "dl_and2_x1"
 # the drawing needs 24 columns; at 24 and 25 the abutment array meets an LVTN corner between rows
 # (LVTN reaches the ground rail along every lvt slice and no kit cell has it), at 26 it does not
-COLUMNS = 26
+COLUMNS = 24
 
 
 def draw():
