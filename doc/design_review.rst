@@ -101,6 +101,22 @@ Findings while drawing
        0.18 um below it (hvtp.4 as a layer rule), which limits a pFET finger to 0.675 um.
      - signoff abutment, with nand2_1, dfxtp_1 and fill_1; ``tests/test_frame.py`` for the
        strip and the pFET ceiling.
+   * - R9
+     - Every lvt slice drew LVTN from its bottom edge, the centre of the shared VGND rail,
+       and no kit cell has LVTN. Where one of our cells ends at the x at which another
+       begins in the row that shares the rail, the two LVTN shapes meet at a single
+       corner, and the KLayout deck reports lvtn.1a and lvtn.2 (c2_x1 with dl_xor2_x1 beside
+       dfxtp_1, and c2_x1 with dl_and2_x1 beside fill_1, the Direct-logic gates in 24 and
+       25 columns).
+     - high
+     - The frame keeps LVTN 0.19 um (half of lvtn.2) or more above the bottom edge of
+       every slice, so the LVTN of two rows that share a rail is never closer than
+       0.38 um. nfet_01v8_lvt gates stand 0.37 um or more above the edge (lvtn.4b adds
+       0.18 um), which leaves an nFET finger of 0.52 um with one licon level under the
+       gate band. The frame check refuses a slice whose LVTN or lvt gate comes lower.
+     - signoff abutment with the Direct-logic gates in 24 and 25 columns;
+       ``tests/test_frame.py`` for the floor either side of the limit;
+       ``tests/test_parts.py`` for every drawn cell.
 
 Cases of the second review
 --------------------------

@@ -20,7 +20,7 @@ def two_devices(first, second, gap):
     return drawing
 
 
-@pytest.mark.parametrize("first, second", [(0.65, 0.42), (0.42, 0.65)])
+@pytest.mark.parametrize("first, second", [(0.52, 0.42), (0.42, 0.52)])
 def test_wider_device_stops_short_of_the_narrower_gate(first, second):
     drawing = two_devices(first, second, 0.5)
     gates = drawing.overlaps("poly", "diff")
@@ -32,13 +32,13 @@ def test_wider_device_stops_short_of_the_narrower_gate(first, second):
 
 
 def test_equal_devices_share_their_region():
-    drawing = two_devices(0.65, 0.65, 0.5)
+    drawing = two_devices(0.52, 0.52, 0.5)
     assert len(drawing.overlaps("poly", "diff")) == 2
     xs = sorted({(box.x0, box.x1) for box in drawing.on("diff")})
     assert xs[0][1] >= xs[1][0]
 
 
 def test_break_needs_its_end_contacts():
-    cols = [direct.Column("A", n=direct.Device("x", "m", 0.65)), direct.Column("B", n=direct.Device("k", "y", 0.65))]
+    cols = [direct.Column("A", n=direct.Device("x", "m", 0.52)), direct.Column("B", n=direct.Device("k", "y", 0.52))]
     with pytest.raises(KeyError):
         direct.diffusion(Drawing(), cols, [1.0, 2.0], {("n", 0, "left"): 0.215, ("n", 1, "right"): 0.215}, rows())

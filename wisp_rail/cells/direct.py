@@ -47,7 +47,8 @@ class Column:
     p: Device = None
 
 
-# device widths: the reset stacks at the widest finger under the hvtp strip, the holds at the least
+# device widths: the reset stacks at the widest finger under the hvtp strip, the set devices and
+# inverter nFETs as wide as the n row under the gate band, the holds at the least
 SET, HOLD, STACK, INVERTER_N = 0.52, 0.42, 0.675, 0.52
 
 
