@@ -52,7 +52,7 @@ def test_keepout_covers_kit_neighbours():
         assert keepout + frame.KIT_GATE_MARGIN >= rule(name)
 
 
-def slice_with_gate(x0, y0=0.3, y1=0.8):
+def slice_with_gate(x0, y0=0.4, y1=0.9):
     drawing = frame.frame(4)
     drawing.rect("diff", x0 - 0.3, y0, x0 + 0.45, y1)
     drawing.rect("poly", x0, y0 - 0.13, x0 + 0.15, y1 + 0.13)
@@ -99,6 +99,11 @@ def test_lvtn_under_floor_refused():
 def test_lvt_gate_under_floor_refused():
     with pytest.raises(frame.FrameError, match="lvt gate"):
         frame.check(slice_with_lvt_gate(0.19, 0.365), 4)
+
+
+def test_nfet_gate_without_lvtn_under_floor_refused():
+    with pytest.raises(frame.FrameError, match="lvt gate"):
+        frame.check(slice_with_gate(0.8, 0.365, 0.9), 4)
 
 
 def test_slice_without_gate_refused():

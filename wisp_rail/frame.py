@@ -119,13 +119,13 @@ def check(drawing, columns):
     for box in pfet_gates:
         if box.y1 > p_ceiling() + 1e-9:
             raise FrameError(f"a pFET gate at ({box.x0}, {box.y0}) reaches {box.y1} um, over {p_ceiling()} um (hvtp.4, the layer's {rule('hvtp.gate_space')} um)")
-    implants = drawing.on("lvtn")
-    for box in implants:
+    for box in drawing.on("lvtn"):
         if box.y0 < lvtn_floor() - 1e-9:
             raise FrameError(f"LVTN at ({box.x0}, {box.y0}) lies under {lvtn_floor()} um, half of lvtn.2 above the ground rail")
+
+    # every nFET of a slice is an lvt one
     for box in gates:
-        lvt = any(box.x0 < implant.x1 and implant.x0 < box.x1 and box.y0 < implant.y1 and implant.y0 < box.y1 for implant in implants)
-        if lvt and box.y0 < lvt_gate_floor() - 1e-9:
+        if box not in pfet_gates and box.y0 < lvt_gate_floor() - 1e-9:
             raise FrameError(f"an lvt gate at ({box.x0}, {box.y0}) lies under {lvt_gate_floor()} um "
                              f"(LVTN floor {lvtn_floor()} um plus lvtn.4b)")
     for pin in drawing.on("li1.pin"):
