@@ -132,12 +132,12 @@ with a separate ngspice run, and fails beyond the bound given.
      - Second method
      - Bound
    * - rise capacitance of c2_x1's A
-     - 3.44 fF (charge over swing, largest state)
-     - 3.27 fF (small-signal capacitance at 100 MHz, averaged over the swing, B low)
+     - 3.06 fF (charge over swing, largest state)
+     - 2.92 fF (small-signal capacitance at 100 MHz, averaged over the swing, B low)
      - 20 %
    * - rise energy from A when B, 40 ps, 6 fF
-     - 12.75 fJ
-     - 12.75 fJ (``meas tran integ`` of the supply currents, less the load's
+     - 11.82 fJ
+     - 11.83 fJ (``meas tran integ`` of the supply currents, less the load's
        C VPWR\ :sup:`2` and leakage)
      - 5 %
 

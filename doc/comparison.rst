@@ -1,13 +1,9 @@
-.. written by `python -m wisp_rail.views.comparison --run build/signoff/dualrail_schematic` from the runs' spec/values.csv and dualrail logs and from the schematics; edit those, not this
+.. written by `python -m wisp_rail.views.comparison --run build/signoff/wisp_rail` from the runs' spec/values.csv and dualrail logs and from the schematics; edit those, not this
 
 Comparison
 ==========
 
 The Direct-logic cells build each output rail as one generalized C-element, set by the minterms of that rail and reset once every input is back at the spacer. This page sets their transistor counts and the figures of the dualrail bench beside the counts of *Area and Speed Oriented Implementations of Asynchronous Logic Operating Under Strong Constraints* (page "Comparison") and beside the kit's single-rail pair, in which sky130_fd_sc_hd__and2_1 drives Y1 and sky130_fd_sc_hd__or2_1 drives Y0. The counts are compared and are not pass marks.
-
-Note that the figures of c2_x1, dl_and2_x1, dl_xor2_x1, and2_1 plus or2_1 below were simulated on schematics, not on extracted layouts, so they are not sign-off figures.
-
-The figures below come from ``signoff sim``, which is not a sign-off.
 
 Transistors
 -----------
@@ -71,7 +67,7 @@ A sequence is early where an output rail rises through 10 % of VPWR before the l
 Figures at tt (1.80 V, 25 C)
 ----------------------------
 
-From the ``signoff sim`` in ``build/signoff/dualrail_schematic``: the rows early, late and both rails high of the library's cells from its ``spec/values.csv``, the other figures from ``spec/dualrail/tt/post.log``. The inputs reached the cell pins with a slew of up to 50 ps (20 % to 80 %) from ramps of 100 ps, and the time step was at most 10 ps.
+From the ``signoff run`` in ``build/signoff/wisp_rail``: the rows early, late and both rails high of the library's cells from its ``spec/values.csv``, the other figures from ``spec/dualrail/tt/post.log``. The inputs reached the cell pins with a slew of up to 93 ps (20 % to 80 %) from ramps of 100 ps, and the time step was at most 10 ps.
 
 .. list-table::
    :header-rows: 1
@@ -87,37 +83,37 @@ From the ``signoff sim`` in ``build/signoff/dualrail_schematic``: the rows early
      - Late
      - Both rails high (samples)
    * - c2_x1
-     - schematic
-     - 136.1
-     - 157.3
-     - 293.4
+     - extracted
+     - 189.2
+     - 231.4
+     - 420.5
      - 4
      - 0
      - 0
      -
    * - dl_and2_x1
-     - schematic
-     - 156.4
-     - 276.7
-     - 433.1
+     - extracted
+     - 245.8
+     - 475.0
+     - 720.9
      - 16
      - 0
      - 0
      - 0
    * - dl_xor2_x1
-     - schematic
-     - 154.2
-     - 266.9
-     - 421.1
+     - extracted
+     - 253.1
+     - 491.4
+     - 744.5
      - 16
      - 0
      - 0
      - 0
    * - and2_1 plus or2_1
-     - schematic
-     - 128.2
-     - 194.4
-     - 322.6
+     - extracted
+     - 169.9
+     - 270.6
+     - 440.6
      - 16
      - 8
      - 8
@@ -126,7 +122,7 @@ From the ``signoff sim`` in ``build/signoff/dualrail_schematic``: the rows early
 Figures at ss (1.60 V, 100 C)
 -----------------------------
 
-From the ``signoff sim`` in ``build/signoff/dualrail_schematic``: the rows early, late and both rails high of the library's cells from its ``spec/values.csv``, the other figures from ``spec/dualrail/ss/post.log``. The inputs reached the cell pins with a slew of up to 68 ps (20 % to 80 %) from ramps of 100 ps, and the time step was at most 10 ps.
+From the ``signoff run`` in ``build/signoff/wisp_rail``: the rows early, late and both rails high of the library's cells from its ``spec/values.csv``, the other figures from ``spec/dualrail/ss/post.log``. The inputs reached the cell pins with a slew of up to 129 ps (20 % to 80 %) from ramps of 100 ps, and the time step was at most 10 ps.
 
 .. list-table::
    :header-rows: 1
@@ -142,37 +138,37 @@ From the ``signoff sim`` in ``build/signoff/dualrail_schematic``: the rows early
      - Late
      - Both rails high (samples)
    * - c2_x1
-     - schematic
-     - 190.4
-     - 229.3
-     - 419.7
+     - extracted
+     - 279.2
+     - 346.0
+     - 625.2
      - 4
      - 0
      - 0
      -
    * - dl_and2_x1
-     - schematic
-     - 228.4
-     - 406.4
-     - 634.8
+     - extracted
+     - 392.8
+     - 708.1
+     - 1100.9
      - 16
      - 0
      - 0
      - 0
    * - dl_xor2_x1
-     - schematic
-     - 224.7
-     - 391.1
-     - 615.8
+     - extracted
+     - 405.7
+     - 732.2
+     - 1137.8
      - 16
      - 0
      - 0
      - 0
    * - and2_1 plus or2_1
-     - schematic
-     - 190.9
-     - 325.5
-     - 516.4
+     - extracted
+     - 267.7
+     - 462.8
+     - 730.5
      - 16
      - 8
      - 8

@@ -27,18 +27,18 @@ Findings of the first review
      - No ratioed keeper on the reset side. The hold-low path is the rail's feedback nFET
        in series with a bank of the input nFETs, which opens when the last input returns.
        Only a weak hold-high pFET remains, and it meets the lvt set network alone.
-     - The writability study (``python -m wisp_rail.characterise.writability``) sets each
-       rail by each minterm against its hold-high pFET and resets it through its stack, with
-       the rail held at its old value. It was run on 2026-12-20 on the schematic netlists,
-       not the extracted ones, at ss 100 C and at the kit's skewed sections fs (slow nFETs,
-       fast pFETs) and sf (the reverse) at 100 C and -40 C, all at 1.60 V. Every case passed.
-       In dl_and2_x1 and dl_xor2_x1 the highest set node was 0.324 V against a switching
-       point of 0.816 V (fs, 100 C), and the least set margin 0.489 V (sf, 100 C). The least
-       set margin of c2_x1 was 0.598 V (sf, -40 C). Every reset node reached 1.600 V, at
-       worst 0.784 V above the switching point (fs, 100 C). The extracted netlists, and the
-       6 high stacks that no drawn cell has yet, are still to be run
-       (``brief:review:R1_writability``). The late and rails11 rows of the dualrail and
-       strong benches at ss and signoff logic at ss cover it too.
+     - The writability study (``python -m wisp_rail.characterise.writability``, run by
+       ``make check``) sets each rail by each minterm against its hold-high pFET and resets
+       it through its stack, with the rail held at its old value. Run on 2026-12-20 on the
+       extracted netlists of c2_x1, dl_and2_x1 and dl_xor2_x1, at ss 100 C and at the kit's
+       skewed sections fs (slow nFETs, fast pFETs) and sf (the reverse) at 100 C and -40 C,
+       all at 1.60 V, every one of the 42 cases passed. In both Direct-logic gates (set
+       nFETs 0.52 um against a 0.42 um hold pFET) the highest set node was 0.449 V against a
+       switching point of 0.839 V (fs, 100 C), and the least set margin 0.390 V. Every reset
+       node reached 1.600 V, at least 0.761 V above the switching point, because no hold
+       device meets a reset stack. The 6-high stacks come with dl_maj3_x1
+       (``brief:review:R1_writability``). The late and rails11 rows of the dualrail bench at
+       ss and signoff logic at ss cover it too.
    * - R2
      - Driven to full VPWR, a level shifter whose pull-downs cannot flip from a 1.08 V
        input passes logic and arcs, with delays optimistic by ten times.

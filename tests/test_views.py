@@ -106,3 +106,15 @@ def test_timing_refuses_missing_and_garbled_liberty(tmp_path):
     empty.write_text("library (x) { }\n")
     with pytest.raises(verilog.TimingError, match="no timing of c2_x1"):
         verilog.model(library.CELLS["c2_x1"], verilog.Timing.read(empty), "empty")
+
+
+def test_one_edge_path_takes_a_single_delay():
+    # A0 falling drops Y1 of dl_and2_x1, and no A0 edge raises it
+    timing = verilog.Timing({"dl_and2_x1": {("A0", "Y1"): {"senses": {"positive_unate"}, "fall": 0.4},
+                                            ("A1", "Y1"): {"senses": {"positive_unate"}, "rise": 0.2, "fall": 0.45}}}, "lib")
+    lines = verilog.specify(library.CELLS["dl_and2_x1"], timing)
+    assert "        (A0 +=> Y1) = 0.400;" in lines
+    assert "        (A1 +=> Y1) = (0.200, 0.450);" in lines
+    timing.paths["dl_and2_x1"][("A0", "Y1")] = {"senses": {"positive_unate"}}
+    with pytest.raises(verilog.TimingError, match="neither a rise nor a fall"):
+        verilog.specify(library.CELLS["dl_and2_x1"], timing)

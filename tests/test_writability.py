@@ -169,7 +169,7 @@ def test_inverter_copy_is_renamed():
     netlist = Netlist.read(ROOT / "cells" / "c2_x1.spice", "c2_x1")
     _, devices = netlist.inverter("Y")
     copies = [" ".join(renamed(words, {"n": "in", "y": "out"}, "copy")) for words in devices]
-    assert copies == ["XMN6_copy VGND in out VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15",
+    assert copies == ["XMN6_copy VGND in out VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15",
                       "XMP6_copy VPWR in out VPB sky130_fd_pr__pfet_01v8 w=0.675 l=0.15"]
 
 

@@ -24,8 +24,8 @@ module c2_x1 (
     end
 
     specify
-        (A +=> Y) = (0.155, 0.245);
-        (B +=> Y) = (0.163, 0.248);
+        (A +=> Y) = (0.162, 0.243);
+        (B +=> Y) = (0.171, 0.245);
     endspecify
 endmodule
 `endcelldefine

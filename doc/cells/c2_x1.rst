@@ -22,13 +22,13 @@ Input capacitance in fF. From ``lib/wisp_rail__tt_025C_1v80.lib`` and ``lib/wisp
    * - A
      - input
      - Input of Y
-     - 3.44
-     - 3.36
+     - 3.06
+     - 3.00
    * - B
      - input
      - Input of Y
-     - 3.91
-     - 3.84
+     - 3.53
+     - 3.46
    * - Y
      - output
      - Output, held between set and reset
@@ -122,30 +122,30 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - rise
      - ``B``
      - Y rise
-     - 108.5
-     - 155.5
-     - 509.7
+     - 114.5
+     - 161.9
+     - 515.7
    * - A
      - fall
      - ``!B``
      - Y fall
-     - 214.1
-     - 244.9
-     - 389.4
+     - 207.9
+     - 243.1
+     - 415.9
    * - B
      - rise
      - ``A``
      - Y rise
-     - 115.7
-     - 162.6
-     - 516.8
+     - 123.6
+     - 170.8
+     - 524.7
    * - B
      - fall
      - ``!A``
      - Y fall
-     - 216.9
-     - 247.7
-     - 392.2
+     - 209.9
+     - 245.1
+     - 417.8
 
 Output slew
 ~~~~~~~~~~~
@@ -167,30 +167,30 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - rise
      - ``B``
      - Y rise
-     - 49.8
-     - 112.7
-     - 634.1
+     - 48.3
+     - 110.4
+     - 631.6
    * - A
      - fall
      - ``!B``
      - Y fall
-     - 41.2
-     - 62.5
-     - 210.3
+     - 41.9
+     - 67.6
+     - 257.1
    * - B
      - rise
      - ``A``
      - Y rise
-     - 49.9
-     - 112.7
-     - 634.0
+     - 48.3
+     - 110.3
+     - 631.6
    * - B
      - fall
      - ``!A``
      - Y fall
-     - 40.9
-     - 62.5
-     - 210.3
+     - 42.1
+     - 67.8
+     - 257.1
 
 Energy
 ~~~~~~
@@ -211,17 +211,17 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - A
      - Y
      - ``B``
-     - 12.34
+     - 11.43
      - ``!B``
-     - 23.36
-     - 35.71
+     - 21.83
+     - 33.26
    * - B
      - Y
      - ``A``
-     - 12.71
+     - 11.79
      - ``!A``
-     - 23.83
-     - 36.54
+     - 22.19
+     - 33.99
 
 Energy in fJ of an input edge that leaves every output unchanged, at an input slew of 120 ps. A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. From ``lib/wisp_rail__tt_025C_1v80.lib``, written by ``python -m wisp_rail liberty``.
 
@@ -236,22 +236,22 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - Rise plus fall
    * - A
      - ``!B & !Y``
-     - -4.63
-     - 4.63
+     - -4.65
+     - 4.64
      - 0.00
    * - A
      - ``B & Y``
-     - -4.44
-     - 4.92
+     - -4.45
+     - 4.93
      - 0.48
    * - B
      - ``!A & !Y``
-     - -5.24
-     - 6.03
-     - 0.79
+     - -5.29
+     - 5.92
+     - 0.63
    * - B
      - ``A & Y``
-     - -4.06
+     - -4.05
      - 5.33
      - 1.27
 
@@ -267,19 +267,19 @@ Leakage in pW for each state of the inputs and the output. From ``lib/wisp_rail_
    * - State
      - Leakage (pW)
    * - ``!A & !B & !Y``
-     - 240.1
+     - 239.9
    * - ``A & !B & !Y``
-     - 244.7
+     - 243.1
    * - ``!A & B & !Y``
-     - 249.6
+     - 248.2
    * - ``A & B & Y``
-     - 31.9
+     - 31.1
    * - ``!A & B & Y``
-     - 302.9
+     - 302.1
    * - ``A & !B & Y``
-     - 243.8
+     - 243.0
    * - Mean of the 6 states
-     - 218.8
+     - 217.9
 
 Corner ss (1.60 V, 100 C)
 -------------------------
@@ -304,30 +304,30 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - rise
      - ``B``
      - Y rise
-     - 164.6
-     - 228.3
-     - 700.9
+     - 177.0
+     - 241.6
+     - 713.9
    * - A
      - fall
      - ``!B``
      - Y fall
-     - 306.4
-     - 350.3
-     - 562.8
+     - 296.8
+     - 347.9
+     - 610.6
    * - B
      - rise
      - ``A``
      - Y rise
-     - 172.2
-     - 235.7
-     - 708.5
+     - 185.6
+     - 250.3
+     - 722.8
    * - B
      - fall
      - ``!A``
      - Y fall
-     - 308.5
-     - 352.4
-     - 564.9
+     - 297.7
+     - 348.8
+     - 611.5
 
 Output slew
 ~~~~~~~~~~~
@@ -349,30 +349,30 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - rise
      - ``B``
      - Y rise
-     - 67.8
-     - 151.2
-     - 839.9
+     - 66.3
+     - 148.9
+     - 836.9
    * - A
      - fall
      - ``!B``
      - Y fall
-     - 57.9
-     - 90.3
-     - 319.6
+     - 60.3
+     - 100.8
+     - 404.3
    * - B
      - rise
      - ``A``
      - Y rise
-     - 67.9
-     - 151.2
-     - 840.0
+     - 66.4
+     - 148.9
+     - 837.0
    * - B
      - fall
      - ``!A``
      - Y fall
-     - 58.0
-     - 90.2
-     - 319.6
+     - 60.4
+     - 100.9
+     - 404.3
 
 Energy
 ~~~~~~
@@ -393,17 +393,17 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - A
      - Y
      - ``B``
-     - 10.38
+     - 9.63
      - ``!B``
-     - 18.74
-     - 29.12
+     - 17.44
+     - 27.07
    * - B
      - Y
      - ``A``
-     - 10.69
+     - 9.94
      - ``!A``
-     - 19.16
-     - 29.86
+     - 17.79
+     - 27.72
 
 Energy in fJ of an input edge that leaves every output unchanged, at an input slew of 120 ps. A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. From ``lib/wisp_rail__ss_100C_1v60.lib``, written by ``python -m wisp_rail liberty``.
 
@@ -418,19 +418,19 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - Rise plus fall
    * - A
      - ``!B & !Y``
-     - -3.64
-     - 3.64
-     - 0.00
+     - -3.65
+     - 3.65
+     - -0.01
    * - A
      - ``B & Y``
-     - -3.44
-     - 3.86
+     - -3.45
+     - 3.87
      - 0.42
    * - B
      - ``!A & !Y``
-     - -4.08
-     - 4.75
-     - 0.67
+     - -4.13
+     - 4.66
+     - 0.53
    * - B
      - ``A & Y``
      - -3.16
@@ -449,16 +449,16 @@ Leakage in nW for each state of the inputs and the output. From ``lib/wisp_rail_
    * - State
      - Leakage (nW)
    * - ``!A & !B & !Y``
-     - 1.603
+     - 1.599
    * - ``A & !B & !Y``
-     - 1.630
-   * - ``!A & B & !Y``
-     - 1.632
-   * - ``A & B & Y``
-     - 0.499
-   * - ``!A & B & Y``
-     - 2.334
-   * - ``A & !B & Y``
-     - 1.999
-   * - Mean of the 6 states
      - 1.616
+   * - ``!A & B & !Y``
+     - 1.620
+   * - ``A & B & Y``
+     - 0.492
+   * - ``!A & B & Y``
+     - 2.327
+   * - ``A & !B & Y``
+     - 1.992
+   * - Mean of the 6 states
+     - 1.608

@@ -22,23 +22,23 @@ Input capacitance in fF. From ``lib/wisp_rail__tt_025C_1v80.lib`` and ``lib/wisp
    * - A0
      - input
      - Input of Y0, Y1
-     - 6.63
-     - 6.53
+     - 6.32
+     - 6.22
    * - A1
      - input
      - Input of Y0, Y1
-     - 5.60
-     - 5.54
+     - 5.76
+     - 5.66
    * - B0
      - input
      - Input of Y0, Y1
-     - 3.98
-     - 3.91
+     - 3.88
+     - 3.81
    * - B1
      - input
      - Input of Y0, Y1
-     - 3.47
-     - 3.40
+     - 3.26
+     - 3.20
    * - Y0
      - output
      - Output, held between set and reset
@@ -115,7 +115,7 @@ The area is the Liberty ``area`` of ``lib/wisp_rail__tt_025C_1v80.lib`` and ``li
    * - Figure
      - Value
    * - Area (um2)
-     - 32.5312
+     - 30.0288
    * - nFETs
      - 14
    * - pFETs
@@ -146,86 +146,100 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - rise
      - ``(B0 & !A1 & !B1) | (B1 & !A1 & !B0)``
      - Y0 rise
-     - 131.4
-     - 188.7
-     - 589.2
+     - 153.2
+     - 214.8
+     - 635.0
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 385.8
-     - 434.1
-     - 632.9
+     - 369.6
+     - 423.4
+     - 650.1
    * - A1
      - rise
      - ``B0 & !A0 & !B1``
      - Y0 rise
-     - 138.5
-     - 192.6
-     - 591.5
+     - 154.6
+     - 212.6
+     - 630.2
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 407.2
-     - 455.8
-     - 655.7
+     - 395.7
+     - 449.6
+     - 677.5
    * - B0
      - rise
      - ``(A0 & !A1 & !B1) | (A1 & !A0 & !B1)``
      - Y0 rise
-     - 137.4
-     - 194.8
-     - 595.3
+     - 151.3
+     - 213.7
+     - 633.7
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 426.7
-     - 475.0
-     - 673.7
+     - 420.0
+     - 473.7
+     - 700.3
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y0 rise
-     - 136.5
-     - 193.6
-     - 594.0
+     - 150.0
+     - 211.8
+     - 631.4
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 428.2
-     - 476.5
-     - 675.2
+     - 421.6
+     - 475.3
+     - 702.0
+   * - A0
+     - fall
+     - ``!A1 & !B0 & !B1``
+     - Y1 fall
+     - 297.6
+     - 347.2
+     - 563.9
    * - A1
      - rise
      - ``B1 & !A0 & !B0``
      - Y1 rise
-     - 141.3
-     - 195.4
-     - 594.6
+     - 159.4
+     - 217.7
+     - 635.7
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y1 fall
-     - 399.2
-     - 446.2
-     - 641.6
+     - 393.6
+     - 446.4
+     - 670.8
+   * - B0
+     - fall
+     - ``!A0 & !A1 & !B1``
+     - Y1 fall
+     - 353.5
+     - 403.1
+     - 620.0
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y1 rise
-     - 137.3
-     - 191.5
-     - 590.7
+     - 155.1
+     - 213.6
+     - 631.6
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
-     - 402.2
-     - 448.8
-     - 643.2
+     - 400.9
+     - 453.5
+     - 676.9
 
 Output slew
 ~~~~~~~~~~~
@@ -247,86 +261,100 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - rise
      - ``(B0 & !A1 & !B1) | (B1 & !A1 & !B0)``
      - Y0 rise
-     - 52.9
-     - 115.2
-     - 648.2
+     - 54.2
+     - 117.6
+     - 655.0
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 58.8
-     - 88.4
-     - 249.6
+     - 58.5
+     - 93.7
+     - 291.4
    * - A1
      - rise
      - ``B0 & !A0 & !B1``
      - Y0 rise
-     - 48.1
-     - 111.9
-     - 647.2
+     - 50.0
+     - 113.9
+     - 653.5
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 58.7
-     - 88.4
-     - 249.5
+     - 58.8
+     - 93.8
+     - 291.4
    * - B0
      - rise
      - ``(A0 & !A1 & !B1) | (A1 & !A0 & !B1)``
      - Y0 rise
-     - 53.0
-     - 115.2
-     - 648.2
+     - 55.3
+     - 118.1
+     - 655.1
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 58.7
-     - 88.4
-     - 249.6
+     - 58.6
+     - 93.8
+     - 291.4
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y0 rise
-     - 52.4
-     - 114.8
-     - 648.1
+     - 54.3
+     - 117.5
+     - 654.9
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 58.5
-     - 88.4
-     - 249.5
+     - 58.9
+     - 93.8
+     - 291.4
+   * - A0
+     - fall
+     - ``!A1 & !B0 & !B1``
+     - Y1 fall
+     - 60.0
+     - 93.9
+     - 289.6
    * - A1
      - rise
      - ``B1 & !A0 & !B0``
      - Y1 rise
-     - 50.0
-     - 113.6
-     - 648.8
+     - 51.7
+     - 116.0
+     - 655.4
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y1 fall
-     - 60.2
-     - 89.3
-     - 248.2
+     - 61.5
+     - 95.8
+     - 291.2
+   * - B0
+     - fall
+     - ``!A0 & !A1 & !B1``
+     - Y1 fall
+     - 60.3
+     - 93.9
+     - 289.6
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y1 rise
-     - 49.7
-     - 113.5
-     - 648.8
+     - 52.0
+     - 115.9
+     - 655.3
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
-     - 60.7
-     - 89.5
-     - 248.2
+     - 61.4
+     - 95.7
+     - 291.3
 
 Energy
 ~~~~~~
@@ -347,45 +375,59 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - A0
      - Y0
      - ``(B0 & !A1 & !B1) | (B1 & !A1 & !B0)``
-     - 17.42
+     - 19.84
      - ``!A1 & !B0 & !B1``
-     - 32.49
-     - 49.91
+     - 30.29
+     - 50.13
    * - A1
      - Y0
      - ``B0 & !A0 & !B1``
-     - 23.94
+     - 24.21
      - ``!A0 & !B0 & !B1``
-     - 30.79
-     - 54.73
+     - 28.71
+     - 52.93
    * - B0
      - Y0
      - ``(A0 & !A1 & !B1) | (A1 & !A0 & !B1)``
-     - 20.79
+     - 21.48
      - ``!A0 & !A1 & !B1``
-     - 30.16
-     - 50.95
+     - 28.44
+     - 49.91
    * - B1
      - Y0
      - ``A0 & !A1 & !B0``
-     - 20.99
+     - 21.58
      - ``!A0 & !A1 & !B0``
-     - 30.88
-     - 51.87
+     - 29.15
+     - 50.73
+   * - A0
+     - Y1
+     -
+     -
+     - ``!A1 & !B0 & !B1``
+     - 22.85
+     -
    * - A1
      - Y1
      - ``B1 & !A0 & !B0``
-     - 25.74
+     - 26.09
      - ``!A0 & !B0 & !B1``
-     - 29.99
-     - 55.73
+     - 28.48
+     - 54.57
+   * - B0
+     - Y1
+     -
+     -
+     - ``!A0 & !A1 & !B1``
+     - 23.01
+     -
    * - B1
      - Y1
      - ``A1 & !A0 & !B0``
-     - 23.08
+     - 23.06
      - ``!A0 & !A1 & !B0``
-     - 30.02
-     - 53.10
+     - 28.82
+     - 51.88
 
 Energy in fJ of an input edge that leaves every output unchanged, at an input slew of 120 ps. A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. From ``lib/wisp_rail__tt_025C_1v80.lib``, written by ``python -m wisp_rail liberty``.
 
@@ -400,64 +442,104 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - Rise plus fall
    * - A0
      - ``!A1 & !B0 & !B1 & !Y0 & !Y1``
-     - -3.77
-     -
-     -
+     - -4.46
+     - 9.97
+     - 5.52
    * - A0
      - ``B1 & Y0 & !A1 & !B0 & !Y1``
-     -
+     - -6.49
      - 12.85
-     -
+     - 6.35
+   * - A0
+     - ``B1 & Y0 & Y1 & !A1 & !B0``
+     - -5.38
+     - 12.25
+     - 6.87
    * - A0
      - ``B0 & Y0 & !A1 & !B1 & !Y1``
-     -
+     - -6.74
      - 11.90
-     -
+     - 5.15
+   * - A0
+     - ``B0 & Y0 & Y1 & !A1 & !B1``
+     - -5.48
+     - 13.76
+     - 8.28
    * - A1
      - ``!A0 & !B0 & !B1 & !Y0 & !Y1``
-     - -1.49
-     -
-     -
+     - -2.17
+     - 7.34
+     - 5.17
    * - A1
      - ``B1 & Y1 & !A0 & !B0 & !Y0``
-     -
-     - 7.43
-     -
+     - -4.23
+     - 7.31
+     - 3.08
+   * - A1
+     - ``B1 & Y0 & Y1 & !A0 & !B0``
+     - -2.51
+     - 6.07
+     - 3.56
    * - A1
      - ``B0 & Y0 & !A0 & !B1 & !Y1``
-     -
-     - 8.58
-     -
+     - -1.00
+     - 8.46
+     - 7.47
+   * - A1
+     - ``B0 & Y0 & Y1 & !A0 & !B1``
+     - -2.69
+     - 7.72
+     - 5.03
    * - B0
      - ``!A0 & !A1 & !B1 & !Y0 & !Y1``
-     - -5.65
-     -
-     -
+     - -5.66
+     - 5.86
+     - 0.20
    * - B0
      - ``A1 & Y0 & !A0 & !B1 & !Y1``
-     -
-     - 5.81
-     -
+     - -5.52
+     - 5.80
+     - 0.28
+   * - B0
+     - ``A1 & Y0 & Y1 & !A0 & !B1``
+     - -5.09
+     - 5.16
+     - 0.08
    * - B0
      - ``A0 & Y0 & !A1 & !B1 & !Y1``
-     -
+     - -5.29
      - 5.18
-     -
+     - -0.11
+   * - B0
+     - ``A0 & Y0 & Y1 & !A1 & !B1``
+     - -4.88
+     - 4.74
+     - -0.14
    * - B1
      - ``!A0 & !A1 & !B0 & !Y0 & !Y1``
      - -5.13
-     -
-     -
+     - 5.33
+     - 0.19
    * - B1
      - ``A1 & Y1 & !A0 & !B0 & !Y0``
-     -
-     - 4.97
-     -
+     - -4.76
+     - 4.95
+     - 0.19
+   * - B1
+     - ``A1 & Y0 & Y1 & !A0 & !B0``
+     - -4.80
+     - 6.36
+     - 1.56
    * - B1
      - ``A0 & Y0 & !A1 & !B0 & !Y1``
-     -
+     - -4.84
      - 4.79
-     -
+     - -0.05
+   * - B1
+     - ``A0 & Y0 & Y1 & !A1 & !B0``
+     - -4.78
+     - 7.37
+     - 2.59
 
 Leakage
 ~~~~~~~
@@ -471,37 +553,53 @@ Leakage in pW for each state of the inputs and the output. From ``lib/wisp_rail_
    * - State
      - Leakage (pW)
    * - ``!A0 & !A1 & !B0 & !B1 & !Y0 & !Y1``
-     - 486.5
+     - 486.3
    * - ``A0 & !A1 & !B0 & !B1 & !Y0 & !Y1``
-     - 508.2
+     - 506.9
    * - ``!A0 & A1 & !B0 & !B1 & !Y0 & !Y1``
-     - 508.2
+     - 506.9
    * - ``!A0 & !A1 & B0 & !B1 & !Y0 & !Y1``
-     - 493.7
+     - 492.0
    * - ``!A0 & !A1 & !B0 & B1 & !Y0 & !Y1``
-     - 493.7
+     - 492.0
    * - ``A0 & !A1 & B0 & !B1 & Y0 & !Y1``
-     - 286.8
+     - 285.2
    * - ``A0 & !A1 & !B0 & B1 & Y0 & !Y1``
-     - 287.2
+     - 285.5
    * - ``!A0 & A1 & B0 & !B1 & Y0 & !Y1``
-     - 299.5
+     - 297.5
    * - ``!A0 & A1 & !B0 & B1 & !Y0 & Y1``
-     - 307.1
+     - 304.8
    * - ``!A0 & !A1 & B0 & !B1 & Y0 & !Y1``
-     - 395.1
+     - 394.1
    * - ``A0 & !A1 & !B0 & !B1 & Y0 & !Y1``
-     - 507.8
+     - 506.2
    * - ``!A0 & !A1 & !B0 & B1 & Y0 & !Y1``
-     - 397.9
+     - 396.2
    * - ``!A0 & A1 & !B0 & !B1 & Y0 & !Y1``
-     - 410.9
+     - 408.8
    * - ``!A0 & !A1 & !B0 & B1 & !Y0 & Y1``
-     - 405.0
+     - 403.3
    * - ``!A0 & A1 & !B0 & !B1 & !Y0 & Y1``
-     - 418.2
-   * - Mean of the 15 states
-     - 413.7
+     - 415.9
+   * - ``!A0 & A1 & !B0 & B1 & Y0 & Y1``
+     - 92.0
+   * - ``A0 & !A1 & !B0 & B1 & Y0 & Y1``
+     - 86.1
+   * - ``!A0 & A1 & B0 & !B1 & Y0 & Y1``
+     - 91.4
+   * - ``!A0 & !A1 & !B0 & B1 & Y0 & Y1``
+     - 307.5
+   * - ``!A0 & A1 & !B0 & !B1 & Y0 & Y1``
+     - 314.1
+   * - ``A0 & !A1 & !B0 & !B1 & Y0 & Y1``
+     - 527.4
+   * - ``!A0 & !A1 & B0 & !B1 & Y0 & Y1``
+     - 306.4
+   * - ``A0 & !A1 & B0 & !B1 & Y0 & Y1``
+     - 85.4
+   * - Mean of the 23 states
+     - 347.5
 
 Corner ss (1.60 V, 100 C)
 -------------------------
@@ -526,86 +624,100 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - rise
      - ``(B0 & !A1 & !B1) | (B1 & !A1 & !B0)``
      - Y0 rise
-     - 192.3
-     - 276.5
-     - 833.3
+     - 230.3
+     - 326.5
+     - 928.8
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 572.4
-     - 642.5
-     - 929.2
+     - 548.0
+     - 627.0
+     - 962.1
    * - A1
      - rise
      - ``B0 & !A0 & !B1``
      - Y0 rise
-     - 204.7
-     - 283.4
-     - 836.9
+     - 238.5
+     - 327.0
+     - 921.7
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 606.5
-     - 677.2
-     - 965.6
+     - 588.4
+     - 667.8
+     - 1004.9
    * - B0
      - rise
      - ``(A0 & !A1 & !B1) | (A1 & !A0 & !B1)``
      - Y0 rise
-     - 207.7
-     - 293.5
-     - 851.2
+     - 239.9
+     - 334.4
+     - 936.6
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 623.6
-     - 693.6
-     - 980.0
+     - 613.2
+     - 692.1
+     - 1027.0
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y0 rise
-     - 206.5
-     - 291.4
-     - 848.3
+     - 234.6
+     - 330.9
+     - 931.6
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 623.4
-     - 693.4
-     - 979.7
+     - 613.2
+     - 692.1
+     - 1026.9
+   * - A0
+     - fall
+     - ``!A1 & !B0 & !B1``
+     - Y1 fall
+     - 440.0
+     - 514.4
+     - 837.8
    * - A1
      - rise
      - ``B1 & !A0 & !B0``
      - Y1 rise
-     - 208.6
-     - 287.2
-     - 840.9
+     - 246.4
+     - 335.2
+     - 930.7
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y1 fall
-     - 592.4
-     - 660.5
-     - 941.9
+     - 584.2
+     - 661.8
+     - 993.2
+   * - B0
+     - fall
+     - ``!A0 & !A1 & !B1``
+     - Y1 fall
+     - 517.0
+     - 591.3
+     - 915.1
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y1 rise
-     - 209.9
-     - 288.5
-     - 842.0
+     - 248.7
+     - 337.6
+     - 933.1
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
-     - 588.1
-     - 655.7
-     - 935.2
+     - 587.0
+     - 664.1
+     - 993.7
 
 Output slew
 ~~~~~~~~~~~
@@ -627,86 +739,100 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - rise
      - ``(B0 & !A1 & !B1) | (B1 & !A1 & !B0)``
      - Y0 rise
-     - 75.6
-     - 160.6
-     - 867.2
+     - 81.7
+     - 168.0
+     - 882.0
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 83.1
-     - 127.4
-     - 372.0
+     - 85.0
+     - 138.4
+     - 448.5
    * - A1
      - rise
      - ``B0 & !A0 & !B1``
      - Y0 rise
-     - 69.4
-     - 154.3
-     - 864.9
+     - 74.0
+     - 160.2
+     - 878.4
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 83.1
-     - 127.3
-     - 371.9
+     - 85.0
+     - 138.4
+     - 448.5
    * - B0
      - rise
      - ``(A0 & !A1 & !B1) | (A1 & !A0 & !B1)``
      - Y0 rise
-     - 78.3
-     - 161.5
-     - 867.2
+     - 74.0
+     - 169.6
+     - 882.3
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 83.1
-     - 127.4
-     - 372.0
+     - 84.9
+     - 138.3
+     - 448.6
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y0 rise
-     - 76.7
-     - 160.6
-     - 867.1
+     - 82.3
+     - 168.2
+     - 882.0
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 83.1
-     - 127.4
-     - 372.0
+     - 84.9
+     - 138.3
+     - 448.6
+   * - A0
+     - fall
+     - ``!A1 & !B0 & !B1``
+     - Y1 fall
+     - 87.5
+     - 139.0
+     - 446.2
    * - A1
      - rise
      - ``B1 & !A0 & !B0``
      - Y1 rise
-     - 71.2
-     - 156.5
-     - 867.1
+     - 77.1
+     - 163.2
+     - 881.1
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y1 fall
-     - 85.2
-     - 128.3
-     - 369.2
+     - 88.2
+     - 140.5
+     - 447.5
+   * - B0
+     - fall
+     - ``!A0 & !A1 & !B1``
+     - Y1 fall
+     - 87.4
+     - 138.9
+     - 446.1
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y1 rise
-     - 71.2
-     - 156.4
-     - 867.0
+     - 77.2
+     - 163.1
+     - 881.0
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
-     - 85.3
-     - 128.2
-     - 369.2
+     - 88.4
+     - 140.6
+     - 447.5
 
 Energy
 ~~~~~~
@@ -727,45 +853,59 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - A0
      - Y0
      - ``(B0 & !A1 & !B1) | (B1 & !A1 & !B0)``
-     - 13.92
+     - 16.44
      - ``!A1 & !B0 & !B1``
-     - 26.11
-     - 40.03
+     - 24.34
+     - 40.78
    * - A1
      - Y0
      - ``B0 & !A0 & !B1``
-     - 19.33
+     - 20.23
      - ``!A0 & !B0 & !B1``
-     - 24.82
-     - 44.16
+     - 23.14
+     - 43.37
    * - B0
      - Y0
      - ``(A0 & !A1 & !B1) | (A1 & !A0 & !B1)``
-     - 17.07
+     - 18.12
      - ``!A0 & !A1 & !B1``
-     - 24.17
-     - 41.24
+     - 22.79
+     - 40.91
    * - B1
      - Y0
      - ``A0 & !A1 & !B0``
-     - 17.21
+     - 18.19
      - ``!A0 & !A1 & !B0``
-     - 24.69
-     - 41.90
+     - 23.31
+     - 41.51
+   * - A0
+     - Y1
+     -
+     -
+     - ``!A1 & !B0 & !B1``
+     - 18.27
+     -
    * - A1
      - Y1
      - ``B1 & !A0 & !B0``
-     - 20.81
+     - 21.81
      - ``!A0 & !B0 & !B1``
-     - 24.07
-     - 44.87
+     - 22.86
+     - 44.68
+   * - B0
+     - Y1
+     -
+     -
+     - ``!A0 & !A1 & !B1``
+     - 18.38
+     -
    * - B1
      - Y1
      - ``A1 & !A0 & !B0``
-     - 19.15
+     - 19.77
      - ``!A0 & !A1 & !B0``
-     - 23.93
-     - 43.08
+     - 23.00
+     - 42.77
 
 Energy in fJ of an input edge that leaves every output unchanged, at an input slew of 120 ps. A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. From ``lib/wisp_rail__ss_100C_1v60.lib``, written by ``python -m wisp_rail liberty``.
 
@@ -780,64 +920,104 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - Rise plus fall
    * - A0
      - ``!A1 & !B0 & !B1 & !Y0 & !Y1``
-     - -2.85
-     -
-     -
+     - -3.45
+     - 7.90
+     - 4.45
    * - A0
      - ``B1 & Y0 & !A1 & !B0 & !Y1``
-     -
-     - 10.50
-     -
+     - -4.96
+     - 10.49
+     - 5.54
+   * - A0
+     - ``B1 & Y0 & Y1 & !A1 & !B0``
+     - -4.11
+     - 10.10
+     - 5.98
    * - A0
      - ``B0 & Y0 & !A1 & !B1 & !Y1``
-     -
+     - -5.21
      - 9.75
-     -
+     - 4.55
+   * - A0
+     - ``B0 & Y0 & Y1 & !A1 & !B1``
+     - -4.20
+     - 11.42
+     - 7.22
    * - A1
      - ``!A0 & !B0 & !B1 & !Y0 & !Y1``
-     - -1.05
-     -
-     -
+     - -1.65
+     - 5.83
+     - 4.19
    * - A1
      - ``B1 & Y1 & !A0 & !B0 & !Y0``
-     -
-     - 5.96
-     -
+     - -3.11
+     - 5.87
+     - 2.76
+   * - A1
+     - ``B1 & Y0 & Y1 & !A0 & !B0``
+     - -1.73
+     - 5.08
+     - 3.34
    * - A1
      - ``B0 & Y0 & !A0 & !B1 & !Y1``
-     -
-     - 7.02
-     -
+     - -0.40
+     - 6.93
+     - 6.52
+   * - A1
+     - ``B0 & Y0 & Y1 & !A0 & !B1``
+     - -1.90
+     - 6.42
+     - 4.52
    * - B0
      - ``!A0 & !A1 & !B1 & !Y0 & !Y1``
-     - -4.45
-     -
-     -
+     - -4.46
+     - 4.60
+     - 0.14
    * - B0
      - ``A1 & Y0 & !A0 & !B1 & !Y1``
-     -
-     - 4.60
-     -
+     - -4.27
+     - 4.59
+     - 0.32
+   * - B0
+     - ``A1 & Y0 & Y1 & !A0 & !B1``
+     - -3.93
+     - 4.10
+     - 0.16
    * - B0
      - ``A0 & Y0 & !A1 & !B1 & !Y1``
-     -
-     - 4.07
-     -
+     - -4.12
+     - 4.06
+     - -0.06
+   * - B0
+     - ``A0 & Y0 & Y1 & !A1 & !B1``
+     - -3.78
+     - 3.72
+     - -0.06
    * - B1
      - ``!A0 & !A1 & !B0 & !Y0 & !Y1``
      - -4.04
-     -
-     -
+     - 4.17
+     - 0.13
    * - B1
      - ``A1 & Y1 & !A0 & !B0 & !Y0``
-     -
-     - 3.95
-     -
+     - -3.67
+     - 3.94
+     - 0.26
+   * - B1
+     - ``A1 & Y0 & Y1 & !A0 & !B0``
+     - -3.73
+     - 4.97
+     - 1.24
    * - B1
      - ``A0 & Y0 & !A1 & !B0 & !Y1``
-     -
+     - -3.78
      - 3.75
-     -
+     - -0.03
+   * - B1
+     - ``A0 & Y0 & Y1 & !A1 & !B0``
+     - -3.73
+     - 5.76
+     - 2.03
 
 Leakage
 ~~~~~~~
@@ -851,34 +1031,50 @@ Leakage in nW for each state of the inputs and the output. From ``lib/wisp_rail_
    * - State
      - Leakage (nW)
    * - ``!A0 & !A1 & !B0 & !B1 & !Y0 & !Y1``
-     - 3.215
+     - 3.210
    * - ``A0 & !A1 & !B0 & !B1 & !Y0 & !Y1``
-     - 3.264
+     - 3.251
    * - ``!A0 & A1 & !B0 & !B1 & !Y0 & !Y1``
-     - 3.264
+     - 3.251
    * - ``!A0 & !A1 & B0 & !B1 & !Y0 & !Y1``
-     - 3.256
+     - 3.239
    * - ``!A0 & !A1 & !B0 & B1 & !Y0 & !Y1``
-     - 3.256
+     - 3.239
    * - ``A0 & !A1 & B0 & !B1 & Y0 & !Y1``
-     - 2.042
+     - 2.028
    * - ``A0 & !A1 & !B0 & B1 & Y0 & !Y1``
-     - 2.043
+     - 2.029
    * - ``!A0 & A1 & B0 & !B1 & Y0 & !Y1``
-     - 2.062
+     - 2.044
    * - ``!A0 & A1 & !B0 & B1 & !Y0 & Y1``
-     - 2.069
+     - 2.049
    * - ``!A0 & !A1 & B0 & !B1 & Y0 & !Y1``
-     - 2.867
+     - 2.857
    * - ``A0 & !A1 & !B0 & !B1 & Y0 & !Y1``
-     - 3.422
+     - 3.408
    * - ``!A0 & !A1 & !B0 & B1 & Y0 & !Y1``
-     - 2.856
+     - 2.842
    * - ``!A0 & A1 & !B0 & !B1 & Y0 & !Y1``
-     - 2.940
+     - 2.921
    * - ``!A0 & !A1 & !B0 & B1 & !Y0 & Y1``
-     - 2.864
+     - 2.847
    * - ``!A0 & A1 & !B0 & !B1 & !Y0 & Y1``
-     - 2.951
-   * - Mean of the 15 states
-     - 2.825
+     - 2.930
+   * - ``!A0 & A1 & !B0 & B1 & Y0 & Y1``
+     - 0.819
+   * - ``A0 & !A1 & !B0 & B1 & Y0 & Y1``
+     - 0.826
+   * - ``!A0 & A1 & B0 & !B1 & Y0 & Y1``
+     - 0.817
+   * - ``!A0 & !A1 & !B0 & B1 & Y0 & Y1``
+     - 2.450
+   * - ``!A0 & A1 & !B0 & !B1 & Y0 & Y1``
+     - 2.577
+   * - ``A0 & !A1 & !B0 & !B1 & Y0 & Y1``
+     - 3.588
+   * - ``!A0 & !A1 & B0 & !B1 & Y0 & Y1``
+     - 2.494
+   * - ``A0 & !A1 & B0 & !B1 & Y0 & Y1``
+     - 0.823
+   * - Mean of the 23 states
+     - 2.458

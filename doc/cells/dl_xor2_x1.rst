@@ -22,23 +22,23 @@ Input capacitance in fF. From ``lib/wisp_rail__tt_025C_1v80.lib`` and ``lib/wisp
    * - A0
      - input
      - Input of Y0, Y1
-     - 6.26
-     - 6.20
+     - 6.44
+     - 6.34
    * - A1
      - input
      - Input of Y0, Y1
-     - 6.04
-     - 5.97
+     - 6.24
+     - 6.14
    * - B0
      - input
      - Input of Y0, Y1
-     - 4.05
-     - 3.98
+     - 3.93
+     - 3.87
    * - B1
      - input
      - Input of Y0, Y1
-     - 3.48
-     - 3.41
+     - 3.26
+     - 3.20
    * - Y0
      - output
      - Output, held between set and reset
@@ -115,7 +115,7 @@ The area is the Liberty ``area`` of ``lib/wisp_rail__tt_025C_1v80.lib`` and ``li
    * - Figure
      - Value
    * - Area (um2)
-     - 32.5312
+     - 30.0288
    * - nFETs
      - 14
    * - pFETs
@@ -146,114 +146,114 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - rise
      - ``B0 & !A1 & !B1``
      - Y0 rise
-     - 132.2
-     - 186.1
-     - 584.6
+     - 147.0
+     - 204.9
+     - 621.7
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 379.0
-     - 428.4
-     - 630.6
+     - 369.7
+     - 424.8
+     - 655.6
    * - A1
      - rise
      - ``B1 & !A0 & !B0``
      - Y0 rise
-     - 144.0
-     - 198.3
-     - 597.6
+     - 161.8
+     - 220.6
+     - 638.8
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 431.2
-     - 480.9
-     - 684.2
+     - 422.2
+     - 477.5
+     - 709.6
    * - B0
      - rise
      - ``A0 & !A1 & !B1``
      - Y0 rise
-     - 126.5
-     - 180.7
-     - 579.3
+     - 140.4
+     - 198.6
+     - 615.7
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 440.4
-     - 489.8
-     - 691.9
+     - 436.2
+     - 491.2
+     - 722.1
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y0 rise
-     - 137.3
-     - 191.9
-     - 591.1
+     - 154.8
+     - 213.5
+     - 631.5
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 440.5
-     - 489.8
-     - 691.9
+     - 436.4
+     - 491.4
+     - 722.1
    * - A0
      - rise
      - ``B1 & !A1 & !B0``
      - Y1 rise
-     - 138.6
-     - 193.0
-     - 591.9
+     - 155.4
+     - 214.0
+     - 631.7
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y1 fall
-     - 371.9
-     - 419.8
-     - 618.6
+     - 363.7
+     - 417.4
+     - 644.9
    * - A1
      - rise
      - ``B0 & !A0 & !B1``
      - Y1 rise
-     - 145.3
-     - 199.7
-     - 599.1
+     - 163.7
+     - 222.5
+     - 641.0
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y1 fall
-     - 411.0
-     - 459.2
-     - 658.9
+     - 403.2
+     - 457.2
+     - 685.7
    * - B0
      - rise
      - ``A1 & !A0 & !B1``
      - Y1 rise
-     - 140.5
-     - 195.1
-     - 594.5
+     - 158.9
+     - 217.8
+     - 636.4
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y1 fall
-     - 414.6
-     - 462.5
-     - 661.5
+     - 411.3
+     - 465.1
+     - 692.8
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y1 rise
-     - 134.1
-     - 188.8
-     - 588.0
+     - 150.3
+     - 209.2
+     - 627.1
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
-     - 413.9
-     - 461.8
-     - 660.5
+     - 410.7
+     - 464.4
+     - 692.0
 
 Output slew
 ~~~~~~~~~~~
@@ -275,114 +275,114 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - rise
      - ``B0 & !A1 & !B1``
      - Y0 rise
-     - 48.4
-     - 111.8
-     - 647.2
+     - 49.8
+     - 113.8
+     - 653.5
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 59.8
-     - 90.4
-     - 252.2
+     - 60.3
+     - 96.1
+     - 294.4
    * - A1
      - rise
      - ``B1 & !A0 & !B0``
      - Y0 rise
-     - 49.1
-     - 112.5
-     - 647.5
+     - 50.8
+     - 114.8
+     - 654.0
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 60.2
-     - 90.3
-     - 252.0
+     - 60.6
+     - 96.0
+     - 294.3
    * - B0
      - rise
      - ``A0 & !A1 & !B1``
      - Y0 rise
-     - 48.2
-     - 111.8
-     - 647.1
+     - 49.6
+     - 113.8
+     - 653.5
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 60.1
-     - 90.4
-     - 252.2
+     - 60.5
+     - 96.0
+     - 294.4
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y0 rise
-     - 48.7
-     - 112.4
-     - 647.5
+     - 50.9
+     - 114.6
+     - 653.9
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 60.0
-     - 90.4
-     - 252.1
+     - 60.4
+     - 96.0
+     - 294.3
    * - A0
      - rise
      - ``B1 & !A1 & !B0``
      - Y1 rise
-     - 50.2
-     - 113.9
-     - 648.9
+     - 52.6
+     - 116.5
+     - 655.5
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y1 fall
-     - 63.0
-     - 92.7
-     - 253.0
+     - 63.5
+     - 98.7
+     - 295.4
    * - A1
      - rise
      - ``B0 & !A0 & !B1``
      - Y1 rise
-     - 50.5
-     - 114.0
-     - 649.0
+     - 52.7
+     - 116.4
+     - 655.6
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y1 fall
-     - 62.9
-     - 92.7
-     - 253.1
+     - 63.6
+     - 98.8
+     - 295.4
    * - B0
      - rise
      - ``A1 & !A0 & !B1``
      - Y1 rise
-     - 50.4
-     - 113.9
-     - 649.0
+     - 52.4
+     - 116.5
+     - 655.6
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y1 fall
-     - 63.0
-     - 92.7
-     - 253.1
+     - 63.5
+     - 98.8
+     - 295.4
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y1 rise
-     - 50.5
-     - 113.9
-     - 648.9
+     - 52.3
+     - 116.3
+     - 655.5
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
-     - 63.0
-     - 92.6
-     - 253.0
+     - 63.4
+     - 98.8
+     - 295.4
 
 Energy
 ~~~~~~
@@ -403,59 +403,59 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - A0
      - Y0
      - ``B0 & !A1 & !B1``
-     - 19.71
+     - 19.91
      - ``!A1 & !B0 & !B1``
-     - 32.80
-     - 52.51
+     - 30.86
+     - 50.77
    * - A1
      - Y0
      - ``B1 & !A0 & !B0``
-     - 26.02
+     - 26.31
      - ``!A0 & !B0 & !B1``
-     - 31.89
-     - 57.91
+     - 29.97
+     - 56.27
    * - B0
      - Y0
      - ``A0 & !A1 & !B1``
-     - 19.47
+     - 19.52
      - ``!A0 & !A1 & !B1``
-     - 30.85
-     - 50.31
+     - 29.28
+     - 48.80
    * - B1
      - Y0
      - ``A1 & !A0 & !B0``
-     - 23.27
+     - 22.54
      - ``!A0 & !A1 & !B0``
-     - 31.43
-     - 54.70
+     - 29.86
+     - 52.40
    * - A0
      - Y1
      - ``B1 & !A1 & !B0``
-     - 22.19
+     - 22.49
      - ``!A1 & !B0 & !B1``
-     - 33.18
-     - 55.37
+     - 31.37
+     - 53.86
    * - A1
      - Y1
      - ``B0 & !A0 & !B1``
-     - 24.53
+     - 24.92
      - ``!A0 & !B0 & !B1``
-     - 32.44
-     - 56.96
+     - 30.66
+     - 55.58
    * - B0
      - Y1
      - ``A1 & !A0 & !B1``
-     - 22.57
+     - 22.43
      - ``!A0 & !A1 & !B1``
-     - 30.77
-     - 53.34
+     - 29.34
+     - 51.77
    * - B1
      - Y1
      - ``A0 & !A1 & !B0``
-     - 22.12
+     - 21.48
      - ``!A0 & !A1 & !B0``
-     - 31.43
-     - 53.55
+     - 30.00
+     - 51.48
 
 Energy in fJ of an input edge that leaves every output unchanged, at an input slew of 120 ps. A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. From ``lib/wisp_rail__tt_025C_1v80.lib``, written by ``python -m wisp_rail liberty``.
 
@@ -470,64 +470,104 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - Rise plus fall
    * - A0
      - ``!A1 & !B0 & !B1 & !Y0 & !Y1``
-     - -4.28
-     -
-     -
+     - -4.96
+     - 10.23
+     - 5.26
    * - A0
      - ``B1 & Y1 & !A1 & !B0 & !Y0``
-     -
-     - 11.91
-     -
+     - -7.33
+     - 11.78
+     - 4.45
+   * - A0
+     - ``B1 & Y0 & Y1 & !A1 & !B0``
+     - -5.19
+     - 15.69
+     - 10.50
    * - A0
      - ``B0 & Y0 & !A1 & !B1 & !Y1``
-     -
-     - 12.57
-     -
+     - -7.12
+     - 12.45
+     - 5.34
+   * - A0
+     - ``B0 & Y0 & Y1 & !A1 & !B1``
+     - -5.57
+     - 13.66
+     - 8.09
    * - A1
      - ``!A0 & !B0 & !B1 & !Y0 & !Y1``
-     - -2.38
-     -
-     -
+     - -3.06
+     - 8.32
+     - 5.26
    * - A1
      - ``B1 & Y0 & !A0 & !B0 & !Y1``
-     -
-     - 9.27
-     -
+     - -4.21
+     - 9.15
+     - 4.94
+   * - A1
+     - ``B1 & Y0 & Y1 & !A0 & !B0``
+     - -2.20
+     - 7.89
+     - 5.69
    * - A1
      - ``B0 & Y1 & !A0 & !B1 & !Y0``
-     -
-     - 7.16
-     -
+     - -5.55
+     - 7.04
+     - 1.49
+   * - A1
+     - ``B0 & Y0 & Y1 & !A0 & !B1``
+     - -2.91
+     - 4.52
+     - 1.61
    * - B0
      - ``!A0 & !A1 & !B1 & !Y0 & !Y1``
-     - -5.69
-     -
-     -
+     - -5.70
+     - 5.97
+     - 0.27
    * - B0
      - ``A1 & Y1 & !A0 & !B1 & !Y0``
-     -
+     - -5.17
      - 5.51
-     -
+     - 0.34
+   * - B0
+     - ``A1 & Y0 & Y1 & !A0 & !B1``
+     - -5.06
+     - 5.66
+     - 0.60
    * - B0
      - ``A0 & Y0 & !A1 & !B1 & !Y1``
-     -
-     - 5.45
-     -
+     - -5.26
+     - 5.44
+     - 0.18
+   * - B0
+     - ``A0 & Y0 & Y1 & !A1 & !B1``
+     - -4.86
+     - 4.75
+     - -0.10
    * - B1
      - ``!A0 & !A1 & !B0 & !Y0 & !Y1``
-     - -5.12
-     -
-     -
+     - -5.13
+     - 5.33
+     - 0.20
    * - B1
      - ``A1 & Y0 & !A0 & !B0 & !Y1``
-     -
-     - 5.05
-     -
+     - -4.81
+     - 5.04
+     - 0.23
+   * - B1
+     - ``A1 & Y0 & Y1 & !A0 & !B0``
+     - -4.79
+     - 6.22
+     - 1.43
    * - B1
      - ``A0 & Y1 & !A1 & !B0 & !Y0``
-     -
-     - 4.86
-     -
+     - -4.70
+     - 4.85
+     - 0.14
+   * - B1
+     - ``A0 & Y0 & Y1 & !A1 & !B0``
+     - -4.78
+     - 4.73
+     - -0.05
 
 Leakage
 ~~~~~~~
@@ -541,41 +581,57 @@ Leakage in pW for each state of the inputs and the output. From ``lib/wisp_rail_
    * - State
      - Leakage (pW)
    * - ``!A0 & !A1 & !B0 & !B1 & !Y0 & !Y1``
-     - 486.5
+     - 486.3
    * - ``A0 & !A1 & !B0 & !B1 & !Y0 & !Y1``
-     - 508.2
+     - 506.9
    * - ``!A0 & A1 & !B0 & !B1 & !Y0 & !Y1``
-     - 508.2
+     - 506.9
    * - ``!A0 & !A1 & B0 & !B1 & !Y0 & !Y1``
-     - 493.7
+     - 492.0
    * - ``!A0 & !A1 & !B0 & B1 & !Y0 & !Y1``
-     - 493.7
+     - 492.0
    * - ``A0 & !A1 & B0 & !B1 & Y0 & !Y1``
-     - 302.7
+     - 299.8
    * - ``A0 & !A1 & !B0 & B1 & !Y0 & Y1``
-     - 303.1
+     - 300.2
    * - ``!A0 & A1 & B0 & !B1 & !Y0 & Y1``
-     - 305.7
+     - 302.8
    * - ``!A0 & A1 & !B0 & B1 & Y0 & !Y1``
-     - 306.0
+     - 303.2
    * - ``!A0 & !A1 & B0 & !B1 & Y0 & !Y1``
-     - 401.3
+     - 399.5
    * - ``A0 & !A1 & !B0 & !B1 & Y0 & !Y1``
-     - 523.7
+     - 520.8
    * - ``!A0 & !A1 & !B0 & B1 & !Y0 & Y1``
-     - 401.8
+     - 400.1
    * - ``A0 & !A1 & !B0 & !B1 & !Y0 & Y1``
-     - 523.7
+     - 520.8
    * - ``!A0 & !A1 & B0 & !B1 & !Y0 & Y1``
-     - 401.3
+     - 399.5
    * - ``!A0 & A1 & !B0 & !B1 & !Y0 & Y1``
-     - 417.1
+     - 414.2
    * - ``!A0 & !A1 & !B0 & B1 & Y0 & !Y1``
-     - 401.8
+     - 400.1
    * - ``!A0 & A1 & !B0 & !B1 & Y0 & !Y1``
-     - 417.1
-   * - Mean of the 17 states
-     - 423.3
+     - 414.2
+   * - ``!A0 & A1 & B0 & !B1 & Y0 & Y1``
+     - 91.4
+   * - ``A0 & !A1 & !B0 & B1 & Y0 & Y1``
+     - 86.1
+   * - ``!A0 & A1 & !B0 & B1 & Y0 & Y1``
+     - 92.0
+   * - ``A0 & !A1 & B0 & !B1 & Y0 & Y1``
+     - 85.4
+   * - ``!A0 & !A1 & B0 & !B1 & Y0 & Y1``
+     - 306.4
+   * - ``!A0 & A1 & !B0 & !B1 & Y0 & Y1``
+     - 314.1
+   * - ``!A0 & !A1 & !B0 & B1 & Y0 & Y1``
+     - 307.5
+   * - ``A0 & !A1 & !B0 & !B1 & Y0 & Y1``
+     - 527.4
+   * - Mean of the 25 states
+     - 358.8
 
 Corner ss (1.60 V, 100 C)
 -------------------------
@@ -600,114 +656,114 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - rise
      - ``B0 & !A1 & !B1``
      - Y0 rise
-     - 193.5
-     - 271.5
-     - 823.5
+     - 222.5
+     - 310.3
+     - 902.7
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 564.4
-     - 635.9
-     - 926.6
+     - 549.9
+     - 630.7
+     - 971.0
    * - A1
      - rise
      - ``B1 & !A0 & !B0``
      - Y0 rise
-     - 213.0
-     - 292.3
-     - 846.6
+     - 250.8
+     - 340.5
+     - 936.8
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 643.0
-     - 715.0
-     - 1008.0
+     - 628.8
+     - 710.2
+     - 1052.9
    * - B0
      - rise
      - ``A0 & !A1 & !B1``
      - Y0 rise
-     - 193.1
-     - 271.3
-     - 823.1
+     - 222.9
+     - 310.9
+     - 903.9
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 643.6
-     - 715.0
-     - 1005.5
+     - 637.1
+     - 717.8
+     - 1057.9
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y0 rise
-     - 210.6
-     - 289.9
-     - 843.9
+     - 248.7
+     - 338.3
+     - 934.4
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 641.7
-     - 713.0
-     - 1003.5
+     - 635.5
+     - 716.1
+     - 1056.2
    * - A0
      - rise
      - ``B1 & !A1 & !B0``
      - Y1 rise
-     - 203.9
-     - 282.9
-     - 835.9
+     - 237.5
+     - 327.0
+     - 921.6
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y1 fall
-     - 554.3
-     - 624.2
-     - 910.4
+     - 542.3
+     - 621.6
+     - 957.3
    * - A1
      - rise
      - ``B0 & !A0 & !B1``
      - Y1 rise
-     - 215.3
-     - 294.7
-     - 849.1
+     - 254.6
+     - 344.4
+     - 941.2
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y1 fall
-     - 612.6
-     - 682.8
-     - 971.1
+     - 601.0
+     - 680.7
+     - 1018.5
    * - B0
      - rise
      - ``A1 & !A0 & !B1``
      - Y1 rise
-     - 216.0
-     - 295.3
-     - 849.5
+     - 256.1
+     - 346.2
+     - 943.3
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y1 fall
-     - 612.6
-     - 682.5
-     - 969.1
+     - 608.3
+     - 687.6
+     - 1023.8
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y1 rise
-     - 204.4
-     - 283.7
-     - 836.9
+     - 238.9
+     - 328.7
+     - 923.8
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
-     - 607.5
-     - 677.2
-     - 963.3
+     - 603.4
+     - 682.6
+     - 1018.3
 
 Output slew
 ~~~~~~~~~~~
@@ -729,114 +785,114 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - rise
      - ``B0 & !A1 & !B1``
      - Y0 rise
-     - 68.8
-     - 153.8
-     - 864.6
+     - 73.6
+     - 159.7
+     - 878.1
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 84.8
-     - 129.5
-     - 375.0
+     - 87.2
+     - 141.1
+     - 452.1
    * - A1
      - rise
      - ``B1 & !A0 & !B0``
      - Y0 rise
-     - 70.4
-     - 155.2
-     - 865.4
+     - 75.8
+     - 161.7
+     - 879.3
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 84.7
-     - 129.4
-     - 374.8
+     - 87.2
+     - 141.1
+     - 452.0
    * - B0
      - rise
      - ``A0 & !A1 & !B1``
      - Y0 rise
-     - 68.7
-     - 153.7
-     - 864.5
+     - 73.6
+     - 159.5
+     - 878.0
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 84.8
-     - 129.5
-     - 375.0
+     - 87.1
+     - 141.3
+     - 452.1
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y0 rise
-     - 70.1
-     - 155.2
-     - 865.4
+     - 75.5
+     - 161.5
+     - 879.1
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 84.7
-     - 129.5
-     - 374.8
+     - 87.0
+     - 141.2
+     - 452.0
    * - A0
      - rise
      - ``B1 & !A1 & !B0``
      - Y1 rise
-     - 72.4
-     - 157.2
-     - 867.3
+     - 78.1
+     - 164.3
+     - 881.5
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y1 fall
-     - 88.6
-     - 132.8
-     - 375.8
+     - 91.5
+     - 144.9
+     - 453.1
    * - A1
      - rise
      - ``B0 & !A0 & !B1``
      - Y1 rise
-     - 72.7
-     - 157.5
-     - 867.5
+     - 78.6
+     - 164.4
+     - 881.8
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y1 fall
-     - 88.8
-     - 132.9
-     - 375.8
+     - 91.7
+     - 145.0
+     - 453.1
    * - B0
      - rise
      - ``A1 & !A0 & !B1``
      - Y1 rise
-     - 72.6
-     - 157.4
-     - 867.5
+     - 78.4
+     - 164.4
+     - 881.7
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y1 fall
-     - 88.8
-     - 132.9
-     - 375.8
+     - 91.7
+     - 144.9
+     - 453.1
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y1 rise
-     - 72.2
-     - 157.1
-     - 867.2
+     - 78.1
+     - 164.0
+     - 881.3
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
-     - 88.8
-     - 132.8
-     - 375.7
+     - 91.5
+     - 144.9
+     - 453.1
 
 Energy
 ~~~~~~
@@ -857,59 +913,59 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - A0
      - Y0
      - ``B0 & !A1 & !B1``
-     - 15.73
+     - 16.40
      - ``!A1 & !B0 & !B1``
-     - 26.32
-     - 42.04
+     - 24.76
+     - 41.16
    * - A1
      - Y0
      - ``B1 & !A0 & !B0``
-     - 21.00
+     - 21.98
      - ``!A0 & !B0 & !B1``
-     - 25.72
-     - 46.72
+     - 24.18
+     - 46.16
    * - B0
      - Y0
      - ``A0 & !A1 & !B1``
-     - 16.08
+     - 16.61
      - ``!A0 & !A1 & !B1``
-     - 24.67
-     - 40.75
+     - 23.43
+     - 40.04
    * - B1
      - Y0
      - ``A1 & !A0 & !B0``
-     - 19.32
+     - 19.39
      - ``!A0 & !A1 & !B0``
-     - 25.08
-     - 44.41
+     - 23.84
+     - 43.24
    * - A0
      - Y1
      - ``B1 & !A1 & !B0``
-     - 17.86
+     - 18.70
      - ``!A1 & !B0 & !B1``
-     - 26.55
-     - 44.41
+     - 25.12
+     - 43.82
    * - A1
      - Y1
      - ``B0 & !A0 & !B1``
-     - 19.91
+     - 21.02
      - ``!A0 & !B0 & !B1``
-     - 26.05
-     - 45.96
+     - 24.64
+     - 45.66
    * - B0
      - Y1
      - ``A1 & !A0 & !B1``
-     - 18.84
+     - 19.42
      - ``!A0 & !A1 & !B1``
-     - 24.64
-     - 43.47
+     - 23.52
+     - 42.94
    * - B1
      - Y1
      - ``A0 & !A1 & !B0``
-     - 18.22
+     - 18.27
      - ``!A0 & !A1 & !B0``
-     - 25.09
-     - 43.31
+     - 23.98
+     - 42.25
 
 Energy in fJ of an input edge that leaves every output unchanged, at an input slew of 120 ps. A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. From ``lib/wisp_rail__ss_100C_1v60.lib``, written by ``python -m wisp_rail liberty``.
 
@@ -924,64 +980,104 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - Rise plus fall
    * - A0
      - ``!A1 & !B0 & !B1 & !Y0 & !Y1``
-     - -3.23
-     -
-     -
+     - -3.83
+     - 8.10
+     - 4.27
    * - A0
      - ``B1 & Y1 & !A1 & !B0 & !Y0``
-     -
-     - 9.59
-     -
+     - -5.61
+     - 9.48
+     - 3.87
+   * - A0
+     - ``B1 & Y0 & Y1 & !A1 & !B0``
+     - -3.81
+     - 12.94
+     - 9.13
    * - A0
      - ``B0 & Y0 & !A1 & !B1 & !Y1``
-     -
-     - 10.26
-     -
+     - -5.44
+     - 10.17
+     - 4.72
+   * - A0
+     - ``B0 & Y0 & Y1 & !A1 & !B1``
+     - -4.33
+     - 11.31
+     - 6.98
    * - A1
      - ``!A0 & !B0 & !B1 & !Y0 & !Y1``
-     - -1.73
-     -
-     -
+     - -2.33
+     - 6.61
+     - 4.28
    * - A1
      - ``B1 & Y0 & !A0 & !B0 & !Y1``
-     -
-     - 7.56
-     -
+     - -3.02
+     - 7.47
+     - 4.44
+   * - A1
+     - ``B1 & Y0 & Y1 & !A0 & !B0``
+     - -1.31
+     - 6.52
+     - 5.21
    * - A1
      - ``B0 & Y1 & !A0 & !B1 & !Y0``
-     -
-     - 5.69
-     -
+     - -4.21
+     - 5.60
+     - 1.38
+   * - A1
+     - ``B0 & Y0 & Y1 & !A0 & !B1``
+     - -2.13
+     - 3.74
+     - 1.60
    * - B0
      - ``!A0 & !A1 & !B1 & !Y0 & !Y1``
-     - -4.48
-     -
-     -
+     - -4.49
+     - 4.68
+     - 0.19
    * - B0
      - ``A1 & Y1 & !A0 & !B1 & !Y0``
-     -
-     - 4.37
-     -
+     - -3.98
+     - 4.36
+     - 0.38
+   * - B0
+     - ``A1 & Y0 & Y1 & !A0 & !B1``
+     - -3.91
+     - 4.48
+     - 0.56
    * - B0
      - ``A0 & Y0 & !A1 & !B1 & !Y1``
-     -
-     - 4.30
-     -
+     - -4.07
+     - 4.29
+     - 0.22
+   * - B0
+     - ``A0 & Y0 & Y1 & !A1 & !B1``
+     - -3.77
+     - 3.74
+     - -0.03
    * - B1
      - ``!A0 & !A1 & !B0 & !Y0 & !Y1``
-     - -4.03
-     -
-     -
+     - -4.04
+     - 4.17
+     - 0.14
    * - B1
      - ``A1 & Y0 & !A0 & !B0 & !Y1``
-     -
-     - 4.02
-     -
+     - -3.71
+     - 4.01
+     - 0.30
+   * - B1
+     - ``A1 & Y0 & Y1 & !A0 & !B0``
+     - -3.72
+     - 4.90
+     - 1.18
    * - B1
      - ``A0 & Y1 & !A1 & !B0 & !Y0``
-     -
-     - 3.86
-     -
+     - -3.64
+     - 3.84
+     - 0.20
+   * - B1
+     - ``A0 & Y0 & Y1 & !A1 & !B0``
+     - -3.73
+     - 3.71
+     - -0.02
 
 Leakage
 ~~~~~~~
@@ -995,38 +1091,54 @@ Leakage in nW for each state of the inputs and the output. From ``lib/wisp_rail_
    * - State
      - Leakage (nW)
    * - ``!A0 & !A1 & !B0 & !B1 & !Y0 & !Y1``
-     - 3.215
+     - 3.210
    * - ``A0 & !A1 & !B0 & !B1 & !Y0 & !Y1``
-     - 3.264
+     - 3.251
    * - ``!A0 & A1 & !B0 & !B1 & !Y0 & !Y1``
-     - 3.264
+     - 3.251
    * - ``!A0 & !A1 & B0 & !B1 & !Y0 & !Y1``
-     - 3.256
+     - 3.239
    * - ``!A0 & !A1 & !B0 & B1 & !Y0 & !Y1``
-     - 3.256
+     - 3.239
    * - ``A0 & !A1 & B0 & !B1 & Y0 & !Y1``
-     - 2.088
+     - 2.063
    * - ``A0 & !A1 & !B0 & B1 & !Y0 & Y1``
-     - 2.086
+     - 2.060
    * - ``!A0 & A1 & B0 & !B1 & !Y0 & Y1``
-     - 2.081
+     - 2.055
    * - ``!A0 & A1 & !B0 & B1 & Y0 & !Y1``
-     - 2.086
+     - 2.061
    * - ``!A0 & !A1 & B0 & !B1 & Y0 & !Y1``
-     - 2.889
+     - 2.873
    * - ``A0 & !A1 & !B0 & !B1 & Y0 & !Y1``
-     - 3.468
+     - 3.442
    * - ``!A0 & !A1 & !B0 & B1 & !Y0 & Y1``
-     - 2.861
+     - 2.845
    * - ``A0 & !A1 & !B0 & !B1 & !Y0 & Y1``
-     - 3.469
+     - 3.443
    * - ``!A0 & !A1 & B0 & !B1 & !Y0 & Y1``
-     - 2.883
-   * - ``!A0 & A1 & !B0 & !B1 & !Y0 & Y1``
-     - 2.963
-   * - ``!A0 & !A1 & !B0 & B1 & Y0 & !Y1``
      - 2.867
+   * - ``!A0 & A1 & !B0 & !B1 & !Y0 & Y1``
+     - 2.937
+   * - ``!A0 & !A1 & !B0 & B1 & Y0 & !Y1``
+     - 2.851
    * - ``!A0 & A1 & !B0 & !B1 & Y0 & !Y1``
-     - 2.963
-   * - Mean of the 17 states
-     - 2.880
+     - 2.938
+   * - ``!A0 & A1 & B0 & !B1 & Y0 & Y1``
+     - 0.817
+   * - ``A0 & !A1 & !B0 & B1 & Y0 & Y1``
+     - 0.826
+   * - ``!A0 & A1 & !B0 & B1 & Y0 & Y1``
+     - 0.819
+   * - ``A0 & !A1 & B0 & !B1 & Y0 & Y1``
+     - 0.823
+   * - ``!A0 & !A1 & B0 & !B1 & Y0 & Y1``
+     - 2.494
+   * - ``!A0 & A1 & !B0 & !B1 & Y0 & Y1``
+     - 2.577
+   * - ``!A0 & !A1 & !B0 & B1 & Y0 & Y1``
+     - 2.450
+   * - ``A0 & !A1 & !B0 & !B1 & Y0 & Y1``
+     - 3.588
+   * - Mean of the 25 states
+     - 2.521

@@ -11,8 +11,8 @@ two corners and a Verilog model with path delays each.
 | Cell | Function | Pins | Columns | Area (um2) |
 |---|---|---|---|---|
 | c2_x1 | Muller C-element, Y = AB + Y(A + B) | A B Y | 8 | 10.01 |
-| dl_and2_x1 | dual-rail AND in Direct logic, Y1 = A1 B1, Y0 = A0 B0 + A0 B1 + A1 B0 | A0 A1 B0 B1 Y0 Y1 | 26 | 32.53 |
-| dl_xor2_x1 | dual-rail XOR in Direct logic, Y1 = A1 B0 + A0 B1, Y0 = A0 B0 + A1 B1 | A0 A1 B0 B1 Y0 Y1 | 26 | 32.53 |
+| dl_and2_x1 | dual-rail AND in Direct logic, Y1 = A1 B1, Y0 = A0 B0 + A0 B1 + A1 B0 | A0 A1 B0 B1 Y0 Y1 | 24 | 30.03 |
+| dl_xor2_x1 | dual-rail XOR in Direct logic, Y1 = A1 B0 + A0 B1, Y0 = A0 B0 + A1 B1 | A0 A1 B0 B1 Y0 Y1 | 24 | 30.03 |
 
 The other cells of the plan are listed in `signoff/pending` until they are drawn.
 
