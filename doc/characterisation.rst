@@ -55,9 +55,13 @@ Arcs and side states
 The states of a cell follow from its entry in ``wisp_rail/library.py``. A cell starts with
 every input low, where its outputs must be decided by the inputs alone. From there, every
 input edge that keeps the inputs legal is explored, and each reachable state is given
-the shortest sequence of input edges that reaches it. Cells marked ``four_phase`` (dual-rail
-data) raise an input only while every output is low and lower one only while an output is
-high, as the protocol does.
+the shortest sequence of input edges that reaches it. Cells marked ``four_phase`` raise an
+input only while every output is low and lower one only while an output is high, as the
+protocol does. Only the table study below uses it. The drawn Direct-logic gates are walked
+through every legal input, because a pair may pass from one codeword to the other
+through the spacer while the other pair holds, which reaches arcs such as A0 falling to
+Y1 falling in dl_and2_x1, and signoff's liberty check expects every arc that the legal
+inputs reach.
 
 An arc is a related pin's edge that moves an output. Each arc keeps every side state that
 gives it, and its ``when`` condition is the cover of those side states over the other
@@ -144,7 +148,7 @@ with a separate ngspice run, and fails beyond the bound given.
 Time
 ----
 
-c2_x1 at both corners, from the ``characterise`` stage of ``.ci/run`` on a clean clone
+Every cell at both corners, from the ``characterise`` stage of ``.ci/run`` on a clean clone
 under ``taskset -c 0,1`` (2 cores):
 
 .. list-table::
@@ -154,19 +158,36 @@ under ``taskset -c 0,1`` (2 cores):
      - Runs
      - Session time (s)
      - Time a run after the models load (s)
+   * - dl_xor2_x1 tt
+     - 925
+     - 190.3
+     - 0.196
+   * - dl_xor2_x1 ss
+     - 925
+     - 189.8
+     - 0.196
+   * - dl_and2_x1 tt
+     - 773
+     - 188.8
+     - 0.232
+   * - dl_and2_x1 ss
+     - 773
+     - 190.9
+     - 0.236
    * - c2_x1 tt
      - 146
-     - 18.0
-     - 0.059
+     - 25.1
+     - 0.090
    * - c2_x1 ss
      - 146
-     - 18.0
-     - 0.066
+     - 23.6
+     - 0.087
 
-The two sessions ran side by side, so c2_x1 took 19.4 s at both corners. Model loading
-takes about 10 s of each session. Each of the 146 runs is one transient: 100 table points
-of the four arcs, 40 input edges that move no output (4 side states, 2 edges, 5 slews)
-and 6 leakage states.
+Two sessions ran at a time, largest first, and the stage took 457 s (442.6 s of
+characterisation). Model loading takes about 10 s of each session. Each run is one
+transient: a table point of an arc, an input edge that moves no output at one slew, or a
+leakage state. The Direct-logic gates are walked through every legal input, not the
+four-phase order alone, so they have 14 (AND) and 16 (XOR) arcs and 20 quiet side states.
 
 Table study
 -----------

@@ -117,7 +117,7 @@ or returned.
    * - completion tree, 16 to 1 in four levels
      - 15 ``c2_x1``
    * - port buffers, inserted by the flow
-     - BUFFERS ``sky130_fd_sc_hd__buf_2``
+     - 65 ``sky130_fd_sc_hd__buf_2``
 
 The floorplan is a 60 um square core in an 80 um die, so that the platform's power grid
 has two met4 and two met5 straps over it. ``OR_SEED`` is fixed at 1 and ``NUM_CORES`` is
@@ -129,15 +129,17 @@ what ``nproc`` reports.
    * - Figure
      - Value
    * - standard-cell area
-     - 473 um\ :sup:`2` (14 % of the core)
+     - 1114 um\ :sup:`2` (33 % utilisation, as ORFS reports it)
    * - worst latency from a rail to ``done``, tt Liberty
-     - 1.38 ns (falling, as the word returns to the spacer)
+     - 1.86 ns, from ``a1[2]`` through ``dl_xor2_x1``, ``or2_1`` and four ``c2_x1``
+       (falling, as the words return to the spacer), 0.14 ns of slack on the 2.0 ns
+       virtual clock
    * - instances, with taps, fill and decap
-     - 513
+     - 521
    * - signoff routed check
-     - no DRC violation in Magic or KLayout, 474 devices matched by LVS
+     - no DRC violation in Magic or KLayout, 1082 devices matched by LVS
    * - ``make block`` on 2 cores
-     - 109 s
+     - 141 s
 
 All figures are from one run of ``.ci/run`` on a clean clone under ``taskset -c 0,1``:
 the area from ``6_report.log`` and the latency from ``6_finish.rpt`` in
