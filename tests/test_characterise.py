@@ -50,6 +50,19 @@ def test_output_ahead_of_input_gives_negative_delay():
     assert delay(waveform, "A", "Y", True, True, 1.8, after=0.5e-9) == pytest.approx(-1e-9)
 
 
+def test_crossing_inside_a_window():
+    # v(y) rises through 0.9 V at 1.5 ns and again at 5.5 ns
+    waveform = Waveform({"time": [0.0, 1e-9, 2e-9, 3e-9, 5e-9, 6e-9], "v(y)": [0, 0, 1.8, 0, 0, 1.8]})
+    assert waveform.crossing("v(y)", 0.9, True, after=0.0, before=1.51e-9) == pytest.approx(1.5e-9)
+    with pytest.raises(MeasureError, match="between"):
+        waveform.crossing("v(y)", 0.9, True, after=0.0, before=1.49e-9)
+    assert waveform.crossing("v(y)", 0.9, True, after=1.51e-9, before=6e-9) == pytest.approx(5.5e-9)
+    with pytest.raises(MeasureError, match="between"):
+        waveform.crossing("v(y)", 0.9, True, after=1.51e-9, before=5.49e-9)
+    # without a window the crossing in the segment that straddles after still counts, as before
+    assert waveform.crossing("v(y)", 0.9, True, after=1.6e-9) == pytest.approx(1.5e-9)
+
+
 def test_unsettled_output_fails():
     with pytest.raises(MeasureError, match="ends at"):
         settled(ramp_waveform(1.7), "Y", True, 1.8)

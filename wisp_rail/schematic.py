@@ -36,24 +36,29 @@ def statements(text):
     return [line.split() for line in lines]
 
 
-def subcircuits(path):
-    found, body, name = {}, None, None
-    for words in statements(path.read_text()):
+def definitions(path):
+    """Ports and body of every .subckt of a netlist, by name."""
+    found, body, name, ports = {}, None, None, None
+    for words in statements(Path(path).read_text(errors="replace")):
         keyword = words[0].lower()
         if keyword == ".subckt":
             if body is not None:
                 raise SchematicError(f"{path}: .subckt {words[1]} opens inside {name}")
-            name, body = words[1], []
+            name, ports, body = words[1], words[2:], []
         elif keyword == ".ends":
             if body is None:
                 raise SchematicError(f"{path}: .ends outside a .subckt")
-            found[name] = body
+            found[name] = (ports, body)
             body = None
         elif body is not None:
             body.append(words)
     if body is not None:
         raise SchematicError(f"{path}: .subckt {name} has no .ends")
     return found
+
+
+def subcircuits(path):
+    return {name: body for name, (_, body) in definitions(path).items()}
 
 
 def multiplier(words, where):

@@ -1,6 +1,5 @@
 """Four-phase sequences through dual-rail cells, and what their outputs did in each."""
 
-import bisect
 import math
 from dataclasses import dataclass
 from itertools import permutations, product
@@ -99,17 +98,11 @@ def sequences(device, first, slot):
 
 
 def crossing(waveform, name, level, rising, start, end):
-    """First crossing of level in the given sense between start and end, linearly interpolated; None if there is none."""
-    time, values = waveform.time, waveform[name]
-    index = max(bisect.bisect_left(time, start), 1)
-    while index < len(time) and time[index - 1] <= end:
-        low, high = values[index - 1], values[index]
-        if rising and low < level <= high or not rising and low > level >= high:
-            moment = time[index - 1] + (level - low) / (high - low) * (time[index] - time[index - 1])
-            if start <= moment <= end:
-                return moment
-        index += 1
-    return None
+    """First crossing of level in the given sense between start and end; None if there is none."""
+    try:
+        return waveform.crossing(name, level, rising, after=start, before=end)
+    except MeasureError:
+        return None
 
 
 def needed(waveform, name, level, rising, start, end, what):

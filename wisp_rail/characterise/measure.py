@@ -1,5 +1,6 @@
 """Crossings, delays, slews, charges and energies from the waveforms that ngspice writes."""
 
+import bisect
 import math
 from pathlib import Path
 
@@ -61,17 +62,25 @@ class Waveform:
     def time(self):
         return self.columns["time"]
 
-    def crossing(self, name, level, rising, after=0.0):
-        """Time of the first crossing of level in the given sense at or after a time, linearly interpolated."""
+    def crossing(self, name, level, rising, after=0.0, before=None):
+        """Time of the first crossing of level in the given sense at or after a time, linearly interpolated.
+
+        With before, only a crossing that lies between after and before counts.
+        """
         time, values = self.time, self[name]
-        for index in range(1, len(time)):
-            if time[index] < after:
-                continue
+        for index in range(max(bisect.bisect_left(time, after), 1), len(time)):
+            if before is not None and time[index - 1] > before:
+                break
             low, high = values[index - 1], values[index]
             if rising and low < level <= high or not rising and low > level >= high:
-                return time[index - 1] + (level - low) / (high - low) * (time[index] - time[index - 1])
+                moment = time[index - 1] + (level - low) / (high - low) * (time[index] - time[index - 1])
+                if before is None or after <= moment <= before:
+                    return moment
+                if moment > before:
+                    break
         edge = "rise" if rising else "fall"
-        raise MeasureError(f"{self.source}: {name} does not {edge} through {level:.4g} V after {after * 1e9:.4g} ns")
+        window = f"after {after * 1e9:.4g} ns" if before is None else f"between {after * 1e9:.4g} and {before * 1e9:.4g} ns"
+        raise MeasureError(f"{self.source}: {name} does not {edge} through {level:.4g} V {window}")
 
     def at(self, name, moment):
         time, values = self.time, self[name]

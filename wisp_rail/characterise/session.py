@@ -21,6 +21,19 @@ class CharacteriseError(RuntimeError):
     pass
 
 
+def environment():
+    return {**os.environ, "OMP_NUM_THREADS": "1"}
+
+
+def prepare(folder, deck):
+    """An empty run folder holding the deck and a single-threaded .spiceinit."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(deck)
+
+
 @dataclass
 class Run:
     name: str
@@ -157,17 +170,13 @@ class Session:
         return "\n".join(lines)
 
     def simulate(self, progress=None):
-        if self.folder.exists():
-            shutil.rmtree(self.folder)
-        self.folder.mkdir(parents=True)
-        (self.folder / ".spiceinit").write_text(SPICEINIT)
-        (self.folder / "deck.sp").write_text(self.deck())
+        prepare(self.folder, self.deck())
         log = self.folder / "ngspice.log"
         began = time.monotonic()
         first = None
         with open(log, "w") as output:
             process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=self.folder, stdout=output,
-                                       stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
+                                       stderr=subprocess.STDOUT, env=environment())
             done = -1
             while process.poll() is None:
                 time.sleep(0.5)

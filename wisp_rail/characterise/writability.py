@@ -2,10 +2,8 @@
 
 import argparse
 import math
-import os
 import re
 import shlex
-import shutil
 import subprocess
 import sys
 import textwrap
@@ -17,14 +15,13 @@ from itertools import product
 from pathlib import Path
 
 from .. import kit, library
-from ..schematic import SchematicError, statements
-from . import simulator
+from ..schematic import FET, SchematicError, definitions
+from . import cores, simulator
 from .logic import LogicError, evaluate
-from .session import SPICEINIT
+from .session import environment, prepare
 
 DONE = "writability complete"
 SWEEP_STEP = 0.002
-FET = re.compile(r"sky130_fd_pr__([np])fet_\w+", re.I)
 RESULT = re.compile(r"^writability (\S+) (\S+) ?(.*)$")
 ERROR = re.compile(r"\s*(error|fatal)\b", re.I)
 
@@ -102,24 +99,13 @@ class Netlist:
         if not path.is_file():
             raise StudyError(f"{cell}: no netlist {path}")
         try:
-            found = statements(path.read_text(errors="replace"))
+            found = definitions(path)
         except SchematicError as error:
             raise StudyError(f"{path}: {error}") from error
-        ports, body = None, None
-        for words in found:
-            keyword = words[0].lower()
-            if body is None:
-                if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
-                    ports, body = words[2:], []
-            elif keyword == ".ends":
-                return cls(path, cell, ports, body)
-            elif keyword == ".subckt":
-                raise StudyError(f"{path}: .subckt {words[1]} opens inside {cell}")
-            else:
-                body.append(words)
-        if body is None:
+        if cell not in found:
             raise StudyError(f"{path}: no .subckt {cell}")
-        raise StudyError(f"{path}: .subckt {cell} has no .ends")
+        ports, body = found[cell]
+        return cls(path, cell, ports, body)
 
     def fets(self):
         """(n or p, statement, drain, gate, source) of every kit FET in the body."""
@@ -234,16 +220,12 @@ class Study:
         return "\n".join(lines)
 
     def simulate(self):
-        if self.folder.exists():
-            shutil.rmtree(self.folder)
-        self.folder.mkdir(parents=True)
-        (self.folder / ".spiceinit").write_text(SPICEINIT)
-        (self.folder / "deck.sp").write_text(self.deck())
+        prepare(self.folder, self.deck())
         log = self.folder / "ngspice.log"
         began = time.monotonic()
         with open(log, "w") as output:
             process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=self.folder, stdout=output,
-                                     stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
+                                     stderr=subprocess.STDOUT, env=environment())
         self.seconds = time.monotonic() - began
         return self.read(log.read_text(errors="replace"), process.returncode)
 
@@ -459,7 +441,7 @@ def main(argv=None):
             for corner in CORNERS:
                 studies.append(Study(library.CELLS[name], netlist, corner, Path(args.runs) / f"{name}_{corner.name}"))
         release = simulator()
-        jobs = args.jobs or len(os.sched_getaffinity(0))
+        jobs = args.jobs or cores()
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             found = list(pool.map(lambda study: study.simulate(), studies))
     except RuntimeError as error:

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from .. import library
 from ..benches import dualrail
-from ..schematic import Count, SchematicError, transistors
+from ..schematic import Count, SchematicError, definitions, transistors
 from .datasheet import heading, table
 
 COMMAND = "python -m wisp_rail.views.comparison"
@@ -92,11 +92,14 @@ def simulated(path, cell):
     """schematic or layout: an extracted subcircuit carries its parasitic capacitors and resistors."""
     if not path.is_file():
         raise ComparisonError(f"no {path}")
-    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", path.read_text(errors="replace"))
-    if not match:
+    try:
+        found = definitions(path)
+    except SchematicError as error:
+        raise ComparisonError(str(error)) from error
+    if cell not in found:
         raise ComparisonError(f"{path} has no .subckt {cell}")
-    elements = [line.strip()[:1].lower() for line in match[0].splitlines()[1:-1]]
-    return "layout" if {"c", "r"} & set(elements) else "schematic"
+    elements = {words[0][:1].lower() for words in found[cell][1]}
+    return "layout" if {"c", "r"} & elements else "schematic"
 
 
 @dataclass
