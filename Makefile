@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/wisp_rail.toml
 TIMING := lib/wisp_rail__tt_025C_1v80.lib
 
-.PHONY: all install layout lef extract liberty verilog datasheet block check test signoff writability comparison views clean
+.PHONY: all install layout lef extract liberty verilog datasheet block check test signoff writability comparison power views clean
 
 all: install layout lef extract liberty verilog datasheet block
 
@@ -43,7 +43,7 @@ block: layout
 		WORK_HOME=$(CURDIR)/$(BLOCK) > $(BLOCK)/flow.txt 2>&1 || { tail -40 $(BLOCK)/flow.txt; exit 1; }
 	tail -25 $(BLOCK)/flow.txt
 
-check: test writability signoff comparison
+check: test writability signoff comparison power
 
 # set and reset networks against the hold devices, on the extracted netlists; a miss is reported, not fatal
 writability: extract
@@ -58,6 +58,10 @@ signoff:
 # transistor counts and dualrail figures of the run just made, beside the reference counts and the kit pair
 comparison: install
 	$(PYTHON) -m wisp_rail.views.comparison --to build/doc/comparison.rst
+
+# iso_spc_x1 beside the kit's isolation cells, from the powerdown bench of the same run
+power: install
+	$(PYTHON) -m wisp_rail.views.power --to build/doc
 
 # copy the views just built over the committed ones, after a change to a cell or the library
 views: lef liberty

@@ -70,7 +70,13 @@ edges (0.5 ns apart where no output moves, otherwise the settling time below), a
 run fails unless the outputs stand where the walk should have left them. Each table point
 holds the delay of the slowest side state at that point, with that state's slew and
 energy. A state-holding output is written as a ``statetable`` with an internal node, and
-its ``state_function`` names that node.
+its ``state_function`` names that node. A combinational output, such as each rail of
+iso_spc_x1, is written with its ``function``.
+
+An isolation cell names its enable pin in ``isolation`` in its library entry. Its Liberty
+cell is marked ``is_isolation_cell``, the enable pin ``isolation_cell_enable_pin`` and the
+other inputs ``isolation_cell_data_pin``, as the kit marks its own isolation cells, so that
+a power-aware flow can find it.
 
 An edge that moves several outputs is simulated once, and its energy is shared evenly
 between them.
@@ -110,13 +116,16 @@ Simulation settings
      - the trapezoidal rule leaves a current ringing of about 40 nA at a settled node, which
        swamps leakage
    * - Maximum step
-     - 10 ps
-     - with 50 ps, a run of the characteriser moved the slews of c2_x1 by up to 54 %
+     - 10 ps, and 5 ps for edges into loads under 10 fF
+     - with 50 ps, a run of the characteriser moved the slews of c2_x1 by up to 54 %; an
+       output into 0.5 or 2 fF switches in 30 to 45 ps, and with 10 ps the output slews of
+       iso_spc_x1 at tt read up to 2.8 ps longer than with 2 ps, against 0.7 ps with 5 ps
    * - Settling after an edge that moves an output
      - 1 ns plus 80 ns per pF of load
      - outputs end within 2 % of their rail, which each run checks
    * - Leakage hold
      - 10 ms, 100 us maximum step
+     - nodes between two off transistors of a stack settle over milliseconds, as above
 
 A run fails, and no Liberty is written, when ngspice exits with an error or stops before
 its last run, when a waveform is missing, empty or unreadable, when a crossing is not

@@ -61,8 +61,11 @@ Findings of the first review
      - medium
      - The output stage is a NOR with ISO; excursions are given in % of the corner's VPWR
        over a 100 us ramp.
-     - Powerdown rows iso_spc_x1_up_out and ls_dr_x1_up_out at ss, with the powerdown
-       bench (``brief:review:R4_powerup``).
+     - The powerdown bench's row iso_spc_x1_up_out: 5.91 % at tt and 6.34 % at ss on the
+       extracted iso_spc_x1, against 12.34 % and 8.39 % for two kit
+       lpflow_inputiso0p_1 (``doc/power.rst`` names the run). The data NANDs keep two off
+       pFETs between each output and VPWR during the ramp. ls_dr_x1_up_out comes with
+       ls_dr_x1 (``brief:review:R4_powerup``).
    * - R5
      - With C-only extraction the extracted FET and its reference differ only in the model,
        so the drive ratio is 1.000 whatever the strapping.
@@ -126,6 +129,18 @@ Findings while drawing
      - signoff abutment with the Direct-logic gates in 24 and 25 columns;
        ``tests/test_frame.py`` for the floor either side of the limit;
        ``tests/test_parts.py`` for every drawn cell.
+   * - R10
+     - The static current of iso_spc_x1 was to be checked by hand, as the off devices'
+       widths times the leakage per um of pfet_01v8 and nfet_01v8_lvt measured on 1 um
+       devices (0.28 nA/um and 4.7 pA/um at tt). That gives 0.118 to 0.50 nA at tt, with
+       each stack of two off devices counted as nothing or as one device, but the
+       powerdown bench reads 0.031 nA on the schematic. An off pfet_01v8 of 0.42 um leaks
+       14.4 pA at tt, 0.034 nA/um, against 0.282 nA at 1 um.
+     - low
+     - The estimate is kept as written and fails (``brief:test:iso_static_hand``). The
+       bench's post-processing is checked instead against an operating point of the same
+       netlist in the same state, within 5 %.
+     - ``tests/test_powerdown.py``, which also runs the two single devices.
 
 Cases of the second review
 --------------------------

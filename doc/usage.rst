@@ -63,7 +63,7 @@ then the latency bound. The C-element's arcs are ``combinational`` timing arcs w
 
 .. code-block:: tcl
 
-   create_clock -name vclk -period 2.0
+   create_clock -name vclk -period 2.5
    set_input_delay  0 -clock vclk [all_inputs]
    set_output_delay 0 -clock vclk [all_outputs]
 
@@ -75,7 +75,9 @@ Its final ODB and GDS are the ``[routed]`` entry of ``signoff/wisp_rail.toml``, 
 signoff's routed check runs DRC and LVS on the GDS and checks that every row cell of the
 library is placed in it as now drawn.
 
-The block is an 8-bit dual-rail half adder with completion detection. Each bit takes a
+The block is an 8-bit dual-rail half adder with completion detection. Both input words
+enter through ``iso_spc_x1``, which holds every pair at the spacer while ``iso`` is high, so
+the block survives the power-down of the domain that sends them. Each bit takes a
 pair of each input word through a ``dl_xor2_x1`` for the sum and a ``dl_and2_x1`` for the
 carry. Each of the 16 result pairs is valid once one of its rails is high, and a tree of
 C-elements joins the 16 valid signals, so ``done`` rises once every result pair holds a
@@ -95,6 +97,9 @@ or returned.
    * - ``b0[7:0]``, ``b1[7:0]``
      - in
      - rails 0 and 1 of each bit of the second word
+   * - ``iso``
+     - in
+     - high while the sending domain is off: both words are held at the spacer
    * - ``s0[7:0]``, ``s1[7:0]``
      - out
      - sum, a xor b, per bit
@@ -110,6 +115,8 @@ or returned.
 
    * - Stage
      - Cells
+   * - isolation of each input pair
+     - 16 ``iso_spc_x1``
    * - sum and carry of each bit
      - 8 ``dl_xor2_x1``, 8 ``dl_and2_x1``
    * - pair valid, ``y0 + y1`` of each result pair
@@ -120,8 +127,10 @@ or returned.
      - 65 ``sky130_fd_sc_hd__buf_2``
 
 The floorplan is a 60 um square core in an 80 um die, so that the platform's power grid
-has two met4 and two met5 straps over it. ``OR_SEED`` is fixed at 1 and ``NUM_CORES`` is
-what ``nproc`` reports.
+has two met4 and two met5 straps over it. The placement density is 0.30. At 0.40 the
+detailed router needed 11 iterations for this block, against 6 at 0.30, to clear the
+crowding at the input pins of neighbouring cells (flow runs on 8 cores while iso_spc_x1
+was added). ``OR_SEED`` is fixed at 1 and ``NUM_CORES`` is what ``nproc`` reports.
 
 .. list-table::
    :header-rows: 1

@@ -1,3 +1,4 @@
+import itertools
 import re
 from pathlib import Path
 
@@ -6,6 +7,7 @@ import pytest
 from wisp_rail import frame, library
 from wisp_rail.cells import DRAWN, pins
 from wisp_rail.geometry import Box, Drawing
+from wisp_rail.rules import rule
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -46,8 +48,8 @@ def test_direct_logic_counts(name):
     assert len(DRAWN[name].draw().overlaps("poly", "diff")) == 26
 
 
-@pytest.mark.parametrize("name", ["dl_and2_x1", "dl_xor2_x1"])
-def test_direct_logic_gate_widths(name):
+@pytest.mark.parametrize("name", ["dl_and2_x1", "dl_xor2_x1", "iso_spc_x1"])
+def test_gate_widths(name):
     """Each drawn gate is L 0.15 um, and its W and kind match one schematic device, one for one."""
     widths = {"n": [], "p": []}
     for line in schematic_devices(name):
@@ -62,6 +64,14 @@ def test_direct_logic_gate_widths(name):
         drawn["p" if well.contains(gate.cx, gate.cy) else "n"].append(gate.height)
     for kind in widths:
         assert sorted(drawn[kind]) == pytest.approx(sorted(widths[kind]))
+
+
+def test_iso_spc_x1_counts():
+    devices = schematic_devices("iso_spc_x1")
+    assert len(devices) == 18
+    assert sum(line[5] == "sky130_fd_pr__nfet_01v8_lvt" for line in devices) == 9
+    assert sum(line[5] == "sky130_fd_pr__pfet_01v8" for line in devices) == 9
+    assert len(DRAWN["iso_spc_x1"].draw().overlaps("poly", "diff")) == 18
 
 
 def test_and_and_xor_differ_only_in_set_drains():
@@ -98,3 +108,42 @@ def test_aligned():
 ])
 def test_label_at_nearest_grid_point(box, point):
     assert pins.signal(Drawing(), "A", box, 2) == point
+
+
+def iso_access():
+    """Each pin of iso_spc_x1 with its pin grid points, from the boxes that hold its label."""
+    module = DRAWN["iso_spc_x1"]
+    drawing = module.draw()
+    found = {}
+    for label in drawing.labels:
+        if label.layer == "li1.label":
+            boxes = [box for box in drawing.on("li1.pin") if box.contains(label.x, label.y)]
+            found[label.text] = {point for box in boxes for point in frame.access_points(drawing, box, module.COLUMNS)}
+    return drawing, found
+
+
+def test_iso_spc_x1_pins_offer_several_points():
+    _, found = iso_access()
+    assert sorted(found) == ["A0", "A1", "ISO", "Y0", "Y1"]
+    assert all(len(points) >= 2 for points in found.values())
+
+
+def test_iso_spc_x1_pins_keep_apart():
+    """No two pins offer points in neighbouring columns at neighbouring heights, where their via stacks meet."""
+    _, found = iso_access()
+    for first, second in itertools.combinations(sorted(found), 2):
+        for (x0, y0), (x1, y1) in itertools.product(found[first], found[second]):
+            assert abs(x0 - x1) > frame.PIN_PITCH_X + 1e-6 or abs(y0 - y1) > frame.PIN_PITCH_Y + 1e-6, (first, second)
+
+
+def test_iso_spc_x1_via_stacks_land():
+    """At two points of each pin, a router's met1 to met2 via also clears the slice's met1."""
+    drawing, found = iso_access()
+    along = rule("via.size") / 2 + rule("met1.via_enclosure_one_way")
+    across = rule("via.size") / 2 + rule("met1.via_enclosure")
+    stacks = [Box(-along, -across, along, across), Box(-across, -along, across, along)]
+    for name, points in found.items():
+        landed = [(x, y) for x, y in points
+                  if any(all(frame.distance(stack.moved(x, y), wire) >= rule("met1.space") - 1e-9 for wire in drawing.on("met1"))
+                         for stack in stacks)]
+        assert len(landed) >= 2, name

@@ -129,6 +129,21 @@ def test_c_element_arcs_and_walks():
     assert [(event.pin, event.rising) for event in walks[arc.events[0].before]] == [("B", True)]
 
 
+def test_isolation_cell_arcs():
+    machine = Machine(library.CELLS["iso_spc_x1"])
+    assert machine.start().outputs == (0, 0)
+    found = {(arc.pin, arc.rising, arc.output, arc.output_rising, when(arc.events, machine)) for arc in arcs(machine)}
+    assert found == {
+        ("A0", True, "Y0", True, "!A1&!ISO"), ("A0", False, "Y0", False, "!A1&!ISO"),
+        ("ISO", True, "Y0", False, "A0&!A1"), ("ISO", False, "Y0", True, "A0&!A1"),
+        ("A1", True, "Y1", True, "!A0&!ISO"), ("A1", False, "Y1", False, "!A0&!ISO"),
+        ("ISO", True, "Y1", False, "A1&!A0"), ("ISO", False, "Y1", True, "A1&!A0"),
+    }
+    # a pair at 11 is reached only while isolated, and ISO never falls from it
+    assert (1, 1, 1) in {state.inputs for state in machine.walks()}
+    assert (1, 1, 0) not in {state.inputs for state in machine.walks()}
+
+
 def test_expressions():
     assert evaluate("A & !B | B & A", {"A": 1, "B": 0}) == 1
     assert evaluate("A ^ B & 1", {"A": 1, "B": 1}) == 0
@@ -157,6 +172,14 @@ def test_grid_and_ramp():
         conditions.table("c2")
     assert CORNERS["tt"].library == "wisp_rail__tt_025C_1v80"
     assert CORNERS["ss"].library == "wisp_rail__ss_100C_1v60"
+
+
+def test_finer_step_into_small_loads():
+    assert conditions.max_step_ps(0.0099) == 5
+    assert conditions.max_step_ps(0.01) == 10
+    session = Session(C2, CORNERS["tt"], "c2_x1.spice", "run")
+    steps = {run.load: run.step for run in session.runs if run.kind == "arc"}
+    assert [steps[index] for index in range(5)] == pytest.approx([5e-12, 5e-12, 5e-12, 10e-12, 10e-12])
 
 
 # a session that cannot run must fail

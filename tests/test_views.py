@@ -71,6 +71,19 @@ def test_library_refuses_garbled_cell():
         library.check(library.Cell("twice", ("A", "A"), ("Y",), function={"Y": "A"}))
     with pytest.raises(library.LibraryError):
         library.check(library.Cell("none", ("A",), ("Y",)))
+    with pytest.raises(library.LibraryError):
+        library.check(library.Cell("iso", ("A",), ("Y",), function={"Y": "A & !E"}, isolation="E"))
+
+
+def test_isolation_cell_marked_in_liberty():
+    cell = next(cell for cell in read(TYPICAL).get_groups("cell") if cell.args[0].value == "iso_spc_x1")
+    assert str(cell["is_isolation_cell"]) == "true"
+    roles = {pin.args[0].value: [attribute.name for attribute in pin.attributes if attribute.name.startswith("isolation")]
+             for pin in cell.get_groups("pin")}
+    assert roles == {"A0": ["isolation_cell_data_pin"], "A1": ["isolation_cell_data_pin"],
+                     "ISO": ["isolation_cell_enable_pin"], "Y0": [], "Y1": []}
+    others = [cell for cell in read(TYPICAL).get_groups("cell") if cell.args[0].value != "iso_spc_x1"]
+    assert others and all(cell["is_isolation_cell"] is None for cell in others)
 
 
 def liberty_rise(pin):

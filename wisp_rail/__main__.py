@@ -24,6 +24,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, help="liberty: sessions at once (default: the cores nproc reports)")
     parser.add_argument("--libraries", default="lib/wisp_rail__tt_025C_1v80.lib,lib/wisp_rail__ss_100C_1v60.lib",
                         help="datasheet: the Liberty files, one per corner, comma separated")
+    parser.add_argument("--power", default="doc/power.csv", help="datasheet: an isolation cell's powerdown figures")
     args = parser.parse_args(argv)
     names = args.cells or sorted(cells.DRAWN)
     unknown = [name for name in names if name not in cells.DRAWN]
@@ -71,7 +72,8 @@ def main(argv=None):
 
             path = folder / f"{name}.rst"
             try:
-                text = datasheet.page(library.CELLS[name], args.libraries.split(","), f"cells/{name}.spice")
+                text = datasheet.page(library.CELLS[name], args.libraries.split(","), f"cells/{name}.spice",
+                                      args.power)
             except datasheet.DatasheetError as error:
                 print(f"datasheet of {name} failed: {error}", file=sys.stderr)
                 return 1

@@ -17,6 +17,8 @@ class Cell:
     about: str = ""
     # dual-rail data: inputs rise only while every output is low and fall only once one is high
     four_phase: bool = False
+    # an isolation cell's enable pin; the other inputs are its data pins
+    isolation: str = ""
 
     @property
     def ports(self):
@@ -41,10 +43,13 @@ def check(cell):
             raise LibraryError(f"{cell.name}: {output} has a set function and no reset, or the reverse")
         if (output in cell.set) == (output in cell.function):
             raise LibraryError(f"{cell.name}: {output} needs either a function or a set and a reset")
+    if cell.isolation and cell.isolation not in cell.inputs:
+        raise LibraryError(f"{cell.name}: the isolation enable {cell.isolation} is no input")
     return cell
 
 
-# dual-rail pairs: never 11, and a rail resets only once every input is back at the spacer.
+# dual-rail pairs: never 11, and a rail resets only once every input is back at the spacer;
+# an isolated pair may be anything while its sending domain is off.
 # the gates are walked through every legal input, not the four-phase order alone, because
 # a pair that moves from one codeword to the other reaches arcs such as A0 fall to Y1 fall
 PAIRS = "!(A0 & A1) & !(B0 & B1)"
@@ -61,4 +66,7 @@ CELLS = {cell.name: check(cell) for cell in [
          set={"Y0": "A0 & B0 | A1 & B1", "Y1": "A1 & B0 | A0 & B1"},
          reset={"Y0": SPACER, "Y1": SPACER}, legal=PAIRS,
          about="dual-rail XOR: a rail rises once both pairs hold a codeword of its value, and falls once both are back at 00"),
+    Cell("iso_spc_x1", ("A0", "A1", "ISO"), ("Y0", "Y1"), function={"Y0": "A0 & !ISO", "Y1": "A1 & !ISO"}, isolation="ISO",
+         legal="ISO | !(A0 & A1)",
+         about="dual-rail isolation: each rail follows its input while ISO is low, and both are held at 0 while ISO is high"),
 ]}

@@ -1,8 +1,9 @@
 current_design core
 
-# the block has no clock, so a virtual clock's period bounds the latency from any rail to done
+# the block has no clock, so a virtual clock's period bounds the latency from any rail to done,
+# through the isolation stage, a half adder and the completion tree
 
-create_clock -name vclk -period 2.0
+create_clock -name vclk -period 2.5
 
 set_input_delay  0 -clock vclk [all_inputs]
 set_output_delay 0 -clock vclk [all_outputs]

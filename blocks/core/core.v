@@ -3,12 +3,15 @@ module core (
     input  [7:0] a1,
     input  [7:0] b0,
     input  [7:0] b1,
+    input        iso,
     output [7:0] s0,
     output [7:0] s1,
     output [7:0] c0,
     output [7:0] c1,
     output       done
 );
+    // operands clamped to the spacer while the sending domain is off
+    wire [7:0] ia0, ia1, ib0, ib1;
     // pair valid of each result, the kit's or2 until cd_or2_x1 is drawn
     wire [15:0] v;
     // completion tree
@@ -20,8 +23,10 @@ module core (
     genvar i;
     generate
         for (i = 0; i < 8; i = i + 1) begin : slice
-            dl_xor2_x1 u_sum (.A0(a0[i]), .A1(a1[i]), .B0(b0[i]), .B1(b1[i]), .Y0(s0[i]), .Y1(s1[i]));
-            dl_and2_x1 u_carry (.A0(a0[i]), .A1(a1[i]), .B0(b0[i]), .B1(b1[i]), .Y0(c0[i]), .Y1(c1[i]));
+            iso_spc_x1 u_iso_a (.A0(a0[i]), .A1(a1[i]), .ISO(iso), .Y0(ia0[i]), .Y1(ia1[i]));
+            iso_spc_x1 u_iso_b (.A0(b0[i]), .A1(b1[i]), .ISO(iso), .Y0(ib0[i]), .Y1(ib1[i]));
+            dl_xor2_x1 u_sum (.A0(ia0[i]), .A1(ia1[i]), .B0(ib0[i]), .B1(ib1[i]), .Y0(s0[i]), .Y1(s1[i]));
+            dl_and2_x1 u_carry (.A0(ia0[i]), .A1(ia1[i]), .B0(ib0[i]), .B1(ib1[i]), .Y0(c0[i]), .Y1(c1[i]));
             sky130_fd_sc_hd__or2_1 u_vs (.A(s0[i]), .B(s1[i]), .X(v[2 * i]));
             sky130_fd_sc_hd__or2_1 u_vc (.A(c0[i]), .B(c1[i]), .X(v[2 * i + 1]));
         end

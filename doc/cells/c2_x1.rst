@@ -122,28 +122,28 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - rise
      - ``B``
      - Y rise
-     - 114.5
-     - 161.9
+     - 114.3
+     - 161.7
      - 515.7
    * - A
      - fall
      - ``!B``
      - Y fall
-     - 207.9
+     - 208.0
      - 243.1
      - 415.9
    * - B
      - rise
      - ``A``
      - Y rise
-     - 123.6
-     - 170.8
+     - 123.4
+     - 170.7
      - 524.7
    * - B
      - fall
      - ``!A``
      - Y fall
-     - 209.9
+     - 210.1
      - 245.1
      - 417.8
 
@@ -167,29 +167,29 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - rise
      - ``B``
      - Y rise
-     - 48.3
-     - 110.4
+     - 47.4
+     - 110.3
      - 631.6
    * - A
      - fall
      - ``!B``
      - Y fall
-     - 41.9
-     - 67.6
+     - 41.0
+     - 67.0
      - 257.1
    * - B
      - rise
      - ``A``
      - Y rise
-     - 48.3
-     - 110.3
+     - 47.4
+     - 110.2
      - 631.6
    * - B
      - fall
      - ``!A``
      - Y fall
-     - 42.1
-     - 67.8
+     - 41.1
+     - 67.0
      - 257.1
 
 Energy
@@ -213,15 +213,15 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
      - ``B``
      - 11.43
      - ``!B``
-     - 21.83
-     - 33.26
+     - 21.82
+     - 33.25
    * - B
      - Y
      - ``A``
      - 11.79
      - ``!A``
-     - 22.19
-     - 33.99
+     - 22.18
+     - 33.97
 
 Energy in fJ of an input edge that leaves every output unchanged, at an input slew of 120 ps. A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. From ``lib/wisp_rail__tt_025C_1v80.lib``, written by ``python -m wisp_rail liberty``.
 
@@ -237,22 +237,22 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
    * - A
      - ``!B & !Y``
      - -4.65
-     - 4.64
+     - 4.65
      - 0.00
    * - A
      - ``B & Y``
-     - -4.45
-     - 4.93
+     - -4.44
+     - 4.92
      - 0.48
    * - B
      - ``!A & !Y``
-     - -5.29
+     - -5.28
      - 5.92
-     - 0.63
+     - 0.64
    * - B
      - ``A & Y``
      - -4.05
-     - 5.33
+     - 5.32
      - 1.27
 
 Leakage
@@ -304,29 +304,29 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - rise
      - ``B``
      - Y rise
-     - 177.0
-     - 241.6
+     - 176.5
+     - 241.3
      - 713.9
    * - A
      - fall
      - ``!B``
      - Y fall
-     - 296.8
+     - 296.9
      - 347.9
      - 610.6
    * - B
      - rise
      - ``A``
      - Y rise
-     - 185.6
-     - 250.3
+     - 185.3
+     - 250.1
      - 722.8
    * - B
      - fall
      - ``!A``
      - Y fall
-     - 297.7
-     - 348.8
+     - 297.8
+     - 348.9
      - 611.5
 
 Output slew
@@ -349,29 +349,29 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - rise
      - ``B``
      - Y rise
-     - 66.3
-     - 148.9
+     - 65.9
+     - 148.8
      - 836.9
    * - A
      - fall
      - ``!B``
      - Y fall
-     - 60.3
-     - 100.8
+     - 59.9
+     - 100.3
      - 404.3
    * - B
      - rise
      - ``A``
      - Y rise
-     - 66.4
-     - 148.9
+     - 65.9
+     - 148.8
      - 837.0
    * - B
      - fall
      - ``!A``
      - Y fall
-     - 60.4
-     - 100.9
+     - 59.9
+     - 100.3
      - 404.3
 
 Energy
@@ -393,17 +393,17 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - A
      - Y
      - ``B``
-     - 9.63
+     - 9.61
      - ``!B``
      - 17.44
-     - 27.07
+     - 27.05
    * - B
      - Y
      - ``A``
-     - 9.94
+     - 9.92
      - ``!A``
-     - 17.79
-     - 27.72
+     - 17.78
+     - 27.70
 
 Energy in fJ of an input edge that leaves every output unchanged, at an input slew of 120 ps. A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. From ``lib/wisp_rail__ss_100C_1v60.lib``, written by ``python -m wisp_rail liberty``.
 
@@ -420,17 +420,17 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - ``!B & !Y``
      - -3.65
      - 3.65
-     - -0.01
+     - 0.00
    * - A
      - ``B & Y``
-     - -3.45
+     - -3.44
      - 3.87
      - 0.42
    * - B
      - ``!A & !Y``
      - -4.13
      - 4.66
-     - 0.53
+     - 0.54
    * - B
      - ``A & Y``
      - -3.16

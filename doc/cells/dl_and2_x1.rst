@@ -23,7 +23,7 @@ Input capacitance in fF. From ``lib/wisp_rail__tt_025C_1v80.lib`` and ``lib/wisp
      - input
      - Input of Y0, Y1
      - 6.32
-     - 6.22
+     - 6.21
    * - A1
      - input
      - Input of Y0, Y1
@@ -147,98 +147,98 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - ``(B0 & !A1 & !B1) | (B1 & !A1 & !B0)``
      - Y0 rise
      - 153.2
-     - 214.8
+     - 214.7
      - 635.0
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 369.6
+     - 369.8
      - 423.4
      - 650.1
    * - A1
      - rise
      - ``B0 & !A0 & !B1``
      - Y0 rise
-     - 154.6
-     - 212.6
+     - 154.4
+     - 212.5
      - 630.2
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 395.7
-     - 449.6
+     - 395.9
+     - 449.8
      - 677.5
    * - B0
      - rise
      - ``(A0 & !A1 & !B1) | (A1 & !A0 & !B1)``
      - Y0 rise
-     - 151.3
-     - 213.7
+     - 151.2
+     - 213.4
      - 633.7
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 420.0
-     - 473.7
+     - 420.2
+     - 473.8
      - 700.3
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y0 rise
-     - 150.0
-     - 211.8
+     - 149.8
+     - 211.5
      - 631.4
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 421.6
-     - 475.3
+     - 421.8
+     - 475.4
      - 702.0
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y1 fall
-     - 297.6
+     - 297.7
      - 347.2
      - 563.9
    * - A1
      - rise
      - ``B1 & !A0 & !B0``
      - Y1 rise
-     - 159.4
-     - 217.7
+     - 159.2
+     - 217.6
      - 635.7
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y1 fall
-     - 393.6
-     - 446.4
+     - 393.8
+     - 446.5
      - 670.8
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y1 fall
-     - 353.5
-     - 403.1
+     - 353.6
+     - 403.2
      - 620.0
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y1 rise
-     - 155.1
-     - 213.6
+     - 154.8
+     - 213.3
      - 631.6
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
-     - 400.9
-     - 453.5
+     - 401.1
+     - 453.6
      - 676.9
 
 Output slew
@@ -261,99 +261,99 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - rise
      - ``(B0 & !A1 & !B1) | (B1 & !A1 & !B0)``
      - Y0 rise
-     - 54.2
-     - 117.6
+     - 53.2
+     - 117.1
      - 655.0
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 58.5
-     - 93.7
+     - 58.4
+     - 93.4
      - 291.4
    * - A1
      - rise
      - ``B0 & !A0 & !B1``
      - Y0 rise
-     - 50.0
-     - 113.9
+     - 48.8
+     - 113.6
      - 653.5
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 58.8
-     - 93.8
+     - 58.3
+     - 93.4
      - 291.4
    * - B0
      - rise
      - ``(A0 & !A1 & !B1) | (A1 & !A0 & !B1)``
      - Y0 rise
-     - 55.3
-     - 118.1
+     - 54.2
+     - 117.7
      - 655.1
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 58.6
-     - 93.8
+     - 58.3
+     - 93.4
      - 291.4
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y0 rise
-     - 54.3
-     - 117.5
+     - 53.3
+     - 117.2
      - 654.9
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 58.9
-     - 93.8
+     - 58.4
+     - 93.4
      - 291.4
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y1 fall
      - 60.0
-     - 93.9
+     - 93.6
      - 289.6
    * - A1
      - rise
      - ``B1 & !A0 & !B0``
      - Y1 rise
-     - 51.7
-     - 116.0
+     - 51.0
+     - 115.6
      - 655.4
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y1 fall
-     - 61.5
-     - 95.8
+     - 61.0
+     - 95.4
      - 291.2
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y1 fall
-     - 60.3
-     - 93.9
+     - 60.0
+     - 93.7
      - 289.6
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y1 rise
-     - 52.0
-     - 115.9
+     - 50.9
+     - 115.5
      - 655.3
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
-     - 61.4
-     - 95.7
+     - 61.0
+     - 95.4
      - 291.3
 
 Energy
@@ -375,45 +375,45 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - A0
      - Y0
      - ``(B0 & !A1 & !B1) | (B1 & !A1 & !B0)``
-     - 19.84
+     - 19.80
      - ``!A1 & !B0 & !B1``
-     - 30.29
-     - 50.13
+     - 30.28
+     - 50.08
    * - A1
      - Y0
      - ``B0 & !A0 & !B1``
-     - 24.21
+     - 24.16
      - ``!A0 & !B0 & !B1``
      - 28.71
-     - 52.93
+     - 52.87
    * - B0
      - Y0
      - ``(A0 & !A1 & !B1) | (A1 & !A0 & !B1)``
-     - 21.48
+     - 21.42
      - ``!A0 & !A1 & !B1``
      - 28.44
-     - 49.91
+     - 49.86
    * - B1
      - Y0
      - ``A0 & !A1 & !B0``
-     - 21.58
+     - 21.52
      - ``!A0 & !A1 & !B0``
      - 29.15
-     - 50.73
+     - 50.67
    * - A0
      - Y1
      -
      -
      - ``!A1 & !B0 & !B1``
-     - 22.85
+     - 22.84
      -
    * - A1
      - Y1
      - ``B1 & !A0 & !B0``
-     - 26.09
+     - 26.04
      - ``!A0 & !B0 & !B1``
-     - 28.48
-     - 54.57
+     - 28.47
+     - 54.51
    * - B0
      - Y1
      -
@@ -424,10 +424,10 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - B1
      - Y1
      - ``A1 & !A0 & !B0``
-     - 23.06
+     - 22.99
      - ``!A0 & !A1 & !B0``
      - 28.82
-     - 51.88
+     - 51.81
 
 Energy in fJ of an input edge that leaves every output unchanged, at an input slew of 120 ps. A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. From ``lib/wisp_rail__tt_025C_1v80.lib``, written by ``python -m wisp_rail liberty``.
 
@@ -442,34 +442,34 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - Rise plus fall
    * - A0
      - ``!A1 & !B0 & !B1 & !Y0 & !Y1``
-     - -4.46
-     - 9.97
-     - 5.52
+     - -4.44
+     - 9.98
+     - 5.54
    * - A0
      - ``B1 & Y0 & !A1 & !B0 & !Y1``
      - -6.49
-     - 12.85
-     - 6.35
+     - 12.86
+     - 6.37
    * - A0
      - ``B1 & Y0 & Y1 & !A1 & !B0``
      - -5.38
-     - 12.25
-     - 6.87
+     - 12.27
+     - 6.88
    * - A0
      - ``B0 & Y0 & !A1 & !B1 & !Y1``
      - -6.74
-     - 11.90
-     - 5.15
+     - 11.91
+     - 5.17
    * - A0
      - ``B0 & Y0 & Y1 & !A1 & !B1``
      - -5.48
-     - 13.76
+     - 13.77
      - 8.28
    * - A1
      - ``!A0 & !B0 & !B1 & !Y0 & !Y1``
-     - -2.17
+     - -2.16
      - 7.34
-     - 5.17
+     - 5.19
    * - A1
      - ``B1 & Y1 & !A0 & !B0 & !Y0``
      - -4.23
@@ -478,18 +478,18 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
    * - A1
      - ``B1 & Y0 & Y1 & !A0 & !B0``
      - -2.51
-     - 6.07
-     - 3.56
+     - 6.08
+     - 3.57
    * - A1
      - ``B0 & Y0 & !A0 & !B1 & !Y1``
-     - -1.00
+     - -0.99
      - 8.46
-     - 7.47
+     - 7.46
    * - A1
      - ``B0 & Y0 & Y1 & !A0 & !B1``
      - -2.69
-     - 7.72
-     - 5.03
+     - 7.71
+     - 5.02
    * - B0
      - ``!A0 & !A1 & !B1 & !Y0 & !Y1``
      - -5.66
@@ -497,34 +497,34 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - 0.20
    * - B0
      - ``A1 & Y0 & !A0 & !B1 & !Y1``
-     - -5.52
-     - 5.80
-     - 0.28
+     - -5.51
+     - 5.81
+     - 0.29
    * - B0
      - ``A1 & Y0 & Y1 & !A0 & !B1``
-     - -5.09
-     - 5.16
-     - 0.08
+     - -5.08
+     - 5.17
+     - 0.09
    * - B0
      - ``A0 & Y0 & !A1 & !B1 & !Y1``
      - -5.29
-     - 5.18
-     - -0.11
+     - 5.19
+     - -0.10
    * - B0
      - ``A0 & Y0 & Y1 & !A1 & !B1``
-     - -4.88
-     - 4.74
-     - -0.14
+     - -4.87
+     - 4.75
+     - -0.12
    * - B1
      - ``!A0 & !A1 & !B0 & !Y0 & !Y1``
      - -5.13
      - 5.33
-     - 0.19
+     - 0.20
    * - B1
      - ``A1 & Y1 & !A0 & !B0 & !Y0``
-     - -4.76
-     - 4.95
-     - 0.19
+     - -4.75
+     - 4.96
+     - 0.20
    * - B1
      - ``A1 & Y0 & Y1 & !A0 & !B0``
      - -4.80
@@ -532,14 +532,14 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - 1.56
    * - B1
      - ``A0 & Y0 & !A1 & !B0 & !Y1``
-     - -4.84
-     - 4.79
-     - -0.05
+     - -4.83
+     - 4.80
+     - -0.04
    * - B1
      - ``A0 & Y0 & Y1 & !A1 & !B0``
-     - -4.78
+     - -4.77
      - 7.37
-     - 2.59
+     - 2.60
 
 Leakage
 ~~~~~~~
@@ -624,99 +624,99 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - rise
      - ``(B0 & !A1 & !B1) | (B1 & !A1 & !B0)``
      - Y0 rise
-     - 230.3
-     - 326.5
+     - 230.6
+     - 326.6
      - 928.8
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 548.0
-     - 627.0
+     - 548.2
+     - 627.1
      - 962.1
    * - A1
      - rise
      - ``B0 & !A0 & !B1``
      - Y0 rise
-     - 238.5
-     - 327.0
+     - 238.8
+     - 327.1
      - 921.7
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 588.4
-     - 667.8
+     - 588.5
+     - 667.9
      - 1004.9
    * - B0
      - rise
      - ``(A0 & !A1 & !B1) | (A1 & !A0 & !B1)``
      - Y0 rise
-     - 239.9
-     - 334.4
+     - 240.0
+     - 334.2
      - 936.6
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 613.2
-     - 692.1
+     - 613.4
+     - 692.2
      - 1027.0
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y0 rise
      - 234.6
-     - 330.9
+     - 330.8
      - 931.6
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 613.2
+     - 613.3
      - 692.1
      - 1026.9
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y1 fall
-     - 440.0
-     - 514.4
+     - 440.1
+     - 514.5
      - 837.8
    * - A1
      - rise
      - ``B1 & !A0 & !B0``
      - Y1 rise
-     - 246.4
-     - 335.2
+     - 246.7
+     - 335.3
      - 930.7
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y1 fall
-     - 584.2
-     - 661.8
+     - 584.3
+     - 661.9
      - 993.2
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y1 fall
-     - 517.0
-     - 591.3
+     - 517.1
+     - 591.4
      - 915.1
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y1 rise
-     - 248.7
+     - 248.8
      - 337.6
      - 933.1
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
-     - 587.0
-     - 664.1
+     - 587.2
+     - 664.2
      - 993.7
 
 Output slew
@@ -739,99 +739,99 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - rise
      - ``(B0 & !A1 & !B1) | (B1 & !A1 & !B0)``
      - Y0 rise
-     - 81.7
-     - 168.0
+     - 80.9
+     - 167.6
      - 882.0
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 85.0
-     - 138.4
+     - 84.6
+     - 138.0
      - 448.5
    * - A1
      - rise
      - ``B0 & !A0 & !B1``
      - Y0 rise
-     - 74.0
-     - 160.2
+     - 73.3
+     - 159.8
      - 878.4
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 85.0
-     - 138.4
+     - 84.6
+     - 138.0
      - 448.5
    * - B0
      - rise
      - ``(A0 & !A1 & !B1) | (A1 & !A0 & !B1)``
      - Y0 rise
-     - 74.0
-     - 169.6
+     - 73.2
+     - 169.2
      - 882.3
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 84.9
-     - 138.3
+     - 84.6
+     - 138.0
      - 448.6
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y0 rise
-     - 82.3
-     - 168.2
+     - 81.6
+     - 167.9
      - 882.0
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 84.9
-     - 138.3
+     - 84.6
+     - 138.1
      - 448.6
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y1 fall
-     - 87.5
-     - 139.0
+     - 87.2
+     - 138.7
      - 446.2
    * - A1
      - rise
      - ``B1 & !A0 & !B0``
      - Y1 rise
-     - 77.1
-     - 163.2
+     - 76.4
+     - 162.8
      - 881.1
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y1 fall
-     - 88.2
-     - 140.5
+     - 88.1
+     - 140.3
      - 447.5
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y1 fall
-     - 87.4
-     - 138.9
+     - 87.2
+     - 138.8
      - 446.1
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y1 rise
-     - 77.2
-     - 163.1
+     - 76.4
+     - 162.7
      - 881.0
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
-     - 88.4
-     - 140.6
+     - 88.1
+     - 140.3
      - 447.5
 
 Energy
@@ -856,28 +856,28 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
      - 16.44
      - ``!A1 & !B0 & !B1``
      - 24.34
-     - 40.78
+     - 40.77
    * - A1
      - Y0
      - ``B0 & !A0 & !B1``
-     - 20.23
+     - 20.24
      - ``!A0 & !B0 & !B1``
      - 23.14
      - 43.37
    * - B0
      - Y0
      - ``(A0 & !A1 & !B1) | (A1 & !A0 & !B1)``
-     - 18.12
+     - 18.11
      - ``!A0 & !A1 & !B1``
      - 22.79
-     - 40.91
+     - 40.90
    * - B1
      - Y0
      - ``A0 & !A1 & !B0``
-     - 18.19
+     - 18.18
      - ``!A0 & !A1 & !B0``
      - 23.31
-     - 41.51
+     - 41.50
    * - A0
      - Y1
      -
@@ -888,10 +888,10 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - A1
      - Y1
      - ``B1 & !A0 & !B0``
-     - 21.81
+     - 21.82
      - ``!A0 & !B0 & !B1``
      - 22.86
-     - 44.68
+     - 44.69
    * - B0
      - Y1
      -
@@ -904,8 +904,8 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
      - ``A1 & !A0 & !B0``
      - 19.77
      - ``!A0 & !A1 & !B0``
-     - 23.00
-     - 42.77
+     - 23.01
+     - 42.78
 
 Energy in fJ of an input edge that leaves every output unchanged, at an input slew of 120 ps. A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. From ``lib/wisp_rail__ss_100C_1v60.lib``, written by ``python -m wisp_rail liberty``.
 
@@ -920,23 +920,23 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - Rise plus fall
    * - A0
      - ``!A1 & !B0 & !B1 & !Y0 & !Y1``
-     - -3.45
-     - 7.90
-     - 4.45
+     - -3.44
+     - 7.91
+     - 4.46
    * - A0
      - ``B1 & Y0 & !A1 & !B0 & !Y1``
-     - -4.96
-     - 10.49
-     - 5.54
+     - -4.95
+     - 10.50
+     - 5.55
    * - A0
      - ``B1 & Y0 & Y1 & !A1 & !B0``
      - -4.11
-     - 10.10
-     - 5.98
+     - 10.11
+     - 5.99
    * - A0
      - ``B0 & Y0 & !A1 & !B1 & !Y1``
-     - -5.21
-     - 9.75
+     - -5.20
+     - 9.76
      - 4.55
    * - A0
      - ``B0 & Y0 & Y1 & !A1 & !B1``
@@ -945,9 +945,9 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - 7.22
    * - A1
      - ``!A0 & !B0 & !B1 & !Y0 & !Y1``
-     - -1.65
-     - 5.83
-     - 4.19
+     - -1.64
+     - 5.84
+     - 4.20
    * - A1
      - ``B1 & Y1 & !A0 & !B0 & !Y0``
      - -3.11
@@ -961,7 +961,7 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
    * - A1
      - ``B0 & Y0 & !A0 & !B1 & !Y1``
      - -0.40
-     - 6.93
+     - 6.92
      - 6.52
    * - A1
      - ``B0 & Y0 & Y1 & !A0 & !B1``
@@ -975,49 +975,49 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - 0.14
    * - B0
      - ``A1 & Y0 & !A0 & !B1 & !Y1``
-     - -4.27
+     - -4.26
      - 4.59
-     - 0.32
+     - 0.33
    * - B0
      - ``A1 & Y0 & Y1 & !A0 & !B1``
      - -3.93
      - 4.10
-     - 0.16
+     - 0.17
    * - B0
      - ``A0 & Y0 & !A1 & !B1 & !Y1``
      - -4.12
-     - 4.06
-     - -0.06
+     - 4.07
+     - -0.05
    * - B0
      - ``A0 & Y0 & Y1 & !A1 & !B1``
      - -3.78
      - 3.72
-     - -0.06
+     - -0.05
    * - B1
      - ``!A0 & !A1 & !B0 & !Y0 & !Y1``
      - -4.04
      - 4.17
-     - 0.13
+     - 0.14
    * - B1
      - ``A1 & Y1 & !A0 & !B0 & !Y0``
      - -3.67
      - 3.94
-     - 0.26
+     - 0.27
    * - B1
      - ``A1 & Y0 & Y1 & !A0 & !B0``
-     - -3.73
+     - -3.72
      - 4.97
-     - 1.24
+     - 1.25
    * - B1
      - ``A0 & Y0 & !A1 & !B0 & !Y1``
      - -3.78
      - 3.75
-     - -0.03
+     - -0.02
    * - B1
      - ``A0 & Y0 & Y1 & !A1 & !B0``
      - -3.73
      - 5.76
-     - 2.03
+     - 2.04
 
 Leakage
 ~~~~~~~

@@ -153,106 +153,106 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 369.7
-     - 424.8
+     - 369.9
+     - 424.9
      - 655.6
    * - A1
      - rise
      - ``B1 & !A0 & !B0``
      - Y0 rise
-     - 161.8
-     - 220.6
+     - 161.7
+     - 220.4
      - 638.8
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 422.2
-     - 477.5
+     - 422.4
+     - 477.7
      - 709.6
    * - B0
      - rise
      - ``A0 & !A1 & !B1``
      - Y0 rise
-     - 140.4
-     - 198.6
+     - 140.2
+     - 198.4
      - 615.7
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 436.2
-     - 491.2
+     - 436.5
+     - 491.4
      - 722.1
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y0 rise
-     - 154.8
-     - 213.5
+     - 154.5
+     - 213.2
      - 631.5
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 436.4
-     - 491.4
+     - 436.6
+     - 491.5
      - 722.1
    * - A0
      - rise
      - ``B1 & !A1 & !B0``
      - Y1 rise
-     - 155.4
-     - 214.0
+     - 155.3
+     - 213.9
      - 631.7
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y1 fall
-     - 363.7
-     - 417.4
+     - 363.9
+     - 417.5
      - 644.9
    * - A1
      - rise
      - ``B0 & !A0 & !B1``
      - Y1 rise
-     - 163.7
-     - 222.5
+     - 163.6
+     - 222.4
      - 641.0
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y1 fall
-     - 403.2
-     - 457.2
+     - 403.4
+     - 457.3
      - 685.7
    * - B0
      - rise
      - ``A1 & !A0 & !B1``
      - Y1 rise
-     - 158.9
-     - 217.8
+     - 158.6
+     - 217.5
      - 636.4
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y1 fall
-     - 411.3
-     - 465.1
+     - 411.5
+     - 465.2
      - 692.8
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y1 rise
-     - 150.3
-     - 209.2
+     - 150.1
+     - 209.0
      - 627.1
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
-     - 410.7
-     - 464.4
+     - 410.9
+     - 464.5
      - 692.0
 
 Output slew
@@ -275,113 +275,113 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - rise
      - ``B0 & !A1 & !B1``
      - Y0 rise
-     - 49.8
-     - 113.8
+     - 48.7
+     - 113.5
      - 653.5
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 60.3
-     - 96.1
+     - 60.1
+     - 95.6
      - 294.4
    * - A1
      - rise
      - ``B1 & !A0 & !B0``
      - Y0 rise
-     - 50.8
-     - 114.8
+     - 49.7
+     - 114.4
      - 654.0
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 60.6
-     - 96.0
+     - 60.0
+     - 95.6
      - 294.3
    * - B0
      - rise
      - ``A0 & !A1 & !B1``
      - Y0 rise
-     - 49.6
-     - 113.8
+     - 48.7
+     - 113.4
      - 653.5
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 60.5
-     - 96.0
+     - 60.0
+     - 95.7
      - 294.4
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y0 rise
-     - 50.9
-     - 114.6
+     - 49.7
+     - 114.3
      - 653.9
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 60.4
-     - 96.0
+     - 60.0
+     - 95.6
      - 294.3
    * - A0
      - rise
      - ``B1 & !A1 & !B0``
      - Y1 rise
-     - 52.6
-     - 116.5
+     - 51.6
+     - 116.1
      - 655.5
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y1 fall
-     - 63.5
-     - 98.7
+     - 63.2
+     - 98.3
      - 295.4
    * - A1
      - rise
      - ``B0 & !A0 & !B1``
      - Y1 rise
-     - 52.7
-     - 116.4
+     - 51.6
+     - 116.2
      - 655.6
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y1 fall
-     - 63.6
-     - 98.8
+     - 63.2
+     - 98.4
      - 295.4
    * - B0
      - rise
      - ``A1 & !A0 & !B1``
      - Y1 rise
-     - 52.4
-     - 116.5
+     - 51.6
+     - 116.1
      - 655.6
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y1 fall
-     - 63.5
-     - 98.8
+     - 63.3
+     - 98.4
      - 295.4
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y1 rise
-     - 52.3
-     - 116.3
+     - 51.5
+     - 116.0
      - 655.5
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
-     - 63.4
-     - 98.8
+     - 63.3
+     - 98.3
      - 295.4
 
 Energy
@@ -403,59 +403,59 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - A0
      - Y0
      - ``B0 & !A1 & !B1``
-     - 19.91
+     - 19.89
      - ``!A1 & !B0 & !B1``
      - 30.86
-     - 50.77
+     - 50.75
    * - A1
      - Y0
      - ``B1 & !A0 & !B0``
-     - 26.31
+     - 26.26
      - ``!A0 & !B0 & !B1``
-     - 29.97
-     - 56.27
+     - 29.96
+     - 56.22
    * - B0
      - Y0
      - ``A0 & !A1 & !B1``
-     - 19.52
+     - 19.48
      - ``!A0 & !A1 & !B1``
      - 29.28
-     - 48.80
+     - 48.76
    * - B1
      - Y0
      - ``A1 & !A0 & !B0``
-     - 22.54
+     - 22.47
      - ``!A0 & !A1 & !B0``
      - 29.86
-     - 52.40
+     - 52.33
    * - A0
      - Y1
      - ``B1 & !A1 & !B0``
-     - 22.49
+     - 22.46
      - ``!A1 & !B0 & !B1``
-     - 31.37
-     - 53.86
+     - 31.36
+     - 53.82
    * - A1
      - Y1
      - ``B0 & !A0 & !B1``
-     - 24.92
+     - 24.87
      - ``!A0 & !B0 & !B1``
-     - 30.66
-     - 55.58
+     - 30.65
+     - 55.52
    * - B0
      - Y1
      - ``A1 & !A0 & !B1``
-     - 22.43
+     - 22.36
      - ``!A0 & !A1 & !B1``
      - 29.34
-     - 51.77
+     - 51.69
    * - B1
      - Y1
      - ``A0 & !A1 & !B0``
-     - 21.48
+     - 21.42
      - ``!A0 & !A1 & !B0``
      - 30.00
-     - 51.48
+     - 51.42
 
 Energy in fJ of an input edge that leaves every output unchanged, at an input slew of 120 ps. A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. From ``lib/wisp_rail__tt_025C_1v80.lib``, written by ``python -m wisp_rail liberty``.
 
@@ -470,34 +470,34 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - Rise plus fall
    * - A0
      - ``!A1 & !B0 & !B1 & !Y0 & !Y1``
-     - -4.96
+     - -4.95
      - 10.23
-     - 5.26
+     - 5.29
    * - A0
      - ``B1 & Y1 & !A1 & !B0 & !Y0``
-     - -7.33
+     - -7.32
      - 11.78
-     - 4.45
+     - 4.46
    * - A0
      - ``B1 & Y0 & Y1 & !A1 & !B0``
      - -5.19
-     - 15.69
-     - 10.50
+     - 15.70
+     - 10.51
    * - A0
      - ``B0 & Y0 & !A1 & !B1 & !Y1``
-     - -7.12
-     - 12.45
-     - 5.34
+     - -7.11
+     - 12.46
+     - 5.35
    * - A0
      - ``B0 & Y0 & Y1 & !A1 & !B1``
-     - -5.57
+     - -5.56
      - 13.66
-     - 8.09
+     - 8.10
    * - A1
      - ``!A0 & !B0 & !B1 & !Y0 & !Y1``
-     - -3.06
+     - -3.05
      - 8.32
-     - 5.26
+     - 5.27
    * - A1
      - ``B1 & Y0 & !A0 & !B0 & !Y1``
      - -4.21
@@ -507,7 +507,7 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - ``B1 & Y0 & Y1 & !A0 & !B0``
      - -2.20
      - 7.89
-     - 5.69
+     - 5.70
    * - A1
      - ``B0 & Y1 & !A0 & !B1 & !Y0``
      - -5.55
@@ -517,7 +517,7 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - ``B0 & Y0 & Y1 & !A0 & !B1``
      - -2.91
      - 4.52
-     - 1.61
+     - 1.62
    * - B0
      - ``!A0 & !A1 & !B1 & !Y0 & !Y1``
      - -5.70
@@ -525,34 +525,34 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - 0.27
    * - B0
      - ``A1 & Y1 & !A0 & !B1 & !Y0``
-     - -5.17
-     - 5.51
-     - 0.34
+     - -5.16
+     - 5.52
+     - 0.36
    * - B0
      - ``A1 & Y0 & Y1 & !A0 & !B1``
-     - -5.06
-     - 5.66
-     - 0.60
+     - -5.05
+     - 5.67
+     - 0.62
    * - B0
      - ``A0 & Y0 & !A1 & !B1 & !Y1``
      - -5.26
-     - 5.44
-     - 0.18
+     - 5.45
+     - 0.19
    * - B0
      - ``A0 & Y0 & Y1 & !A1 & !B1``
-     - -4.86
-     - 4.75
-     - -0.10
+     - -4.85
+     - 4.76
+     - -0.09
    * - B1
      - ``!A0 & !A1 & !B0 & !Y0 & !Y1``
      - -5.13
-     - 5.33
-     - 0.20
+     - 5.34
+     - 0.21
    * - B1
      - ``A1 & Y0 & !A0 & !B0 & !Y1``
      - -4.81
      - 5.04
-     - 0.23
+     - 0.24
    * - B1
      - ``A1 & Y0 & Y1 & !A0 & !B0``
      - -4.79
@@ -562,12 +562,12 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - ``A0 & Y1 & !A1 & !B0 & !Y0``
      - -4.70
      - 4.85
-     - 0.14
+     - 0.15
    * - B1
      - ``A0 & Y0 & Y1 & !A1 & !B0``
-     - -4.78
+     - -4.77
      - 4.73
-     - -0.05
+     - -0.04
 
 Leakage
 ~~~~~~~
@@ -656,113 +656,113 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - rise
      - ``B0 & !A1 & !B1``
      - Y0 rise
-     - 222.5
-     - 310.3
+     - 222.8
+     - 310.4
      - 902.7
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 549.9
-     - 630.7
+     - 550.0
+     - 630.8
      - 971.0
    * - A1
      - rise
      - ``B1 & !A0 & !B0``
      - Y0 rise
-     - 250.8
-     - 340.5
+     - 251.2
+     - 340.6
      - 936.8
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 628.8
-     - 710.2
+     - 628.9
+     - 710.3
      - 1052.9
    * - B0
      - rise
      - ``A0 & !A1 & !B1``
      - Y0 rise
      - 222.9
-     - 310.9
+     - 310.8
      - 903.9
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 637.1
-     - 717.8
+     - 637.3
+     - 718.0
      - 1057.9
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y0 rise
-     - 248.7
+     - 248.9
      - 338.3
      - 934.4
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 635.5
-     - 716.1
+     - 635.6
+     - 716.2
      - 1056.2
    * - A0
      - rise
      - ``B1 & !A1 & !B0``
      - Y1 rise
-     - 237.5
-     - 327.0
+     - 237.8
+     - 327.1
      - 921.6
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y1 fall
-     - 542.3
-     - 621.6
+     - 542.4
+     - 621.7
      - 957.3
    * - A1
      - rise
      - ``B0 & !A0 & !B1``
      - Y1 rise
-     - 254.6
-     - 344.4
+     - 254.9
+     - 344.6
      - 941.2
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y1 fall
-     - 601.0
-     - 680.7
+     - 601.1
+     - 680.8
      - 1018.5
    * - B0
      - rise
      - ``A1 & !A0 & !B1``
      - Y1 rise
-     - 256.1
-     - 346.2
+     - 256.3
+     - 346.1
      - 943.3
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y1 fall
-     - 608.3
-     - 687.6
+     - 608.4
+     - 687.7
      - 1023.8
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y1 rise
-     - 238.9
-     - 328.7
+     - 239.0
+     - 328.6
      - 923.8
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
-     - 603.4
-     - 682.6
+     - 603.5
+     - 682.7
      - 1018.3
 
 Output slew
@@ -785,113 +785,113 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - rise
      - ``B0 & !A1 & !B1``
      - Y0 rise
-     - 73.6
-     - 159.7
+     - 72.8
+     - 159.4
      - 878.1
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 87.2
-     - 141.1
+     - 86.8
+     - 140.9
      - 452.1
    * - A1
      - rise
      - ``B1 & !A0 & !B0``
      - Y0 rise
-     - 75.8
-     - 161.7
+     - 74.9
+     - 161.3
      - 879.3
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 87.2
-     - 141.1
+     - 86.8
+     - 140.8
      - 452.0
    * - B0
      - rise
      - ``A0 & !A1 & !B1``
      - Y0 rise
-     - 73.6
-     - 159.5
+     - 72.8
+     - 159.3
      - 878.0
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 87.1
-     - 141.3
+     - 86.9
+     - 140.9
      - 452.1
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y0 rise
-     - 75.5
-     - 161.5
+     - 74.9
+     - 161.1
      - 879.1
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 87.0
-     - 141.2
+     - 86.8
+     - 140.9
      - 452.0
    * - A0
      - rise
      - ``B1 & !A1 & !B0``
      - Y1 rise
-     - 78.1
-     - 164.3
+     - 77.5
+     - 163.9
      - 881.5
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y1 fall
-     - 91.5
-     - 144.9
+     - 91.3
+     - 144.6
      - 453.1
    * - A1
      - rise
      - ``B0 & !A0 & !B1``
      - Y1 rise
-     - 78.6
-     - 164.4
+     - 77.9
+     - 164.1
      - 881.8
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y1 fall
-     - 91.7
-     - 145.0
+     - 91.4
+     - 144.7
      - 453.1
    * - B0
      - rise
      - ``A1 & !A0 & !B1``
      - Y1 rise
-     - 78.4
-     - 164.4
+     - 77.9
+     - 164.0
      - 881.7
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y1 fall
-     - 91.7
-     - 144.9
+     - 91.4
+     - 144.7
      - 453.1
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y1 rise
-     - 78.1
-     - 164.0
+     - 77.3
+     - 163.7
      - 881.3
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
-     - 91.5
-     - 144.9
+     - 91.3
+     - 144.6
      - 453.1
 
 Energy
@@ -913,21 +913,21 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - A0
      - Y0
      - ``B0 & !A1 & !B1``
-     - 16.40
+     - 16.41
      - ``!A1 & !B0 & !B1``
      - 24.76
-     - 41.16
+     - 41.17
    * - A1
      - Y0
      - ``B1 & !A0 & !B0``
-     - 21.98
+     - 21.99
      - ``!A0 & !B0 & !B1``
      - 24.18
-     - 46.16
+     - 46.17
    * - B0
      - Y0
      - ``A0 & !A1 & !B1``
-     - 16.61
+     - 16.60
      - ``!A0 & !A1 & !B1``
      - 23.43
      - 40.04
@@ -936,36 +936,36 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
      - ``A1 & !A0 & !B0``
      - 19.39
      - ``!A0 & !A1 & !B0``
-     - 23.84
+     - 23.85
      - 43.24
    * - A0
      - Y1
      - ``B1 & !A1 & !B0``
-     - 18.70
+     - 18.71
      - ``!A1 & !B0 & !B1``
      - 25.12
-     - 43.82
+     - 43.83
    * - A1
      - Y1
      - ``B0 & !A0 & !B1``
-     - 21.02
+     - 21.03
      - ``!A0 & !B0 & !B1``
      - 24.64
-     - 45.66
+     - 45.67
    * - B0
      - Y1
      - ``A1 & !A0 & !B1``
      - 19.42
      - ``!A0 & !A1 & !B1``
-     - 23.52
-     - 42.94
+     - 23.53
+     - 42.95
    * - B1
      - Y1
      - ``A0 & !A1 & !B0``
-     - 18.27
+     - 18.26
      - ``!A0 & !A1 & !B0``
      - 23.98
-     - 42.25
+     - 42.24
 
 Energy in fJ of an input edge that leaves every output unchanged, at an input slew of 120 ps. A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. From ``lib/wisp_rail__ss_100C_1v60.lib``, written by ``python -m wisp_rail liberty``.
 
@@ -980,24 +980,24 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - Rise plus fall
    * - A0
      - ``!A1 & !B0 & !B1 & !Y0 & !Y1``
-     - -3.83
+     - -3.82
      - 8.10
-     - 4.27
+     - 4.28
    * - A0
      - ``B1 & Y1 & !A1 & !B0 & !Y0``
      - -5.61
-     - 9.48
-     - 3.87
+     - 9.49
+     - 3.88
    * - A0
      - ``B1 & Y0 & Y1 & !A1 & !B0``
      - -3.81
-     - 12.94
-     - 9.13
+     - 12.95
+     - 9.14
    * - A0
      - ``B0 & Y0 & !A1 & !B1 & !Y1``
      - -5.44
      - 10.17
-     - 4.72
+     - 4.73
    * - A0
      - ``B0 & Y0 & Y1 & !A1 & !B1``
      - -4.33
@@ -1005,14 +1005,14 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - 6.98
    * - A1
      - ``!A0 & !B0 & !B1 & !Y0 & !Y1``
-     - -2.33
+     - -2.32
      - 6.61
-     - 4.28
+     - 4.29
    * - A1
      - ``B1 & Y0 & !A0 & !B0 & !Y1``
      - -3.02
      - 7.47
-     - 4.44
+     - 4.45
    * - A1
      - ``B1 & Y0 & Y1 & !A0 & !B0``
      - -1.31
@@ -1021,7 +1021,7 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
    * - A1
      - ``B0 & Y1 & !A0 & !B1 & !Y0``
      - -4.21
-     - 5.60
+     - 5.59
      - 1.38
    * - A1
      - ``B0 & Y0 & Y1 & !A0 & !B1``
@@ -1031,38 +1031,38 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
    * - B0
      - ``!A0 & !A1 & !B1 & !Y0 & !Y1``
      - -4.49
-     - 4.68
-     - 0.19
+     - 4.69
+     - 0.20
    * - B0
      - ``A1 & Y1 & !A0 & !B1 & !Y0``
      - -3.98
-     - 4.36
-     - 0.38
+     - 4.37
+     - 0.39
    * - B0
      - ``A1 & Y0 & Y1 & !A0 & !B1``
      - -3.91
      - 4.48
-     - 0.56
+     - 0.57
    * - B0
      - ``A0 & Y0 & !A1 & !B1 & !Y1``
      - -4.07
      - 4.29
-     - 0.22
+     - 0.23
    * - B0
      - ``A0 & Y0 & Y1 & !A1 & !B1``
      - -3.77
-     - 3.74
-     - -0.03
+     - 3.75
+     - -0.02
    * - B1
      - ``!A0 & !A1 & !B0 & !Y0 & !Y1``
      - -4.04
-     - 4.17
+     - 4.18
      - 0.14
    * - B1
      - ``A1 & Y0 & !A0 & !B0 & !Y1``
      - -3.71
      - 4.01
-     - 0.30
+     - 0.31
    * - B1
      - ``A1 & Y0 & Y1 & !A0 & !B0``
      - -3.72
@@ -1072,7 +1072,7 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - ``A0 & Y1 & !A1 & !B0 & !Y0``
      - -3.64
      - 3.84
-     - 0.20
+     - 0.21
    * - B1
      - ``A0 & Y0 & Y1 & !A1 & !B0``
      - -3.73

@@ -1,13 +1,11 @@
 """python -m wisp_rail.benches.dualrail write benches/dualrail.sp | post [--folder DIR]"""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 from .. import library
 from ..characterise.measure import MeasureError, Waveform
-from . import fourphase
+from . import command, fourphase
 from .fourphase import Device
 
 COMMAND = "python -m wisp_rail.benches.dualrail write benches/dualrail.sp"
@@ -143,46 +141,12 @@ def measure(folder, vdd):
     return found
 
 
-def corner_vdd():
-    text = os.environ.get("SIGNOFF_VDD", "")
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_VDD is {text!r}, not the corner's supply in V") from None
-    if not 0.5 < vdd < 5:
-        raise MeasureError(f"SIGNOFF_VDD is {vdd} V")
-    return vdd
-
-
 def written(name, value):
     return f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.1f}"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m wisp_rail.benches.dualrail")
-    commands = parser.add_subparsers(dest="command", required=True)
-    write = commands.add_parser("write", help="write the deck")
-    write.add_argument("path")
-    post = commands.add_parser("post", help="print the figures of a run")
-    post.add_argument("--folder", help="the run's folder (default $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-
-    if args.command == "write":
-        Path(args.path).write_text(deck())
-        print(f"wrote {args.path}")
-        return 0
-
-    try:
-        folder = args.folder or os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("no folder: give --folder or set SIGNOFF_DIR")
-        found = measure(folder, corner_vdd())
-    except MeasureError as error:
-        print(f"dualrail: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(written(name, value))
-    return 0
+    return command.main("dualrail", deck, measure, written, argv)
 
 
 if __name__ == "__main__":

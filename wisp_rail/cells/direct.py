@@ -128,13 +128,16 @@ def gates(cols, first, gaps):
     return xs
 
 
-def diffusion(drawing, cols, xs, ends, heights):
+def diffusion(drawing, cols, xs, ends, heights, reach=None):
     """Each device as a one-finger fet, sharing regions with its row neighbours of the same net.
 
-    ends maps (row, column, side) to the distance from the gate centre to the end contact."""
+    ends maps (row, column, side) to the distance from the gate centre to the end contact;
+    reach maps some of those keys to the diffusion beyond that contact's centre, where it is
+    not the licon's one-way enclosure."""
     half = rule("poly.width") / 2
     near = rule("poly.diff_space")
     beyond = snap(rule("licon.size") / 2 + rule("licon.diff_enclosure_one_way"))
+    reach = reach or {}
     for row in (N, P):
         placed = [(index, getattr(column, row)) for index, column in enumerate(cols) if getattr(column, row)]
         for k, (index, device) in enumerate(placed):
@@ -147,7 +150,7 @@ def diffusion(drawing, cols, xs, ends, heights):
                     if device.w > other[1].w:
                         length = snap(length - near)
                 else:
-                    length = snap(ends[row, index, side] - half + beyond)
+                    length = snap(ends[row, index, side] - half + reach.get((row, index, side), beyond))
                 lengths.append(length)
             device_fet = fet(row, device.w, 1, strap=None, regions=[Region([], length=lengths[0]), Region([], length=lengths[1])])
             y = heights.n_bottom if row == N else snap(p_ceiling() - device.w)

@@ -40,6 +40,9 @@ TABLES = {
 
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 MAX_STEP_PS = 10
+# an output into a few fF switches in 30 to 45 ps, whose slew a 10 ps step reads up to 2.8 ps long
+FINE_STEP_PS = 5
+FINE_LOAD_PF = 0.01
 WALK_SLEW_NS = 0.05
 WALK_QUIET_NS = 0.5
 LEAD_NS = 0.2
@@ -69,3 +72,8 @@ def table(name):
 def ramp(slew_ns):
     """Full length of a straight ramp whose 20 % to 80 % time is slew_ns."""
     return slew_ns / (SLEW_HIGH - SLEW_LOW)
+
+
+def max_step_ps(load_pf):
+    """Largest time step of a run that measures an edge into this load."""
+    return FINE_STEP_PS if load_pf < FINE_LOAD_PF else MAX_STEP_PS

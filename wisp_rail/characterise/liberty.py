@@ -68,7 +68,8 @@ def header(corner, grids, command, simulator):
     lib = Group("library", [corner.library])
     lib.attributes += [
         Attribute("comment", text(f"written by `{command}` from {simulator} runs (gear, {cond.MAX_STEP_PS} ps maximum "
-                                  f"step, straight-ramp inputs) on the netlists of signoff extract; "
+                                  f"step, {cond.FINE_STEP_PS} ps into loads under {cond.FINE_LOAD_PF * 1e3:g} fF, "
+                                  f"straight-ramp inputs) on the netlists of signoff extract; "
                                   f"edit the characteriser, not this")),
         Attribute("delay_model", "table_lookup"),
         Attribute("time_unit", text("1ns")),
@@ -156,6 +157,8 @@ def cell_group(figures, area):
     grid = figures.table
     group = Group("cell", [text(cell.name)])
     group.attributes.append(Attribute("area", number(area)))
+    if cell.isolation:
+        group.attributes.append(Attribute("is_isolation_cell", "true"))
     leakage = list(figures.leakage.items())
     group.attributes.append(Attribute("cell_leakage_power", number(sum(value for _, value in leakage) / len(leakage))))
     for state, value in leakage:
@@ -174,6 +177,9 @@ def cell_group(figures, area):
             Attribute("fall_capacitance", number(capacitance["fall"])),
             Attribute("max_transition", number(grid.slews[-1])),
         ])
+        if cell.isolation:
+            role = "isolation_cell_enable_pin" if pin == cell.isolation else "isolation_cell_data_pin"
+            pin_group.attributes.append(Attribute(role, "true"))
         for quiet, rises, falls in figures.quiet:
             if quiet.pin != pin:
                 continue

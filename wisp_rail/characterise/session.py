@@ -99,7 +99,7 @@ class Session:
             points[event.pin].append((moment * 1e-9, (not event.rising) * vdd))
             points[event.pin].append(((moment + length) * 1e-9, event.rising * vdd))
             run.stop = (moment + length + settle) * 1e-9
-            run.step = cond.MAX_STEP_PS * 1e-12
+            run.step = cond.max_step_ps(load_pf) * 1e-12
         else:
             run.stop = moment * 1e-9 + hold
             run.step = cond.HOLD_STEP_S
@@ -163,7 +163,7 @@ class Session:
                 lines.append(f"alter @v_{pin.lower()}[pwl] = [ {pwl(points)} ]")
             for pin, farads in run.loads.items():
                 lines.append(f"alter c_{pin.lower()} = {farads:.6e}")
-            lines.append(f"tran {cond.MAX_STEP_PS * 1e-12:.3e} {run.stop:.6e} 0 {run.step:.3e}")
+            lines.append(f"tran {min(run.step, cond.MAX_STEP_PS * 1e-12):.3e} {run.stop:.6e} 0 {run.step:.3e}")
             lines.append(f"wrdata {run.name}.txt {' '.join(vectors)}")
             lines.append("destroy all")
         lines += [f"echo {DONE}", ".endc", ".end", ""]

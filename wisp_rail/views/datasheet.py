@@ -1,8 +1,10 @@
 """Cell datasheets in reStructuredText, written from the Liberty libraries and the hand-written schematic."""
 
+import csv
 import math
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 
 from ..characterise.liberty import LibertyError, read as read_liberty
@@ -483,7 +485,69 @@ def leakage_table(figures):
     return lines + table(["State", f"Leakage ({unit})"], rows, [30, 16])
 
 
-def page(cell, libraries, schematic):
+POWER_HEADER = ["cell", "corner", "figure", "value", "unit", "netlist"]
+POWER_FIGURES = {
+    "down_out": "Largest output while the input domain ramps to 0 V",
+    "up_out": "Largest output while VPWR ramps up from 0 V",
+    "static": "Static current from VPWR, input domain at 0 V",
+    "mid_static": "Static current from VPWR, data inputs at half VPWR (floating)",
+    "mid_out": "Largest output, data inputs at half VPWR",
+}
+
+
+def power_rows(cell, path):
+    """An isolation cell's powerdown figures, from the file that the power page writes beside itself."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no {path}, which {cell.name}'s page needs; write it with python -m wisp_rail.views.power")
+    lines = path.read_text().splitlines()
+    command = re.match(r"# written by `([^`]+)`", lines[0]) if lines else None
+    if not command:
+        raise DatasheetError(f"{path}: the first line names no command")
+    rows = list(csv.reader(lines[1:]))
+    if not rows or rows[0] != POWER_HEADER:
+        raise DatasheetError(f"{path}: the header is {rows[0] if rows else 'missing'}, not {POWER_HEADER}")
+    found = []
+    for number_, row in enumerate(rows[1:], 3):
+        if len(row) != len(POWER_HEADER):
+            raise DatasheetError(f"{path}:{number_}: {len(row)} fields where the header names {len(POWER_HEADER)}")
+        name, corner, figure, value, unit, netlist = row
+        if name != cell.name:
+            continue
+        if figure not in POWER_FIGURES:
+            raise DatasheetError(f"{path}:{number_}: unknown figure {figure!r}")
+        try:
+            number(float(value), f"{path}:{number_}")
+        except ValueError:
+            raise DatasheetError(f"{path}:{number_}: {value!r} is not a number") from None
+        found.append((corner, figure, value, unit, netlist))
+    if not found:
+        raise DatasheetError(f"{path} holds no figure of {cell.name}")
+    return command.group(1), found
+
+
+def power_section(cell, path):
+    command, found = power_rows(cell, path)
+    corners = list(dict.fromkeys(corner for corner, *_ in found))
+    netlists = sorted({{"layout": "extracted"}.get(netlist, netlist) for *_, netlist in found})
+    values = {(corner, figure): (value, unit) for corner, figure, value, unit, _ in found}
+    rows = []
+    for figure, label in POWER_FIGURES.items():
+        units = {values[corner, figure][1] for corner in corners if (corner, figure) in values}
+        if not units:
+            continue
+        if len(units) != 1 or any((corner, figure) not in values for corner in corners):
+            raise DatasheetError(f"{path}: {figure} of {cell.name} is not given once at every corner in one unit")
+        rows.append([label, units.pop()] + [values[corner, figure][0] for corner in corners])
+    lines = heading("Power-down", "-")
+    lines += [f"While ISO is high the outputs are held at 0 by the VPWR domain alone. The table gives the figures "
+              f"of the powerdown bench (``benches/powerdown.sp``) on the {' and '.join(netlists)} netlist, among "
+              f"them the current drawn with both data inputs at half of VPWR, where a floating input can settle. "
+              f"From ``{path}``, written by ``{command}``.", ""]
+    return lines + table(["Figure", "Unit"] + [f"At {corner}" for corner in corners], rows, [40, 8] + [10] * len(corners))
+
+
+def page(cell, libraries, schematic, power="doc/power.csv"):
     if not libraries:
         raise DatasheetError("no Liberty library given")
     corners = [collect(cell, read(path)) for path in libraries]
@@ -511,6 +575,8 @@ def page(cell, libraries, schematic):
 
     lines += heading("Area and transistors", "-")
     lines += size_table(cell, corners, schematic)
+    if cell.isolation:
+        lines += power_section(cell, power)
 
     for figures in corners:
         library = figures.library

@@ -13,6 +13,7 @@ two corners and a Verilog model with path delays each.
 | c2_x1 | Muller C-element, Y = AB + Y(A + B) | A B Y | 8 | 10.01 |
 | dl_and2_x1 | dual-rail AND in Direct logic, Y1 = A1 B1, Y0 = A0 B0 + A0 B1 + A1 B0 | A0 A1 B0 B1 Y0 Y1 | 24 | 30.03 |
 | dl_xor2_x1 | dual-rail XOR in Direct logic, Y1 = A1 B0 + A0 B1, Y0 = A0 B0 + A1 B1 | A0 A1 B0 B1 Y0 Y1 | 24 | 30.03 |
+| iso_spc_x1 | dual-rail isolation to the spacer, Yi = Ai and not ISO | A0 A1 ISO Y0 Y1 | 13 | 16.27 |
 
 The other cells of the plan are listed in `signoff/pending` until they are drawn.
 
@@ -21,11 +22,12 @@ The other cells of the plan are listed in `signoff/pending` until they are drawn
     make          # install the package in build/venv, draw, write LEF, extract, characterise,
                   # write Verilog and datasheets, and route the block in blocks/core
     make check    # unit tests, the writability study, signoff run signoff/wisp_rail.toml,
-                  # then the comparison page of that run in build/doc/comparison.rst
+                  # then the comparison and power pages of that run in build/doc/
 
 `make views` copies the LEF and Liberty just built over the committed ones in `lef/` and
 `lib/`, then writes `verilog/` and `doc/cells/` from them, after a change to a cell or to
-`wisp_rail/library.py`.
+`wisp_rail/library.py`. The datasheet of iso_spc_x1 also takes its power-down figures from
+`doc/power.csv`, which `python -m wisp_rail.views.power --to doc` writes from a signoff run.
 
 | Corner | Liberty | Process, VPWR, temperature |
 |---|---|---|
@@ -71,6 +73,7 @@ item that failed is listed in `signoff/pending`, the one list of what is not met
 | `lef/`, `lib/`, `verilog/` | committed views, written by `python -m wisp_rail` |
 | `doc/cells/` | datasheets, written by `python -m wisp_rail datasheet` |
 | `doc/comparison.rst` | counts and dualrail figures beside the reference and the kit, written by `python -m wisp_rail.views.comparison` |
+| `doc/power.rst`, `doc/power.csv` | iso_spc_x1 beside the kit's isolation cell, written by `python -m wisp_rail.views.power` |
 | `blocks/core/` | the routed block: structural Verilog, ORFS `config.mk`, constraints |
 | `signoff/` | signoff configuration, locked limits, open items |
 | `doc/` | reference manual |
