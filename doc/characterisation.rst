@@ -169,34 +169,45 @@ under ``taskset -c 0,1`` (2 cores):
      - Time a run after the models load (s)
    * - dl_xor2_x1 tt
      - 925
-     - 190.3
-     - 0.196
+     - 313.2
+     - 0.327
    * - dl_xor2_x1 ss
      - 925
-     - 189.8
-     - 0.196
+     - 319.1
+     - 0.333
    * - dl_and2_x1 tt
      - 773
-     - 188.8
-     - 0.232
+     - 237.5
+     - 0.293
    * - dl_and2_x1 ss
      - 773
-     - 190.9
-     - 0.236
+     - 246.0
+     - 0.305
+   * - iso_spc_x1 tt
+     - 257
+     - 37.7
+     - 0.120
+   * - iso_spc_x1 ss
+     - 257
+     - 42.1
+     - 0.135
    * - c2_x1 tt
      - 146
      - 25.1
-     - 0.090
+     - 0.104
    * - c2_x1 ss
      - 146
-     - 23.6
-     - 0.087
+     - 26.5
+     - 0.111
 
-Two sessions ran at a time, largest first, and the stage took 457 s (442.6 s of
-characterisation). Model loading takes about 10 s of each session. Each run is one
+Two sessions ran at a time, largest first, and the stage took 685 s (669.6 s of
+characterisation). The 5 ps step into loads under 10 fF made the Direct-logic sessions 1.3
+to 1.7 times as long as in the previous 2-core run, which took a 10 ps step throughout
+(189 to 191 s a session). Model loading takes about 10 s of each session. Each run is one
 transient: a table point of an arc, an input edge that moves no output at one slew, or a
 leakage state. The Direct-logic gates are walked through every legal input, not the
 four-phase order alone, so they have 14 (AND) and 16 (XOR) arcs and 20 quiet side states.
+iso_spc_x1 has 8 arcs, since a pair at 11 is legal only while ISO is high.
 
 Table study
 -----------

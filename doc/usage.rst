@@ -123,8 +123,8 @@ or returned.
      - 16 ``sky130_fd_sc_hd__or2_1``
    * - completion tree, 16 to 1 in four levels
      - 15 ``c2_x1``
-   * - port buffers, inserted by the flow
-     - 65 ``sky130_fd_sc_hd__buf_2``
+   * - port buffers and the ``iso`` fanout, inserted by the flow
+     - 66 ``sky130_fd_sc_hd__buf_2``, 1 ``sky130_fd_sc_hd__buf_12``
 
 The floorplan is a 60 um square core in an 80 um die, so that the platform's power grid
 has two met4 and two met5 straps over it. The placement density is 0.30. At 0.40 the
@@ -138,17 +138,17 @@ was added). ``OR_SEED`` is fixed at 1 and ``NUM_CORES`` is what ``nproc`` report
    * - Figure
      - Value
    * - standard-cell area
-     - 1114 um\ :sup:`2` (33 % utilisation, as ORFS reports it)
-   * - worst latency from a rail to ``done``, tt Liberty
-     - 1.86 ns, from ``a1[2]`` through ``dl_xor2_x1``, ``or2_1`` and four ``c2_x1``
-       (falling, as the words return to the spacer), 0.14 ns of slack on the 2.0 ns
-       virtual clock
+     - 1399 um\ :sup:`2` (41 % utilisation, as ORFS reports it)
+   * - worst latency to ``done``, tt Liberty
+     - 2.13 ns, from ``iso`` rising through ``buf_2``, ``buf_12`` (fanout 16),
+       ``iso_spc_x1`` (ISO to Y1 falling), ``dl_xor2_x1``, ``or2_1`` and four ``c2_x1``,
+       0.37 ns of slack on the 2.5 ns virtual clock
    * - instances, with taps, fill and decap
-     - 521
+     - 535
    * - signoff routed check
-     - no DRC violation in Magic or KLayout, 1082 devices matched by LVS
+     - no DRC violation in Magic or KLayout, 1408 devices matched by LVS
    * - ``make block`` on 2 cores
-     - 141 s
+     - 392 s
 
 All figures are from one run of ``.ci/run`` on a clean clone under ``taskset -c 0,1``:
 the area from ``6_report.log`` and the latency from ``6_finish.rpt`` in
