@@ -207,7 +207,7 @@ to 1.7 times as long as in the previous 2-core run, which took a 10 ps step thro
 transient: a table point of an arc, an input edge that moves no output at one slew, or a
 leakage state. The Direct-logic gates are walked through every legal input, not the
 four-phase order alone, so they have 14 (AND) and 16 (XOR) arcs and 20 quiet side states.
-iso_spc_x1 has 8 arcs, since a pair at 11 is legal only while ISO is high.
+iso_spc_x1 has 8 arcs over all eight input states, since its function holds for any input.
 
 Table study
 -----------

@@ -42,19 +42,19 @@ The bench figures come from the ``signoff run`` in ``build/signoff/wisp_rail``, 
      - Unit
      - iso_spc_x1
      - two sky130_fd_sc_hd__lpflow_inputiso0p_1
-   * - Largest output, input domain ramped to 0 V
+   * - Largest output while the input domain ramps to 0 V
      - % of VPWR
      - 0.00
      - 0.00
-   * - Largest output, VPWR ramped up from 0 V
+   * - Largest output while VPWR ramps up from 0 V
      - % of VPWR
      - 5.91
      - 12.34
-   * - Static current, input domain at 0 V
+   * - Static current from VPWR, input domain at 0 V
      - nA
      - 0.030
      - 0.018
-   * - Static current, data inputs at half VPWR
+   * - Static current from VPWR, data inputs at half VPWR (floating)
      - nA
      - 0.034
      - 0.018
@@ -72,7 +72,7 @@ The bench figures come from the ``signoff run`` in ``build/signoff/wisp_rail``, 
      - 200.2
    * - ISO low to output rising
      - ps
-     - 307.9
+     - 309.0
      - 236.8
    * - ISO high to output falling
      - ps
@@ -84,7 +84,7 @@ The bench figures come from the ``signoff run`` in ``build/signoff/wisp_rail``, 
      - 1.64
    * - Enable input capacitance
      - fF
-     - 5.96
+     - 6.08
      - 3.12
 
 Liberty: ``lib/wisp_rail__tt_025C_1v80.lib`` and the kit's ``sky130_fd_sc_hd__tt_025C_1v80.lib``.
@@ -102,19 +102,19 @@ The bench figures come from the ``signoff run`` in ``build/signoff/wisp_rail``, 
      - Unit
      - iso_spc_x1
      - two sky130_fd_sc_hd__lpflow_inputiso0p_1
-   * - Largest output, input domain ramped to 0 V
+   * - Largest output while the input domain ramps to 0 V
      - % of VPWR
      - 0.00
      - 0.00
-   * - Largest output, VPWR ramped up from 0 V
+   * - Largest output while VPWR ramps up from 0 V
      - % of VPWR
      - 6.34
      - 8.39
-   * - Static current, input domain at 0 V
+   * - Static current from VPWR, input domain at 0 V
      - nA
      - 0.376
      - 0.020
-   * - Static current, data inputs at half VPWR
+   * - Static current from VPWR, data inputs at half VPWR (floating)
      - nA
      - 0.383
      - 0.020
@@ -132,7 +132,7 @@ The bench figures come from the ``signoff run`` in ``build/signoff/wisp_rail``, 
      - 369.9
    * - ISO low to output rising
      - ps
-     - 429.7
+     - 431.3
      - 424.2
    * - ISO high to output falling
      - ps
@@ -144,7 +144,7 @@ The bench figures come from the ``signoff run`` in ``build/signoff/wisp_rail``, 
      - 1.57
    * - Enable input capacitance
      - fF
-     - 5.87
+     - 5.99
      - 2.96
 
 Liberty: ``lib/wisp_rail__ss_100C_1v60.lib`` and the kit's ``sky130_fd_sc_hd__ss_100C_1v60.lib``.

@@ -134,14 +134,13 @@ def test_isolation_cell_arcs():
     assert machine.start().outputs == (0, 0)
     found = {(arc.pin, arc.rising, arc.output, arc.output_rising, when(arc.events, machine)) for arc in arcs(machine)}
     assert found == {
-        ("A0", True, "Y0", True, "!A1&!ISO"), ("A0", False, "Y0", False, "!A1&!ISO"),
-        ("ISO", True, "Y0", False, "A0&!A1"), ("ISO", False, "Y0", True, "A0&!A1"),
-        ("A1", True, "Y1", True, "!A0&!ISO"), ("A1", False, "Y1", False, "!A0&!ISO"),
-        ("ISO", True, "Y1", False, "A1&!A0"), ("ISO", False, "Y1", True, "A1&!A0"),
+        ("A0", True, "Y0", True, "!ISO"), ("A0", False, "Y0", False, "!ISO"),
+        ("ISO", True, "Y0", False, "A0"), ("ISO", False, "Y0", True, "A0"),
+        ("A1", True, "Y1", True, "!ISO"), ("A1", False, "Y1", False, "!ISO"),
+        ("ISO", True, "Y1", False, "A1"), ("ISO", False, "Y1", True, "A1"),
     }
-    # a pair at 11 is reached only while isolated, and ISO never falls from it
-    assert (1, 1, 1) in {state.inputs for state in machine.walks()}
-    assert (1, 1, 0) not in {state.inputs for state in machine.walks()}
+    # the function holds for every input, a pair at 11 with ISO low included
+    assert len(machine.walks()) == 8
 
 
 def test_expressions():

@@ -148,12 +148,12 @@ def test_page_from_a_run(run):
     assert text.startswith(f".. written by `python -m wisp_rail.views.power --run {run}` ")
     assert f"The bench figures come from the ``signoff sim`` in ``{run}``, on the extracted netlist" in text
     table = text.split("Figures at tt (1.80 V, 25 C)", 1)[1]
-    assert "   * - Largest output, VPWR ramped up from 0 V\n     - % of VPWR\n     - 5.83\n     - 12.34\n" in table
-    assert "   * - Static current, input domain at 0 V\n     - nA\n     - 0.030\n     - 0.018\n" in table
+    assert "   * - Largest output while VPWR ramps up from 0 V\n     - % of VPWR\n     - 5.83\n     - 12.34\n" in table
+    assert "   * - Static current from VPWR, input domain at 0 V\n     - nA\n     - 0.030\n     - 0.018\n" in table
     assert "   * - Area (um2)\n     - 16.27\n     - 15.01\n" in text
     written = power.figures_file([run], every)
     assert "iso_spc_x1,tt,mid_static,0.034,nA,layout\n" in written
-    assert "mid_static" in datasheet.POWER_FIGURES
+    assert list(power.BENCH_ROWS) == list(datasheet.POWER_FIGURES)
 
 
 def test_page_refuses_a_row_that_differs_from_the_log(run):

@@ -391,5 +391,5 @@ def test_window_outside_the_run_fails(tmp_path):
     waveform = Waveform.read(write_wave(tmp_path, correct()))
     with pytest.raises(MeasureError, match="outside the run"):
         powerdown.greatest(waveform, [output(OURS, "down", "y0")], 0.0, STOP + 1 * US)
-    with pytest.raises(MeasureError, match="no vector"):
+    with pytest.raises(MeasureError, match="no output voltage"):
         powerdown.greatest(waveform, [], 0.0, STOP)

@@ -48,8 +48,7 @@ def check(cell):
     return cell
 
 
-# dual-rail pairs: never 11, and a rail resets only once every input is back at the spacer;
-# an isolated pair may be anything while its sending domain is off.
+# dual-rail pairs: never 11, and a rail resets only once every input is back at the spacer.
 # the gates are walked through every legal input, not the four-phase order alone, because
 # a pair that moves from one codeword to the other reaches arcs such as A0 fall to Y1 fall
 PAIRS = "!(A0 & A1) & !(B0 & B1)"
@@ -67,6 +66,5 @@ CELLS = {cell.name: check(cell) for cell in [
          reset={"Y0": SPACER, "Y1": SPACER}, legal=PAIRS,
          about="dual-rail XOR: a rail rises once both pairs hold a codeword of its value, and falls once both are back at 00"),
     Cell("iso_spc_x1", ("A0", "A1", "ISO"), ("Y0", "Y1"), function={"Y0": "A0 & !ISO", "Y1": "A1 & !ISO"}, isolation="ISO",
-         legal="ISO | !(A0 & A1)",
          about="dual-rail isolation: each rail follows its input while ISO is low, and both are held at 0 while ISO is high"),
 ]}

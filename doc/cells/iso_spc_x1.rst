@@ -32,8 +32,8 @@ Input capacitance in fF. From ``lib/wisp_rail__tt_025C_1v80.lib`` and ``lib/wisp
    * - ISO
      - input
      - Input of Y0, Y1
-     - 5.96
-     - 5.87
+     - 6.08
+     - 5.99
    * - Y0
      - output
      - Output, ``Y0 = A0 & !ISO``
@@ -156,60 +156,60 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - 50 fF
    * - A0
      - rise
-     - ``!A1 & !ISO``
+     - ``!ISO``
      - Y0 rise
      - 94.8
      - 190.7
      - 935.2
    * - A0
      - fall
-     - ``!A1 & !ISO``
+     - ``!ISO``
      - Y0 fall
      - 116.8
      - 145.9
-     - 303.2
+     - 303.4
    * - ISO
      - fall
-     - ``A0 & !A1``
+     - ``A0``
      - Y0 rise
-     - 211.2
-     - 307.4
-     - 1053.3
+     - 212.2
+     - 308.5
+     - 1054.5
    * - ISO
      - rise
-     - ``A0 & !A1``
+     - ``A0``
      - Y0 fall
      - 31.9
      - 67.0
-     - 191.3
+     - 191.5
    * - A1
      - rise
-     - ``!A0 & !ISO``
+     - ``!ISO``
      - Y1 rise
      - 95.3
      - 191.3
      - 935.8
    * - A1
      - fall
-     - ``!A0 & !ISO``
+     - ``!ISO``
      - Y1 fall
      - 117.4
      - 146.4
      - 303.8
    * - ISO
      - fall
-     - ``A1 & !A0``
+     - ``A1``
      - Y1 rise
-     - 211.6
-     - 307.9
-     - 1053.9
+     - 212.7
+     - 309.0
+     - 1055.0
    * - ISO
      - rise
-     - ``A1 & !A0``
+     - ``A1``
      - Y1 fall
      - 32.2
      - 67.2
-     - 191.5
+     - 191.6
 
 Output slew
 ~~~~~~~~~~~
@@ -229,56 +229,56 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - 50 fF
    * - A0
      - rise
-     - ``!A1 & !ISO``
+     - ``!ISO``
      - Y0 rise
      - 51.7
      - 183.2
      - 1246.5
    * - A0
      - fall
-     - ``!A1 & !ISO``
+     - ``!ISO``
      - Y0 fall
      - 19.1
      - 43.8
      - 237.9
    * - ISO
      - fall
-     - ``A0 & !A1``
+     - ``A0``
      - Y0 rise
-     - 50.9
-     - 183.2
-     - 1246.4
+     - 50.5
+     - 182.8
+     - 1246.0
    * - ISO
      - rise
-     - ``A0 & !A1``
+     - ``A0``
      - Y0 fall
      - 30.5
      - 55.0
-     - 142.0
+     - 141.9
    * - A1
      - rise
-     - ``!A0 & !ISO``
+     - ``!ISO``
      - Y1 rise
      - 52.0
      - 183.5
      - 1246.8
    * - A1
      - fall
-     - ``!A0 & !ISO``
+     - ``!ISO``
      - Y1 fall
      - 19.1
      - 44.0
      - 238.0
    * - ISO
      - fall
-     - ``A1 & !A0``
+     - ``A1``
      - Y1 rise
-     - 51.2
-     - 183.5
-     - 1246.8
+     - 50.9
+     - 183.1
+     - 1246.3
    * - ISO
      - rise
-     - ``A1 & !A0``
+     - ``A1``
      - Y1 fall
      - 30.5
      - 55.0
@@ -302,32 +302,32 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
      - Rise plus fall
    * - A0
      - Y0
-     - ``!A1 & !ISO``
+     - ``!ISO``
      - 5.51
-     - ``!A1 & !ISO``
+     - ``!ISO``
      - 10.83
      - 16.34
    * - ISO
      - Y0
-     - ``A0 & !A1``
-     - 25.47
-     - ``A0 & !A1``
+     - ``A0``
+     - 16.85
+     - ``A0``
      - 10.52
-     - 35.99
+     - 27.36
    * - A1
      - Y1
-     - ``!A0 & !ISO``
+     - ``!ISO``
      - 5.52
-     - ``!A0 & !ISO``
+     - ``!ISO``
      - 10.95
      - 16.47
    * - ISO
      - Y1
-     - ``A1 & !A0``
-     - 25.50
-     - ``A1 & !A0``
+     - ``A1``
+     - 16.85
+     - ``A1``
      - 10.71
-     - 36.21
+     - 27.56
 
 Energy in fJ of an input edge that leaves every output unchanged, at an input slew of 120 ps. A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. From ``lib/wisp_rail__tt_025C_1v80.lib``, written by ``python -m wisp_rail liberty``.
 
@@ -348,8 +348,8 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
    * - A0
      - ``A1 & ISO & !Y0 & !Y1``
      - -1.39
-     - 2.62
-     - 1.24
+     - 2.56
+     - 1.17
    * - A1
      - ``ISO & !A0 & !Y0 & !Y1``
      - -1.33
@@ -358,8 +358,8 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
    * - A1
      - ``A0 & ISO & !Y0 & !Y1``
      - -1.38
-     - 2.59
-     - 1.21
+     - 2.55
+     - 1.17
    * - ISO
      - ``!A0 & !A1 & !Y0 & !Y1``
      - -1.68
@@ -385,14 +385,16 @@ Leakage in pW for each state of the inputs and the output. From ``lib/wisp_rail_
      - 305.1
    * - ``!A0 & !A1 & ISO & !Y0 & !Y1``
      - 55.2
+   * - ``A0 & A1 & !ISO & Y0 & Y1``
+     - 130.0
    * - ``A0 & !A1 & ISO & !Y0 & !Y1``
      - 62.0
    * - ``!A0 & A1 & ISO & !Y0 & !Y1``
      - 62.0
    * - ``A0 & A1 & ISO & !Y0 & !Y1``
      - 68.7
-   * - Mean of the 7 states
-     - 191.2
+   * - Mean of the 8 states
+     - 183.5
 
 Corner ss (1.60 V, 100 C)
 -------------------------
@@ -415,60 +417,60 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - 50 fF
    * - A0
      - rise
-     - ``!A1 & !ISO``
+     - ``!ISO``
      - Y0 rise
      - 146.0
      - 276.2
      - 1282.7
    * - A0
      - fall
-     - ``!A1 & !ISO``
+     - ``!ISO``
      - Y0 fall
      - 155.4
      - 198.3
-     - 439.8
+     - 442.1
    * - ISO
      - fall
-     - ``A0 & !A1``
+     - ``A0``
      - Y0 rise
-     - 298.4
-     - 429.1
-     - 1438.2
+     - 299.8
+     - 430.6
+     - 1439.8
    * - ISO
      - rise
-     - ``A0 & !A1``
+     - ``A0``
      - Y0 fall
      - 56.3
      - 96.9
-     - 284.4
+     - 286.0
    * - A1
      - rise
-     - ``!A0 & !ISO``
+     - ``!ISO``
      - Y1 rise
      - 146.8
      - 276.9
      - 1283.4
    * - A1
      - fall
-     - ``!A0 & !ISO``
+     - ``!ISO``
      - Y1 fall
      - 156.2
      - 199.2
      - 440.7
    * - ISO
      - fall
-     - ``A1 & !A0``
+     - ``A1``
      - Y1 rise
-     - 299.0
-     - 429.7
-     - 1439.1
+     - 300.5
+     - 431.3
+     - 1440.7
    * - ISO
      - rise
-     - ``A1 & !A0``
+     - ``A1``
      - Y1 fall
      - 56.7
      - 97.2
-     - 284.8
+     - 285.0
 
 Output slew
 ~~~~~~~~~~~
@@ -488,60 +490,60 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - 50 fF
    * - A0
      - rise
-     - ``!A1 & !ISO``
+     - ``!ISO``
      - Y0 rise
      - 71.1
      - 248.2
      - 1672.6
    * - A0
      - fall
-     - ``!A1 & !ISO``
+     - ``!ISO``
      - Y0 fall
      - 27.9
      - 66.9
      - 376.8
    * - ISO
      - fall
-     - ``A0 & !A1``
+     - ``A0``
      - Y0 rise
-     - 71.8
-     - 248.3
-     - 1672.6
+     - 71.3
+     - 247.7
+     - 1671.9
    * - ISO
      - rise
-     - ``A0 & !A1``
+     - ``A0``
      - Y0 fall
      - 36.0
      - 67.6
-     - 227.8
+     - 226.6
    * - A1
      - rise
-     - ``!A0 & !ISO``
+     - ``!ISO``
      - Y1 rise
      - 71.6
      - 248.6
      - 1673.0
    * - A1
      - fall
-     - ``!A0 & !ISO``
+     - ``!ISO``
      - Y1 fall
      - 28.1
      - 67.2
      - 376.9
    * - ISO
      - fall
-     - ``A1 & !A0``
+     - ``A1``
      - Y1 rise
-     - 72.3
-     - 248.8
-     - 1673.0
+     - 71.8
+     - 248.1
+     - 1672.3
    * - ISO
      - rise
-     - ``A1 & !A0``
+     - ``A1``
      - Y1 fall
      - 36.0
      - 67.6
-     - 228.0
+     - 228.2
 
 Energy
 ~~~~~~
@@ -561,32 +563,32 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
      - Rise plus fall
    * - A0
      - Y0
-     - ``!A1 & !ISO``
+     - ``!ISO``
      - 4.59
-     - ``!A1 & !ISO``
-     - 8.68
-     - 13.27
+     - ``!ISO``
+     - 8.73
+     - 13.32
    * - ISO
      - Y0
-     - ``A0 & !A1``
-     - 20.36
-     - ``A0 & !A1``
+     - ``A0``
+     - 13.53
+     - ``A0``
      - 8.78
-     - 29.14
+     - 22.31
    * - A1
      - Y1
-     - ``!A0 & !ISO``
+     - ``!ISO``
      - 4.60
-     - ``!A0 & !ISO``
+     - ``!ISO``
      - 8.77
      - 13.37
    * - ISO
      - Y1
-     - ``A1 & !A0``
-     - 20.38
-     - ``A1 & !A0``
+     - ``A1``
+     - 13.53
+     - ``A1``
      - 8.94
-     - 29.32
+     - 22.47
 
 Energy in fJ of an input edge that leaves every output unchanged, at an input slew of 120 ps. A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. From ``lib/wisp_rail__ss_100C_1v60.lib``, written by ``python -m wisp_rail liberty``.
 
@@ -607,8 +609,8 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
    * - A0
      - ``A1 & ISO & !Y0 & !Y1``
      - -0.95
-     - 2.08
-     - 1.13
+     - 2.01
+     - 1.05
    * - A1
      - ``ISO & !A0 & !Y0 & !Y1``
      - -0.88
@@ -617,8 +619,8 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
    * - A1
      - ``A0 & ISO & !Y0 & !Y1``
      - -0.95
-     - 2.05
-     - 1.10
+     - 2.01
+     - 1.05
    * - ISO
      - ``!A0 & !A1 & !Y0 & !Y1``
      - -1.22
@@ -644,11 +646,13 @@ Leakage in nW for each state of the inputs and the output. From ``lib/wisp_rail_
      - 2.035
    * - ``!A0 & !A1 & ISO & !Y0 & !Y1``
      - 0.601
+   * - ``A0 & A1 & !ISO & Y0 & Y1``
+     - 0.857
    * - ``A0 & !A1 & ISO & !Y0 & !Y1``
      - 0.615
    * - ``!A0 & A1 & ISO & !Y0 & !Y1``
      - 0.615
    * - ``A0 & A1 & ISO & !Y0 & !Y1``
      - 0.628
-   * - Mean of the 7 states
-     - 1.391
+   * - Mean of the 8 states
+     - 1.325

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..characterise.measure import MeasureError, Waveform
-from . import command
+from . import command, fourphase
 from .dualrail import KIT, MODELS
 
 COMMAND = "python -m wisp_rail.benches.powerdown write benches/powerdown.sp"
@@ -155,9 +155,7 @@ def window(waveform, name, start, end):
 
 def greatest(waveform, names, start, end):
     """The highest voltage that any of the vectors reaches inside [start, end]."""
-    if not names:
-        raise MeasureError(f"{waveform.source}: no vector to search")
-    return max(max(window(waveform, name, start, end)) for name in names)
+    return fourphase.greatest([max(window(waveform, name, start, end)) for name in names], "output voltage")
 
 
 def held(waveform, name, volts, start, end, vdd):

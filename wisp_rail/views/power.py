@@ -7,13 +7,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from liberty.parser import parse_liberty
+
 from .. import frame, library
 from ..cells import DRAWN
-from ..characterise.liberty import LibertyError
-from ..characterise.liberty import read as read_liberty
 from ..schematic import SchematicError, transistors
 from .comparison import ComparisonError, command, conditions, read_figures, read_values, simulated
-from .datasheet import DatasheetError, Library, collect, heading, read, table
+from .datasheet import POWER_FIGURES, POWER_HEADER, DatasheetError, Library, collect, heading, read, table
 
 COMMAND = "python -m wisp_rail.views.power"
 DEFAULT_RUN = "build/signoff/wisp_rail"
@@ -33,13 +33,9 @@ OURS = {"down_out": "iso_spc_x1_down_out_pct", "static": "iso_spc_x1_static_na",
 THEIRS = {"down_out": "kit_iso_down_out_pct", "static": "kit_iso_static_na", "up_out": "kit_iso_up_out_pct",
           "mid_static": "kit_iso_mid_static_na", "mid_out": "kit_iso_mid_out_pct"}
 DECK_FIGURES = ("max_step_ns", "ramp_us")
-BENCH_ROWS = [
-    ("down_out", "Largest output, input domain ramped to 0 V", "% of VPWR", 2),
-    ("up_out", "Largest output, VPWR ramped up from 0 V", "% of VPWR", 2),
-    ("static", "Static current, input domain at 0 V", "nA", 3),
-    ("mid_static", "Static current, data inputs at half VPWR", "nA", 3),
-    ("mid_out", "Largest output, data inputs at half VPWR", "% of VPWR", 2),
-]
+# unit and decimals of each figure, whose label is the datasheet's
+BENCH_ROWS = {"down_out": ("% of VPWR", 2), "up_out": ("% of VPWR", 2), "static": ("nA", 3),
+              "mid_static": ("nA", 3), "mid_out": ("% of VPWR", 2)}
 
 # one point of the tables for the delays: the middle of the library's x1 grid
 SLEW_NS, LOAD_PF = 0.12, 0.006
@@ -127,14 +123,10 @@ def kit_figures(corner):
     if first_cell < 0:
         raise PowerError(f"{path}: no cell")
     cut = text[:first_cell] + "\n" + group_text(text, f'cell ("{KIT}")', str(path)) + "\n}\n"
-    folder = Path("build") / "power"
-    folder.mkdir(parents=True, exist_ok=True)
-    copy = folder / f"{KIT}.{corner}.lib"
-    copy.write_text(cut)
     try:
-        group = read_liberty(copy)
-    except LibertyError as error:
-        raise PowerError(str(error)) from error
+        group = parse_liberty(cut)
+    except Exception as error:
+        raise PowerError(f"{path}: {error}") from error
     kit_cell = library.Cell(KIT, ("A", "SLEEP"), ("X",), function={"X": "A & !SLEEP"}, isolation="SLEEP")
     templates = {str(template.args[0]).strip('"'): template for kind in ("lu_table_template", "power_lut_template")
                  for template in group.get_groups(kind)}
@@ -292,8 +284,8 @@ def page(runs, root="."):
                   f"tables at an input slew of {SLEW_NS * 1e3:.0f} ps and a load of {LOAD_PF * 1e3:g} fF, "
                   "from the library's own file and the kit's file of the same corner. The kit's tables are the "
                   "ones it ships, not runs of this project.", ""]
-        rows = [[label, unit, fixed(bench.ours[key], places), fixed(bench.theirs[key], places)]
-                for key, label, unit, places in BENCH_ROWS]
+        rows = [[POWER_FIGURES[key], unit, fixed(bench.ours[key], places), fixed(bench.theirs[key], places)]
+                for key, (unit, places) in BENCH_ROWS.items()]
         timing, ours, theirs = timing_rows(bench.name, root)
         lines += table(["Figure", "Unit", "iso_spc_x1", f"two {KIT}"], rows + timing, [34, 10, 12, 18])
         lines += [f"Liberty: ``{LIBRARIES[bench.name]}`` and the kit's ``{KIT_LIBRARIES[bench.name]}``.", ""]
@@ -303,9 +295,9 @@ def page(runs, root="."):
 def figures_file(runs, every):
     sources = " ".join(f"--run {run}" for run in runs)
     lines = [f"# written by `{COMMAND} {sources}` from the runs' powerdown bench; edit those, not this"]
-    rows = [["cell", "corner", "figure", "value", "unit", "netlist"]]
+    rows = [POWER_HEADER]
     for bench in every:
-        for key, _, unit, places in BENCH_ROWS:
+        for key, (unit, places) in BENCH_ROWS.items():
             rows.append([CELL, bench.name, key, fixed(bench.ours[key], places),
                          "%" if unit.startswith("%") else unit, bench.netlists[CELL]])
     return "\n".join(lines + [",".join(row) for row in rows]) + "\n"
