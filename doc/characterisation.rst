@@ -169,40 +169,40 @@ under ``taskset -c 0,1`` (2 cores):
      - Time a run after the models load (s)
    * - dl_xor2_x1 tt
      - 925
-     - 313.2
-     - 0.327
+     - 296.9
+     - 0.307
    * - dl_xor2_x1 ss
      - 925
-     - 319.1
-     - 0.333
+     - 334.8
+     - 0.354
    * - dl_and2_x1 tt
      - 773
-     - 237.5
-     - 0.293
+     - 217.0
+     - 0.268
    * - dl_and2_x1 ss
      - 773
-     - 246.0
-     - 0.305
+     - 232.2
+     - 0.288
    * - iso_spc_x1 tt
-     - 257
-     - 37.7
-     - 0.120
+     - 408
+     - 78.8
+     - 0.173
    * - iso_spc_x1 ss
-     - 257
-     - 42.1
-     - 0.135
+     - 408
+     - 77.2
+     - 0.173
    * - c2_x1 tt
      - 146
-     - 25.1
-     - 0.104
+     - 19.0
+     - 0.079
    * - c2_x1 ss
      - 146
-     - 26.5
-     - 0.111
+     - 22.5
+     - 0.100
 
-Two sessions ran at a time, largest first, and the stage took 685 s (669.6 s of
-characterisation). The 5 ps step into loads under 10 fF made the Direct-logic sessions 1.3
-to 1.7 times as long as in the previous 2-core run, which took a 10 ps step throughout
+Two sessions ran at a time, largest first, and the stage took 689 s (672.9 s of
+characterisation). The 5 ps step into loads under 10 fF made the Direct-logic sessions 1.1
+to 1.8 times as long as in the previous 2-core run, which took a 10 ps step throughout
 (189 to 191 s a session). Model loading takes about 10 s of each session. Each run is one
 transient: a table point of an arc, an input edge that moves no output at one slew, or a
 leakage state. The Direct-logic gates are walked through every legal input, not the

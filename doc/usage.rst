@@ -140,15 +140,15 @@ was added). ``OR_SEED`` is fixed at 1 and ``NUM_CORES`` is what ``nproc`` report
    * - standard-cell area
      - 1399 um\ :sup:`2` (41 % utilisation, as ORFS reports it)
    * - worst latency to ``done``, tt Liberty
-     - 2.13 ns, from ``iso`` rising through ``buf_2``, ``buf_12`` (fanout 16),
+     - 2.14 ns, from ``iso`` rising through ``buf_2``, ``buf_12`` (fanout 16),
        ``iso_spc_x1`` (ISO to Y1 falling), ``dl_xor2_x1``, ``or2_1`` and four ``c2_x1``,
-       0.37 ns of slack on the 2.5 ns virtual clock
+       0.36 ns of slack on the 2.5 ns virtual clock
    * - instances, with taps, fill and decap
-     - 535
+     - 532
    * - signoff routed check
      - no DRC violation in Magic or KLayout, 1408 devices matched by LVS
    * - ``make block`` on 2 cores
-     - 392 s
+     - 493 s
 
 All figures are from one run of ``.ci/run`` on a clean clone under ``taskset -c 0,1``:
 the area from ``6_report.log`` and the latency from ``6_finish.rpt`` in
