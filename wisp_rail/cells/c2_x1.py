@@ -129,6 +129,7 @@ def draw():
     # li1: n from its n contact up to its p contact
     drawing.rect("li1", n_x - size / 2, n_licon - li_reach, n_x + size / 2, p_low + size)
     drawing.rect("li1", n_x - size / 2 - li_reach, p_low, n_x + size / 2 + li_reach, p_low + size)
+    drawing.label("li1.label", "n", n_x, n_licon + size / 2)
 
     # li1: Y over the output contacts, out to the pin grid
     y_li = drawing.rect("li1", out_x - size / 2, n_licon - li_reach, snap(right - li_gap / 2), snap(p_low + pitch + size + li_reach))

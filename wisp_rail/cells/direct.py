@@ -283,6 +283,7 @@ def _draw(name, slice_columns, shared, single, x, end, shift):
     pad(0, shift)
     li(x[0] + shift - plan.half, band, n1_x, band + size)
     contact(N, n1_x, up=heights.p_high + size)
+    drawing.label("li1.label", "n1", n1_x, heights.n_licon + size / 2)
     contact(P, mid(1, 2))
     li(n1_x - plan.half, heights.p_high, mid(1, 2) + plan.half, heights.p_high + size)
 
@@ -335,6 +336,7 @@ def _draw(name, slice_columns, shared, single, x, end, shift):
     n0_x = x[11] + end["stripe"]
     contact(N, n0_x, up=heights.p_high)
     contact(P, n0_x, down=heights.n_licon)
+    drawing.label("li1.label", "n0", n0_x, heights.n_licon + size / 2)
     n0_gate = snap(x[13] - shift)
     pad(13, -shift, down=low[2])
 
