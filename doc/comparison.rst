@@ -173,3 +173,64 @@ From the ``signoff run`` in ``build/signoff/wisp_rail``: the rows early, late an
      - 8
      - 8
      - 0
+
+Hold
+----
+
+The hold bench (``benches/hold.sp``) holds each state-holding cell for 100 us in every state that the four-phase protocol reaches and in which a rail holds: inputs partly arrived with the rails low, inputs partly returned with a rail high, and, for the Direct-logic gates, a codeword with the other rail held low. Each held rail is unloaded but for 1 fF to an aggressor that swings rail to rail every 5 us. Distances are in % of VPWR, the worst over the states and rails of the cell. The row's figure is the distance of the held output at the end. During the hold the aggressor's edges move the output for a moment, which the second column gives. The last column is the internal node that drives the output, at the end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 9 6 10 10 10
+
+   * - Cell
+     - Corner
+     - Netlist
+     - States
+     - Output at end (%)
+     - Output during (%)
+     - Node at end (%)
+   * - c2_x1
+     - tt (1.80 V, 25 C)
+     - extracted
+     - 4
+     - 0.000
+     - 5.86
+     - 0.000
+   * - dl_and2_x1
+     - tt (1.80 V, 25 C)
+     - extracted
+     - 14
+     - 0.000
+     - 5.99
+     - 0.000
+   * - dl_xor2_x1
+     - tt (1.80 V, 25 C)
+     - extracted
+     - 16
+     - 0.000
+     - 5.98
+     - 0.000
+   * - c2_x1
+     - ss (1.60 V, 100 C)
+     - extracted
+     - 4
+     - 0.000
+     - 7.35
+     - 0.000
+   * - dl_and2_x1
+     - ss (1.60 V, 100 C)
+     - extracted
+     - 14
+     - 0.000
+     - 7.66
+     - 0.000
+   * - dl_xor2_x1
+     - ss (1.60 V, 100 C)
+     - extracted
+     - 16
+     - 0.000
+     - 7.64
+     - 0.001
+
+From the ``signoff run`` folders ``spec/hold/tt``, ``spec/hold/ss``. The time step was at most 10 ns and the input ramps 100 ps.

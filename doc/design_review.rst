@@ -161,8 +161,15 @@ Cases of the second review
      - Every hold runs from both output states: output high with the inputs partly
        returned, and output low with the inputs partly arrived. The droop figure is the
        worse distance from the rail.
-     - Not built yet; comes with the hold bench (``brief:review:hold_both_states``). In
-       c2_x1 both hold paths are full series networks.
+     - Fixed. The hold bench takes every state that the four-phase protocol reaches and
+       in which a rail holds, from both output levels (34 states of c2_x1, dl_and2_x1 and
+       dl_xor2_x1), and the droop row is the worst distance from the rail. The case as
+       written does not fail at the locked corners: removing the hold-high pFET of Y1
+       from dl_and2_x1 (planted case S1) leaves the output within 0.00 % of its rail
+       at tt and ss, because the reset stack's pFET leakage holds n1. The switch-level
+       check fails the S1 copy at n1, and the hold study at sf, 1.60 V, 100 C sees Y1
+       rise 9.0 to 40.7 us into the hold, while the drawn cells hold at sf and fs.
+       ``doc/hold.rst`` gives the runs.
    * - 2
      - add4_dl and add4_dims keep a pending Liberty row that no later step removes, so the
        list can never be empty and no release can be cut. A release at step 7 would also

@@ -4,15 +4,6 @@ Parts to come
 These rules bind parts that are not built yet. Each part's own page takes them over when
 it is built, and each stands in ``signoff/pending`` until then.
 
-Hold bench
-----------
-
-Every state-holding cell is held for 100 us from both of its output states: with the
-output high and its inputs partly returned to the spacer, and with the output low and its
-inputs partly arrived. A full-swing aggressor is coupled to the output through 1 fF, and
-the bench steps through the hold window at 10 ns. The reported droop is the worse of the
-two distances from the rail, in % of VPWR.
-
 Characterisation tables
 -----------------------
 

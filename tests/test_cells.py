@@ -21,11 +21,15 @@ def schematic_devices(name):
 def test_pins_on_grid_and_in_order(name):
     module, cell = DRAWN[name], library.CELLS[name]
     drawing = module.draw()
-    labels = {label.text: label for label in drawing.labels if label.layer == "li1.label"}
+    on_pin = lambda label: any(box.contains(label.x, label.y) for box in drawing.on("li1.pin"))
+    labels = {label.text: label for label in drawing.labels if label.layer == "li1.label" and on_pin(label)}
     assert sorted(labels) == sorted(cell.inputs + cell.outputs)
     for label in labels.values():
         assert (label.x, label.y) in frame.pin_points(module.COLUMNS)
-        assert any(box.contains(label.x, label.y) for box in drawing.on("li1.pin"))
+
+    # internal nodes are named for the benches, never as pins
+    inner = {label.text for label in drawing.labels if label.layer == "li1.label" and not on_pin(label)}
+    assert not inner & set(cell.ports)
     header = next(line for line in (ROOT / "cells" / f"{name}.spice").read_text().splitlines() if line.startswith(".subckt"))
     assert tuple(header.split()[2:]) == cell.ports
 

@@ -8,6 +8,7 @@ from wisp_rail.views import comparison
 ROOT = Path(__file__).resolve().parent.parent
 # the files of a schematic run at tt, under other names because git ignores *.log
 CASE = ROOT / "tests" / "cases" / "comparison"
+HOLD = ROOT / "tests" / "cases" / "hold_view"
 
 
 @pytest.fixture
@@ -25,6 +26,13 @@ def run(tmp_path):
     shutil.copy(CASE / "run.txt", bench / "run.log")
     shutil.copy(CASE / "run.sp", bench / "run.sp")
     shutil.copy(CASE / "cells.spice", bench / "cells.spice")
+    hold = folder / "spec" / "hold" / "tt"
+    hold.mkdir(parents=True)
+    for name, target in (("post.txt", "post.log"), ("run.txt", "run.log"), ("run.sp", "run.sp"),
+                         ("cells.spice", "cells.spice")):
+        shutil.copy(HOLD / name, hold / target)
+    with open(folder / "spec" / "values.csv", "a") as stream:
+        stream.write((HOLD / "values.csv").read_text())
     return folder
 
 
@@ -138,11 +146,24 @@ def test_broken_run_fails(at_root, run, tmp_path, capsys, spoil):
 
 def test_rows_of_other_benches_are_left_alone(at_root, run):
     with open(run / "spec" / "values.csv", "a") as stream:
-        stream.write("c2_x1_hold,tt,nan,%,layout\n")
+        stream.write("iso_spc_x1_down_out,tt,nan,%,layout\n")
     assert "Figures at tt" in comparison.page([run])
 
 
 def test_no_run_of_the_bench_fails(at_root, run):
     (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
     with pytest.raises(comparison.ComparisonError, match="no row of the dualrail bench"):
+        comparison.page([run])
+
+
+def test_hold_section(at_root, run):
+    text = comparison.page([run])
+    hold = text.split("\nHold\n----\n", 1)[1]
+    assert "   * - dl_and2_x1\n     - tt (1.80 V, 25 C)\n     - schematic\n     - 14\n     - 0.012\n     - 5.99\n     - 0.020\n" in hold
+    assert "``spec/hold/tt``" in hold and "at most 10 ns" in hold
+
+
+def test_run_without_the_hold_bench_fails(at_root, run):
+    shutil.rmtree(run / "spec" / "hold")
+    with pytest.raises(comparison.ComparisonError, match="post.log"):
         comparison.page([run])

@@ -25,6 +25,7 @@ def main(argv=None):
     parser.add_argument("--libraries", default="lib/wisp_rail__tt_025C_1v80.lib,lib/wisp_rail__ss_100C_1v60.lib",
                         help="datasheet: the Liberty files, one per corner, comma separated")
     parser.add_argument("--power", default="doc/power.csv", help="datasheet: an isolation cell's powerdown figures")
+    parser.add_argument("--hold", default="doc/hold.csv", help="datasheet: a state-holding cell's hold figures")
     args = parser.parse_args(argv)
     names = args.cells or sorted(cells.DRAWN)
     unknown = [name for name in names if name not in cells.DRAWN]
@@ -73,7 +74,7 @@ def main(argv=None):
             path = folder / f"{name}.rst"
             try:
                 text = datasheet.page(library.CELLS[name], args.libraries.split(","), f"cells/{name}.spice",
-                                      args.power)
+                                      args.power, args.hold)
             except datasheet.DatasheetError as error:
                 print(f"datasheet of {name} failed: {error}", file=sys.stderr)
                 return 1

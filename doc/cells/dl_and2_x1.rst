@@ -123,6 +123,32 @@ The area is the Liberty ``area`` of ``lib/wisp_rail__tt_025C_1v80.lib`` and ``li
    * - Transistors
      - 26
 
+Hold
+----
+
+The hold bench (``benches/hold.sp``) holds the cell for 100 us in every reachable state in which a rail holds, from both output levels, with a full-swing aggressor coupled to each held output through 1 fF. Distances are in % of VPWR, the worst over those states and rails, on the extracted netlist. From ``doc/hold.csv``, written by ``python -m wisp_rail.views.hold --run build/signoff/wisp_rail``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 10 10
+
+   * - Figure
+     - Unit
+     - At tt
+     - At ss
+   * - Held output, distance from its rail at the end
+     - %
+     - 0.000
+     - 0.000
+   * - Held output, largest distance from its rail during the hold
+     - %
+     - 5.991
+     - 7.658
+   * - Internal node, distance from its rail at the end
+     - %
+     - 0.000
+     - 0.000
+
 Corner tt (1.80 V, 25 C)
 ------------------------
 

@@ -274,7 +274,45 @@ def page(runs, root="."):
         "late counts are therefore not zero, and its delays from the last input can be negative.", ""]
     for corner in every:
         lines += corner_section(corner)
+    lines += hold_section(runs)
     return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def hold_section(runs):
+    # the hold view reads runs with this module's readers
+    from . import hold as view
+    from ..benches import hold
+
+    try:
+        every = [(run, bench) for run in runs for bench in view.benches(run)]
+    except view.HoldError as error:
+        raise ComparisonError(str(error)) from error
+    lines = heading("Hold", "-")
+    lines += [
+        f"The hold bench (``benches/hold.sp``) holds each state-holding cell for {hold.HOLD_US:g} us in every state "
+        "that the four-phase protocol reaches and in which a rail holds: inputs partly arrived with the rails low, "
+        "inputs partly returned with a rail high, and, for the Direct-logic gates, a codeword with the other rail "
+        f"held low. Each held rail is unloaded but for {hold.COUPLING_FF} fF to an aggressor that swings rail to "
+        f"rail every {hold.AGGRESSOR_US:g} us. Distances are in % of VPWR, the worst over the states and rails of "
+        "the cell. The row's figure is the distance of the held output at the end. During the hold the aggressor's "
+        "edges move the output for a moment, which the second column gives. The last column is the internal node "
+        "that drives the output, at the end.", ""]
+    states = {}
+    for _, state in hold.plan():
+        states[state.cell] = states.get(state.cell, 0) + 1
+    body = []
+    for run, bench in every:
+        for name in view.names():
+            body.append([name, f"{bench.name} ({bench.vdd:.2f} V, {bench.temp:g} C)", NETLISTS[bench.netlists[name]],
+                         str(states[name]), f"{bench.figure(name, 'droop'):.3f}", f"{bench.figure(name, 'worst'):.2f}",
+                         f"{bench.figure(name, 'node'):.3f}"])
+    lines += table(["Cell", "Corner", "Netlist", "States", "Output at end (%)", "Output during (%)",
+                    "Node at end (%)"], body, [12, 20, 9, 6, 10, 10, 10])
+    folders = ", ".join(f"``{bench.folder.relative_to(run)}``" for run, bench in every)
+    lines += [f"From the ``{command(every[0][0])}`` folders {folders}. The time step was at most "
+              f"{every[0][1].figures['max_step_ns']:.0f} ns and the input ramps "
+              f"{every[0][1].figures['input_ramp_ps']:.0f} ps.", ""]
+    return lines
 
 
 def main(argv=None):

@@ -485,7 +485,7 @@ def leakage_table(figures):
     return lines + table(["State", f"Leakage ({unit})"], rows, [30, 16])
 
 
-POWER_HEADER = ["cell", "corner", "figure", "value", "unit", "netlist"]
+BENCH_HEADER = ["cell", "corner", "figure", "value", "unit", "netlist"]
 POWER_FIGURES = {
     "down_out": "Largest output while the input domain ramps to 0 V",
     "up_out": "Largest output while VPWR ramps up from 0 V",
@@ -493,28 +493,33 @@ POWER_FIGURES = {
     "mid_static": "Static current from VPWR, data inputs at half VPWR (floating)",
     "mid_out": "Largest output, data inputs at half VPWR",
 }
+HOLD_FIGURES = {
+    "droop": "Held output, distance from its rail at the end",
+    "worst": "Held output, largest distance from its rail during the hold",
+    "node": "Internal node, distance from its rail at the end",
+}
 
 
-def power_rows(cell, path):
-    """An isolation cell's powerdown figures, from the file that the power page writes beside itself."""
+def bench_rows(cell, path, figures, writer):
+    """A cell's figures of one bench, from the file that a page of the runs writes beside itself."""
     path = Path(path)
     if not path.is_file():
-        raise DatasheetError(f"no {path}, which {cell.name}'s page needs; write it with python -m wisp_rail.views.power")
+        raise DatasheetError(f"no {path}, which {cell.name}'s page needs; write it with python -m {writer}")
     lines = path.read_text().splitlines()
     command = re.match(r"# written by `([^`]+)`", lines[0]) if lines else None
     if not command:
         raise DatasheetError(f"{path}: the first line names no command")
     rows = list(csv.reader(lines[1:]))
-    if not rows or rows[0] != POWER_HEADER:
-        raise DatasheetError(f"{path}: the header is {rows[0] if rows else 'missing'}, not {POWER_HEADER}")
+    if not rows or rows[0] != BENCH_HEADER:
+        raise DatasheetError(f"{path}: the header is {rows[0] if rows else 'missing'}, not {BENCH_HEADER}")
     found = []
     for number_, row in enumerate(rows[1:], 3):
-        if len(row) != len(POWER_HEADER):
-            raise DatasheetError(f"{path}:{number_}: {len(row)} fields where the header names {len(POWER_HEADER)}")
+        if len(row) != len(BENCH_HEADER):
+            raise DatasheetError(f"{path}:{number_}: {len(row)} fields where the header names {len(BENCH_HEADER)}")
         name, corner, figure, value, unit, netlist = row
         if name != cell.name:
             continue
-        if figure not in POWER_FIGURES:
+        if figure not in figures:
             raise DatasheetError(f"{path}:{number_}: unknown figure {figure!r}")
         try:
             number(float(value), f"{path}:{number_}")
@@ -526,28 +531,45 @@ def power_rows(cell, path):
     return command.group(1), found
 
 
-def power_section(cell, path):
-    command, found = power_rows(cell, path)
+def bench_table(cell, path, figures, writer):
+    """(command, netlists, table lines) of a cell's figures of one bench, a column for each corner."""
+    command, found = bench_rows(cell, path, figures, writer)
     corners = list(dict.fromkeys(corner for corner, *_ in found))
     netlists = sorted({{"layout": "extracted"}.get(netlist, netlist) for *_, netlist in found})
     values = {(corner, figure): (value, unit) for corner, figure, value, unit, _ in found}
     rows = []
-    for figure, label in POWER_FIGURES.items():
+    for figure, label in figures.items():
         units = {values[corner, figure][1] for corner in corners if (corner, figure) in values}
         if not units:
             continue
         if len(units) != 1 or any((corner, figure) not in values for corner in corners):
             raise DatasheetError(f"{path}: {figure} of {cell.name} is not given once at every corner in one unit")
         rows.append([label, units.pop()] + [values[corner, figure][0] for corner in corners])
+    lines = table(["Figure", "Unit"] + [f"At {corner}" for corner in corners], rows, [40, 8] + [10] * len(corners))
+    return command, netlists, lines
+
+
+def power_section(cell, path):
+    command, netlists, rows = bench_table(cell, path, POWER_FIGURES, "wisp_rail.views.power")
     lines = heading("Power-down", "-")
     lines += [f"While ISO is high the outputs are held at 0 by the VPWR domain alone. The table gives the figures "
               f"of the powerdown bench (``benches/powerdown.sp``) on the {' and '.join(netlists)} netlist, among "
               f"them the current drawn with both data inputs at half of VPWR, where a floating input can settle. "
               f"From ``{path}``, written by ``{command}``.", ""]
-    return lines + table(["Figure", "Unit"] + [f"At {corner}" for corner in corners], rows, [40, 8] + [10] * len(corners))
+    return lines + rows
 
 
-def page(cell, libraries, schematic, power="doc/power.csv"):
+def hold_section(cell, path):
+    command, netlists, rows = bench_table(cell, path, HOLD_FIGURES, "wisp_rail.views.hold")
+    lines = heading("Hold", "-")
+    lines += [f"The hold bench (``benches/hold.sp``) holds the cell for 100 us in every reachable state in which a "
+              f"rail holds, from both output levels, with a full-swing aggressor coupled to each held output through "
+              f"1 fF. Distances are in % of VPWR, the worst over those states and rails, on the "
+              f"{' and '.join(netlists)} netlist. From ``{path}``, written by ``{command}``.", ""]
+    return lines + rows
+
+
+def page(cell, libraries, schematic, power="doc/power.csv", hold="doc/hold.csv"):
     if not libraries:
         raise DatasheetError("no Liberty library given")
     corners = [collect(cell, read(path)) for path in libraries]
@@ -577,6 +599,8 @@ def page(cell, libraries, schematic, power="doc/power.csv"):
     lines += size_table(cell, corners, schematic)
     if cell.isolation:
         lines += power_section(cell, power)
+    if cell.sequential:
+        lines += hold_section(cell, hold)
 
     for figures in corners:
         library = figures.library

@@ -13,7 +13,7 @@ from .. import frame, library
 from ..cells import DRAWN
 from ..schematic import SchematicError, transistors
 from .comparison import ComparisonError, command, conditions, read_figures, read_values, simulated
-from .datasheet import POWER_FIGURES, POWER_HEADER, DatasheetError, Library, collect, heading, read, table
+from .datasheet import BENCH_HEADER, POWER_FIGURES, DatasheetError, Library, collect, heading, read, table
 
 COMMAND = "python -m wisp_rail.views.power"
 DEFAULT_RUN = "build/signoff/wisp_rail"
@@ -295,7 +295,7 @@ def page(runs, root="."):
 def figures_file(runs, every):
     sources = " ".join(f"--run {run}" for run in runs)
     lines = [f"# written by `{COMMAND} {sources}` from the runs' powerdown bench; edit those, not this"]
-    rows = [POWER_HEADER]
+    rows = [BENCH_HEADER]
     for bench in every:
         for key, (unit, places) in BENCH_ROWS.items():
             rows.append([CELL, bench.name, key, fixed(bench.ours[key], places),

@@ -1,0 +1,23 @@
+* c2_x1 with a nFET of its set stack cut short of its source
+
+.subckt c2_x1 A B Y VGND VNB VPB VPWR
+
+* set and hold to ground
+XMN1 h Y n VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMN2 n B VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMN3 s A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMN4 VGND A h VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMN5 h B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+
+* reset and hold to supply
+XMP1 k Y n VPB sky130_fd_pr__pfet_01v8 w=0.59 l=0.15
+XMP2 n B r VPB sky130_fd_pr__pfet_01v8 w=0.59 l=0.15
+XMP3 r A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.59 l=0.15
+XMP4 VPWR A k VPB sky130_fd_pr__pfet_01v8 w=0.59 l=0.15
+XMP5 k B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.59 l=0.15
+
+* output inverter
+XMN6 VGND n Y VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMP6 VPWR n Y VPB sky130_fd_pr__pfet_01v8 w=0.675 l=0.15
+
+.ends c2_x1

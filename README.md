@@ -21,13 +21,16 @@ The other cells of the plan are listed in `signoff/pending` until they are drawn
 
     make          # install the package in build/venv, draw, write LEF, extract, characterise,
                   # write Verilog and datasheets, and route the block in blocks/core
-    make check    # unit tests, the writability study, signoff run signoff/wisp_rail.toml,
-                  # then the comparison and power pages of that run in build/doc/
+    make check    # unit tests, the switch-level check, the writability and hold studies,
+                  # signoff run signoff/wisp_rail.toml, then the comparison and power pages
+                  # of that run in build/doc/
 
 `make views` copies the LEF and Liberty just built over the committed ones in `lef/` and
 `lib/`, then writes `verilog/` and `doc/cells/` from them, after a change to a cell or to
 `wisp_rail/library.py`. The datasheet of iso_spc_x1 also takes its power-down figures from
-`doc/power.csv`, which `python -m wisp_rail.views.power --to doc` writes from a signoff run.
+`doc/power.csv`, which `python -m wisp_rail.views.power --to doc` writes from a signoff run,
+and the datasheet of each state-holding cell takes its hold figures from `doc/hold.csv`,
+which `python -m wisp_rail.views.hold --to doc` writes from a signoff run.
 
 | Corner | Liberty | Process, VPWR, temperature |
 |---|---|---|
@@ -66,7 +69,8 @@ item that failed is listed in `signoff/pending`, the one list of what is not met
 | `wisp_rail/pcells/` | the `fet` and `via` PCells |
 | `wisp_rail/cells/` | one layout generator per cell |
 | `wisp_rail/library.py` | pins, function and legal inputs of each cell |
-| `wisp_rail/characterise/` | the characteriser: states and walks, ngspice sessions, measurements, Liberty; the writability study |
+| `wisp_rail/characterise/` | the characteriser: states and walks, ngspice sessions, measurements, Liberty; the writability and hold studies |
+| `wisp_rail/switchlevel.py` | the switch-level check of every schematic |
 | `wisp_rail/benches/` | bench decks and their post-processing |
 | `benches/` | bench decks, written by `wisp_rail.benches` |
 | `cells/` | hand-written schematics |
@@ -74,6 +78,10 @@ item that failed is listed in `signoff/pending`, the one list of what is not met
 | `doc/cells/` | datasheets, written by `python -m wisp_rail datasheet` |
 | `doc/comparison.rst` | counts and dualrail figures beside the reference and the kit, written by `python -m wisp_rail.views.comparison` |
 | `doc/power.rst`, `doc/power.csv` | iso_spc_x1 beside the kit's isolation cell, written by `python -m wisp_rail.views.power` |
+| `doc/hold.rst` | the hold bench, the switch-level check and the hold study |
+| `doc/hold.csv` | the hold bench's figures, written by `python -m wisp_rail.views.hold` |
+| `doc/hold_study.rst` | the hold bench at sf and fs, written by `python -m wisp_rail.characterise.holdstudy` |
 | `blocks/core/` | the routed block: structural Verilog, ORFS `config.mk`, constraints |
 | `signoff/` | signoff configuration, locked limits, open items |
+| `tests/faults/` | planted bugs, each a patch applied to a copy by a signoff fault run or the hold study |
 | `doc/` | reference manual |
