@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from waves import wrdata
 from wisp_rail.benches import dualrail, fourphase
 from wisp_rail.characterise.measure import MeasureError, Waveform
 
@@ -14,25 +15,12 @@ C2 = dualrail.DEVICES[0]
 AND2 = dualrail.DEVICES[1]
 
 
-def at(points, moment):
-    if moment <= points[0][0]:
-        return points[0][1]
-    for (start, low), (end, high) in zip(points, points[1:]):
-        if start <= moment <= end:
-            return low + (high - low) * (moment - start) / (end - start) if end > start else high
-    return points[-1][1]
-
-
 def write_wave(path, vectors, vdd=VDD):
     """A wrdata file from breakpoints (s, V) per vector, every vector on the union of the times."""
     vectors = {"v(vpwr)": [(0.0, vdd)]} | vectors
     # to the femtosecond, so that sums of ramps that meet give one row
     times = sorted({round(moment, 15) for points in vectors.values() for moment, _ in points})
-    lines = [" ".join(["time"] + list(vectors))]
-    lines += [" ".join(f"{value:.12e}" for value in [moment] + [at(points, moment) for points in vectors.values()])
-              for moment in times]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return wrdata(path, vectors, times)
 
 
 def read_pwl(path):

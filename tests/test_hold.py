@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from waves import wrdata
 from wisp_rail import library
 from wisp_rail.benches import hold
 from wisp_rail.characterise.logic import evaluate
@@ -38,23 +39,9 @@ def correct(vdd=VDD):
     return vectors
 
 
-def at(points, moment):
-    if moment <= points[0][0]:
-        return points[0][1]
-    for (start, low), (end, high) in zip(points, points[1:]):
-        if start <= moment <= end:
-            return low + (high - low) * (moment - start) / (end - start) if end > start else high
-    return points[-1][1]
-
-
 def write_wave(folder, vectors, stop=STOP):
     times = sorted({round(moment, 12) for points in vectors.values() for moment, _ in points if moment < stop} | {stop})
-    lines = [" ".join(["time"] + list(vectors))]
-    lines += [" ".join(f"{value:.12e}" for value in [moment] + [at(points, moment) for points in vectors.values()])
-              for moment in times]
-    path = Path(folder) / hold.WAVEFORM
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return wrdata(Path(folder) / hold.WAVEFORM, vectors, times)
 
 
 def rail(instance, name):

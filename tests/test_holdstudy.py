@@ -14,7 +14,7 @@ PLAN = dict(hold.plan())
 
 
 def held(instance, rail, end, during=0.0, node=0.0):
-    return hold.Hold(instance, PLAN[instance], rail, end, during, node, 0.0)
+    return hold.Hold(instance, PLAN[instance], rail, end, during, node)
 
 
 def session(source, only, holds):
@@ -126,9 +126,9 @@ def test_operating_deck_forces_the_node_at_the_states_levels():
 # logs and arguments
 
 def test_failed_run_fails():
-    with pytest.raises(MeasureError, match="exited"):
+    with pytest.raises(StudyError, match="exited"):
         holdstudy.check_log("", 1, "log")
-    with pytest.raises(MeasureError, match="says"):
+    with pytest.raises(StudyError, match="says"):
         holdstudy.check_log("Error: no such vector\n", 0, "log")
 
 

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from waves import wrdata
 from wisp_rail import kit
 from wisp_rail.benches import powerdown
 from wisp_rail.characterise.measure import MeasureError, Waveform
@@ -15,15 +16,6 @@ US = 1e-6
 START, END, STOP = powerdown.ramp_start(), powerdown.ramp_end(), powerdown.stop()
 OURS, KIT = powerdown.DEVICES
 SETUPS = ("down", "up", "mid")
-
-
-def at(points, moment):
-    if moment <= points[0][0]:
-        return points[0][1]
-    for (start, low), (end, high) in zip(points, points[1:]):
-        if start <= moment <= end:
-            return low + (high - low) * (moment - start) / (end - start) if end > start else high
-    return points[-1][1]
 
 
 def correct(vdd=VDD, current=-20e-12):
@@ -58,12 +50,7 @@ def peak(moment, volts):
 def write_wave(folder, vectors):
     """A wrdata file from breakpoints, every vector on the union of the times and the run's end."""
     times = sorted({round(moment, 12) for points in vectors.values() for moment, _ in points} | {STOP})
-    lines = [" ".join(["time"] + list(vectors))]
-    lines += [" ".join(f"{value:.12e}" for value in [moment] + [at(points, moment) for points in vectors.values()])
-              for moment in times]
-    path = Path(folder) / powerdown.WAVEFORM
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return wrdata(Path(folder) / powerdown.WAVEFORM, vectors, times)
 
 
 def figures(tmp_path, vectors, vdd=VDD):

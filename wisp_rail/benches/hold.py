@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .. import library
 from ..characterise.logic import evaluate
-from ..characterise.measure import MeasureError, Waveform
+from ..characterise.measure import MeasureError, Waveform, held, window
 from ..characterise.writability import Netlist, StudyError
 from . import command, fourphase
 from .dualrail import MODELS
@@ -267,24 +267,6 @@ class Hold:
     end_pct: float
     worst_pct: float
     node_pct: float
-    node_v: float
-
-
-def window(waveform, name, start, end):
-    """A vector's values inside [start, end]: its own points and the two ends, interpolated."""
-    time_points = waveform.time
-    if not time_points[0] <= start < end <= time_points[-1]:
-        raise MeasureError(f"{waveform.source}: {start * 1e6:.4g} to {end * 1e6:.4g} us lies outside the run")
-    values = waveform[name]
-    inside = [value for moment, value in zip(time_points, values) if start < moment < end]
-    return [waveform.at(name, start)] + inside + [waveform.at(name, end)]
-
-
-def check_level(waveform, name, volts, start, end, vdd):
-    for value in window(waveform, name, start, end):
-        if abs(value - volts) > SUPPLY_SHARE * vdd:
-            raise MeasureError(f"{waveform.source}: {name} is at {value:.4g} V between {start * 1e6:.4g} and "
-                               f"{end * 1e6:.4g} us, where it should be at {volts:.4g} V")
 
 
 def check_aggressor(waveform, vdd):
@@ -306,16 +288,15 @@ def judge(waveform, instance, state, node, vdd):
     cell = library.CELLS[state.cell]
     start, end = hold_start(), stop()
     for pin in cell.inputs:
-        check_level(waveform, net(instance, pin), vdd if pin in state.high else 0.0, start, end, vdd)
+        held(waveform, net(instance, pin), vdd if pin in state.high else 0.0, start, end, SUPPLY_SHARE * vdd)
     found = []
     for rail in state.held:
         target = vdd * state.level(rail)
         name, inner = net(instance, rail), f"x{instance}.{node[rail]}"
         during = [abs(value - target) for value in window(waveform, name, start, end)]
         node_target = vdd - target
-        node_v = waveform.at(inner, end)
         found.append(Hold(instance, state, rail, 100 * abs(waveform.at(name, end) - target) / vdd,
-                          100 * max(during) / vdd, 100 * abs(node_v - node_target) / vdd, node_v))
+                          100 * max(during) / vdd, 100 * abs(waveform.at(inner, end) - node_target) / vdd))
     return found
 
 
@@ -325,7 +306,7 @@ def holds(folder, vdd, held_nodes=None, only=None):
     if waveform.time[-1] < stop() * (1 - 1e-6):
         raise MeasureError(f"{waveform.source}: the run ends at {waveform.time[-1] * 1e6:.4g} us, "
                            f"before the hold ends at {stop() * 1e6:.4g} us")
-    check_level(waveform, "vpwr", vdd, 0.0, stop(), vdd)
+    held(waveform, "vpwr", vdd, 0.0, stop(), SUPPLY_SHARE * vdd)
     check_aggressor(waveform, vdd)
     held_nodes = held_nodes or nodes(only=only)
     found = []

@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..characterise.measure import MeasureError, Waveform
+from ..characterise.measure import MeasureError, Waveform, held, window
 from . import command, fourphase
 from .dualrail import KIT, MODELS
 
@@ -143,26 +143,9 @@ def deck():
     return "\n".join(lines) + "\n"
 
 
-def window(waveform, name, start, end):
-    """A vector's values inside [start, end]: its own points and the two ends, interpolated."""
-    time = waveform.time
-    if not time[0] <= start < end <= time[-1]:
-        raise MeasureError(f"{waveform.source}: {start * 1e6:.4g} to {end * 1e6:.4g} us lies outside the run")
-    values = waveform[name]
-    inside = [value for moment, value in zip(time, values) if start < moment < end]
-    return [waveform.at(name, start)] + inside + [waveform.at(name, end)]
-
-
 def greatest(waveform, names, start, end):
     """The highest voltage that any of the vectors reaches inside [start, end]."""
     return fourphase.greatest([max(window(waveform, name, start, end)) for name in names], "output voltage")
-
-
-def held(waveform, name, volts, start, end, vdd):
-    for value in window(waveform, name, start, end):
-        if abs(value - volts) > SUPPLY_SHARE * vdd:
-            raise MeasureError(f"{waveform.source}: {name} is at {value:.4g} V between {start * 1e6:.4g} and "
-                               f"{end * 1e6:.4g} us, where it should be at {volts:.4g} V")
 
 
 def static(waveform, source):
@@ -174,18 +157,18 @@ def static(waveform, source):
 
 def levels(waveform, device, vdd):
     """Every supply, ISO and held input at its level where the set-ups need it."""
-    net = device.net
+    net, share = device.net, SUPPLY_SHARE * vdd
     begin, end = 0.0, stop()
-    held(waveform, net("down", "vpwr"), vdd, begin, end, vdd)
-    held(waveform, net("down", "iso"), vdd, begin, end, vdd)
-    held(waveform, net("down", "vin"), vdd, begin, ramp_start(), vdd)
-    held(waveform, net("down", "vin"), 0.0, ramp_end(), end, vdd)
-    held(waveform, net("up", "vpwr"), 0.0, begin, ramp_start(), vdd)
-    held(waveform, net("up", "vpwr"), vdd, ramp_end(), end, vdd)
-    held(waveform, net("mid", "vpwr"), vdd, begin, end, vdd)
-    held(waveform, net("mid", "iso"), vdd, begin, end, vdd)
-    held(waveform, net("mid", "a0"), vdd / 2, begin, end, vdd)
-    held(waveform, net("mid", "a1"), vdd / 2, begin, end, vdd)
+    held(waveform, net("down", "vpwr"), vdd, begin, end, share)
+    held(waveform, net("down", "iso"), vdd, begin, end, share)
+    held(waveform, net("down", "vin"), vdd, begin, ramp_start(), share)
+    held(waveform, net("down", "vin"), 0.0, ramp_end(), end, share)
+    held(waveform, net("up", "vpwr"), 0.0, begin, ramp_start(), share)
+    held(waveform, net("up", "vpwr"), vdd, ramp_end(), end, share)
+    held(waveform, net("mid", "vpwr"), vdd, begin, end, share)
+    held(waveform, net("mid", "iso"), vdd, begin, end, share)
+    held(waveform, net("mid", "a0"), vdd / 2, begin, end, share)
+    held(waveform, net("mid", "a1"), vdd / 2, begin, end, share)
 
 
 def figures(waveform, device, vdd):

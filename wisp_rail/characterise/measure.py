@@ -103,6 +103,24 @@ class Waveform:
         return sum((later[0] - earlier[0]) * (earlier[1] + later[1]) / 2 for earlier, later in zip(points, points[1:]))
 
 
+def window(waveform, name, start, end):
+    """A vector's values inside [start, end]: its own points and the two ends, interpolated."""
+    time = waveform.time
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"{waveform.source}: {start * 1e6:.4g} to {end * 1e6:.4g} us lies outside the run")
+    values = waveform[name]
+    inside = [value for moment, value in zip(time, values) if start < moment < end]
+    return [waveform.at(name, start)] + inside + [waveform.at(name, end)]
+
+
+def held(waveform, name, volts, start, end, tolerance):
+    """A vector stays within tolerance of volts over [start, end], or the run is not the one planned."""
+    for value in window(waveform, name, start, end):
+        if abs(value - volts) > tolerance:
+            raise MeasureError(f"{waveform.source}: {name} is at {value:.4g} V between {start * 1e6:.4g} and "
+                               f"{end * 1e6:.4g} us, where it should be at {volts:.4g} V")
+
+
 def delay(waveform, pin, output, pin_rising, output_rising, vdd, after=0.0):
     """Pin's 50 % crossing to the output's, both the first after a time; with a slow ramp the output may lead."""
     start = waveform.crossing(pin, vdd / 2, pin_rising, after)

@@ -242,13 +242,18 @@ class Study:
         return results
 
 
-def read_log(text, returncode, count, temps, where):
-    """Node voltage of every case at every temperature, from ngspice's log; anything missing or unread fails."""
+def check_log(text, returncode, where):
+    """An ngspice run that exited badly or logged an error fails."""
     if returncode != 0:
         raise StudyError(f"{where}: ngspice exited with {returncode}")
     errors = [line.strip() for line in text.splitlines() if ERROR.match(line)]
     if errors:
         raise StudyError(f"{where}: ngspice says {errors[0]!r}")
+
+
+def read_log(text, returncode, count, temps, where):
+    """Node voltage of every case at every temperature, from ngspice's log; anything missing or unread fails."""
+    check_log(text, returncode, where)
     if DONE not in text:
         raise StudyError(f"{where}: ngspice stopped before the last case")
     nodes = {}
@@ -364,14 +369,19 @@ def table_rows(results):
 HEADINGS = ("cell", "rail", "case", "corner", "node V", "switching V", "margin V", "result")
 
 
-def table(rows):
-    cells = [HEADINGS] + [(row.cell, row.case.rail, row.case.label, f"{row.corner} {row.temp:g} C", f"{row.node:.3f}",
-                           f"{row.switching:.3f}", f"{row.margin:+.3f}", "pass" if row.passed else "miss")
-                          for row in rows]
-    widths = [max(len(line[column]) for line in cells) for column in range(len(HEADINGS))]
+def simple_table(headings, lines):
+    """An RST simple table of text cells."""
+    cells = [tuple(headings)] + [tuple(line) for line in lines]
+    widths = [max(len(line[column]) for line in cells) for column in range(len(headings))]
     rule = "  ".join("=" * width for width in widths)
     text = ["  ".join(value.ljust(width) for value, width in zip(line, widths)).rstrip() for line in cells]
     return [rule, text[0], rule] + text[1:] + [rule]
+
+
+def table(rows):
+    return simple_table(HEADINGS, [(row.cell, row.case.rail, row.case.label, f"{row.corner} {row.temp:g} C",
+                                    f"{row.node:.3f}", f"{row.switching:.3f}", f"{row.margin:+.3f}",
+                                    "pass" if row.passed else "miss") for row in rows])
 
 
 def report(rows, netlists, command, release, date):

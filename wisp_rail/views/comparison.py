@@ -118,6 +118,45 @@ class Corner:
         return self.figures[name]
 
 
+@dataclass
+class BenchCorner:
+    where: str
+    name: str
+    vdd: float
+    temp: float
+    figures: dict
+    netlists: dict
+    folder: Path
+
+
+def bench_corners(run, bench, rows, printed, deck, cells):
+    """Each corner of one bench in a run. rows maps the bench's rows in values.csv to the figures of post.log
+    that must equal them, printed names the figures that post.log must hold and deck those of run.log."""
+    run = Path(run)
+    values = read_values(run / "spec" / "values.csv", set(rows))
+    wheres = list(dict.fromkeys(where for _, where in values))
+    if not wheres:
+        raise ComparisonError(f"{run / 'spec' / 'values.csv'} holds no row of the {bench} bench")
+    found = []
+    for where in wheres:
+        folder = run / "spec" / bench / re.sub(r"[^\w.+-]", "_", where)
+        figures = read_figures(folder / "post.log") | read_figures(folder / "run.log", deck)
+        name, vdd, temp = conditions(folder / "run.sp")
+        netlists = {cell: simulated(folder / "cells.spice", cell) for cell in cells}
+        for figure in list(printed) + list(deck):
+            if figure not in figures:
+                raise ComparisonError(f"{folder}: the bench printed no {figure}")
+        for row, figure in rows.items():
+            if (row, where) not in values:
+                raise ComparisonError(f"{run / 'spec' / 'values.csv'} has no {row} at {where}")
+            value, _ = values[row, where]
+            if value != figures[figure]:
+                raise ComparisonError(f"{run}: {row} at {where} is {value:g} in values.csv but {figures[figure]:g} "
+                                      f"in {folder / 'post.log'}")
+        found.append(BenchCorner(where, name, vdd, temp, figures, netlists, folder))
+    return found
+
+
 def command(run):
     """signoff run leaves its report.json in the folder, and signoff sim does not."""
     return "signoff run" if (Path(run) / "report.json").is_file() else "signoff sim"
@@ -304,8 +343,8 @@ def hold_section(runs):
     for run, bench in every:
         for name in view.names():
             body.append([name, f"{bench.name} ({bench.vdd:.2f} V, {bench.temp:g} C)", NETLISTS[bench.netlists[name]],
-                         str(states[name]), f"{bench.figure(name, 'droop'):.3f}", f"{bench.figure(name, 'worst'):.2f}",
-                         f"{bench.figure(name, 'node'):.3f}"])
+                         str(states[name]), f"{view.figure(bench, name, 'droop'):.3f}", f"{view.figure(bench, name, 'worst'):.2f}",
+                         f"{view.figure(bench, name, 'node'):.3f}"])
     lines += table(["Cell", "Corner", "Netlist", "States", "Output at end (%)", "Output during (%)",
                     "Node at end (%)"], body, [12, 20, 9, 6, 10, 10, 10])
     folders = ", ".join(f"``{bench.folder.relative_to(run)}``" for run, bench in every)

@@ -1,13 +1,11 @@
 """doc/hold.csv: the hold bench's figures of every state-holding cell, from signoff runs."""
 
 import argparse
-import re
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 from ..benches import hold
-from .comparison import ComparisonError, conditions, read_figures, read_values, simulated
+from .comparison import ComparisonError, bench_corners
 from .datasheet import BENCH_HEADER, HOLD_FIGURES
 
 COMMAND = "python -m wisp_rail.views.hold"
@@ -19,57 +17,22 @@ class HoldError(ValueError):
     pass
 
 
-@dataclass
-class Bench:
-    where: str
-    name: str
-    vdd: float
-    temp: float
-    figures: dict
-    netlists: dict
-    folder: Path
-
-    def figure(self, cell, key):
-        return self.figures[f"{cell}_{key}_pct"]
-
-
 def names():
     return [cell.name for cell in hold.cells()]
 
 
+def figure(bench, cell, key):
+    return bench.figures[f"{cell}_{key}_pct"]
+
+
 def benches(run):
     """Each corner of the hold bench in a run: the droop rows from values.csv, the rest from its logs."""
-    run = Path(run)
-    rows = {f"{name}_hold": name for name in names()}
+    rows = {f"{name}_hold": f"{name}_droop_pct" for name in names()}
+    printed = [f"{cell}_{key}_pct" for cell in names() for key in HOLD_FIGURES]
     try:
-        values = read_values(run / "spec" / "values.csv", set(rows))
+        return bench_corners(run, "hold", rows, printed, DECK_FIGURES, names())
     except ComparisonError as error:
         raise HoldError(str(error)) from error
-    wheres = list(dict.fromkeys(where for _, where in values))
-    if not wheres:
-        raise HoldError(f"{run / 'spec' / 'values.csv'} holds no row of the hold bench")
-    found = []
-    for where in wheres:
-        folder = run / "spec" / "hold" / re.sub(r"[^\w.+-]", "_", where)
-        try:
-            figures = read_figures(folder / "post.log") | read_figures(folder / "run.log", DECK_FIGURES)
-            name, vdd, temp = conditions(folder / "run.sp")
-            netlists = {cell: simulated(folder / "cells.spice", cell) for cell in names()}
-        except ComparisonError as error:
-            raise HoldError(str(error)) from error
-        wanted = [f"{cell}_{key}_pct" for cell in names() for key in HOLD_FIGURES] + list(DECK_FIGURES)
-        for figure in wanted:
-            if figure not in figures:
-                raise HoldError(f"{folder}: the bench printed no {figure}")
-        for row, cell in rows.items():
-            if (row, where) not in values:
-                raise HoldError(f"{run / 'spec' / 'values.csv'} has no {row} at {where}")
-            value, _ = values[row, where]
-            if value != figures[f"{cell}_droop_pct"]:
-                raise HoldError(f"{run}: {row} at {where} is {value:g} in values.csv but "
-                                f"{figures[f'{cell}_droop_pct']:g} in {folder / 'post.log'}")
-        found.append(Bench(where, name, vdd, temp, figures, netlists, folder))
-    return found
 
 
 def figures_file(runs, every):
@@ -79,7 +42,7 @@ def figures_file(runs, every):
     for bench in every:
         for cell in names():
             for key in HOLD_FIGURES:
-                rows.append([cell, bench.name, key, f"{bench.figure(cell, key):.3f}", "%", bench.netlists[cell]])
+                rows.append([cell, bench.name, key, f"{figure(bench, cell, key):.3f}", "%", bench.netlists[cell]])
     return "\n".join(lines + [",".join(row) for row in rows]) + "\n"
 
 

@@ -12,7 +12,7 @@ from liberty.parser import parse_liberty
 from .. import frame, library
 from ..cells import DRAWN
 from ..schematic import SchematicError, transistors
-from .comparison import ComparisonError, command, conditions, read_figures, read_values, simulated
+from .comparison import ComparisonError, bench_corners, command
 from .datasheet import BENCH_HEADER, POWER_FIGURES, DatasheetError, Library, collect, heading, read, table
 
 COMMAND = "python -m wisp_rail.views.power"
@@ -186,37 +186,15 @@ class Bench:
 
 def benches(run):
     """Each corner of the powerdown bench in a run: our rows from values.csv, the rest from its logs."""
-    run = Path(run)
+    rows = {row: OURS[key] for key, row in ROWS.items()}
+    printed = list(OURS.values()) + list(THEIRS.values())
     try:
-        values = read_values(run / "spec" / "values.csv", set(ROWS.values()))
+        corners = bench_corners(run, "powerdown", rows, printed, DECK_FIGURES, (CELL, KIT))
     except ComparisonError as error:
         raise PowerError(str(error)) from error
-    wheres = list(dict.fromkeys(where for _, where in values))
-    if not wheres:
-        raise PowerError(f"{run / 'spec' / 'values.csv'} holds no row of the powerdown bench")
-    found = []
-    for where in wheres:
-        folder = run / "spec" / "powerdown" / re.sub(r"[^\w.+-]", "_", where)
-        try:
-            figures = read_figures(folder / "post.log") | read_figures(folder / "run.log", DECK_FIGURES)
-            name, vdd, temp = conditions(folder / "run.sp")
-            netlists = {cell: simulated(folder / "cells.spice", cell) for cell in (CELL, KIT)}
-        except ComparisonError as error:
-            raise PowerError(str(error)) from error
-        for figure in list(OURS.values()) + list(THEIRS.values()) + list(DECK_FIGURES):
-            if figure not in figures:
-                raise PowerError(f"{folder}: the bench printed no {figure}")
-        for key, row in ROWS.items():
-            if (row, where) not in values:
-                raise PowerError(f"{run / 'spec' / 'values.csv'} has no {row} at {where}")
-            value, _ = values[row, where]
-            if value != figures[OURS[key]]:
-                raise PowerError(f"{run}: {row} at {where} is {value:g} in values.csv but {figures[OURS[key]]:g} "
-                                 f"in {folder / 'post.log'}")
-        found.append(Bench(where, name, vdd, temp, {key: figures[name_] for key, name_ in OURS.items()},
-                           {key: figures[name_] for key, name_ in THEIRS.items()},
-                           {name_: figures[name_] for name_ in DECK_FIGURES}, netlists, folder))
-    return found
+    return [Bench(one.where, one.name, one.vdd, one.temp, {key: one.figures[name] for key, name in OURS.items()},
+                  {key: one.figures[name] for key, name in THEIRS.items()},
+                  {name: one.figures[name] for name in DECK_FIGURES}, one.netlists, one.folder) for one in corners]
 
 
 def fixed(value, places):
