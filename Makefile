@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/wisp_rail.toml
 TIMING := lib/wisp_rail__tt_025C_1v80.lib
 
-.PHONY: all install layout lef extract liberty verilog datasheet block check test signoff switchlevel writability copies hold-study comparison power hold-figures views clean
+.PHONY: all install layout lef extract liberty verilog datasheet block check test signoff switchlevel writability copies hold-study dl-speed comparison power hold-figures views clean
 
 all: install layout lef extract liberty verilog datasheet block
 
@@ -74,6 +74,11 @@ hold-study: extract copies
 	$(PYTHON) -m wisp_rail.characterise.holdstudy --netlists build/extracted/{cell}.spice \
 		--planted dl_and2_hold_high_missing=dl_and2_x1=$(COPIES)/dl_and2_hold_high_missing/build/extracted/dl_and2_x1.spice \
 		--drift c2_feedback_cut=c2_x1=$(COPIES)/c2_feedback_cut/build/extracted/c2_x1.spice
+
+# every Direct-logic variant on schematics with junction areas, and the drawn gates extracted;
+# about 40 minutes of ngspice, so it stays out of check and its page is committed
+dl-speed: extract
+	$(PYTHON) -m wisp_rail.characterise.dlspeed --report build/doc/dl_speed.rst
 
 test: install
 	$(PYTHON) -m pytest -q

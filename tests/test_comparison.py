@@ -53,10 +53,10 @@ def test_page_names_its_run(at_root, run):
     assert text.startswith(".. written by `python -m wisp_rail.views.comparison --run ")
     assert f"From the ``signoff sim`` in ``{run}``: " in text
     assert "The figures below come from ``signoff sim``, which is not a sign-off." in text
-    (run / "report.json").write_text("{}")
+    shutil.copy(CASE / "report.json", run / "report.json")
     assert f"From the ``signoff run`` in ``{run}``: " in comparison.page([run])
-    assert ("the figures of c2_x1, dl_and2_x1, dl_xor2_x1, and2_1 plus or2_1 below were simulated on schematics"
-            in text)
+    assert ("the figures of c2_x1, dl_and2_x1, dl_xor2_x1, and2_1 plus or2_1, 4 maj3_1 plus or3_1 below were "
+            "simulated on schematics" in text)
     assert "Figures at tt (1.80 V, 25 C)" in text
     table = text.split("Figures at tt", 1)[1]
     assert "   * - dl_and2_x1\n     - schematic\n     - 156.4\n     - 276.7\n     - 433.1\n     - 16\n     - 0\n" in table
@@ -71,17 +71,21 @@ def extracted(run, cell):
     path.write_text("\n".join(lines) + "\n")
 
 
+KIT_CELLS = ("sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__or2_1", "sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__or3_1")
+
+
 def test_page_with_some_cells_extracted(at_root, run):
-    for cell in ("c2_x1", "sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__or2_1"):
+    for cell in ("c2_x1",) + KIT_CELLS:
         extracted(run, cell)
     text = comparison.page([run])
     assert "   * - c2_x1\n     - extracted\n     - 136.1" in text
     assert "   * - and2_1 plus or2_1\n     - extracted\n" in text
+    assert "   * - 4 maj3_1 plus or3_1\n     - extracted\n" in text
     assert "the figures of dl_and2_x1, dl_xor2_x1 below were simulated on schematics" in text
 
 
 def test_every_cell_extracted(at_root, run):
-    for cell in ("c2_x1", "dl_and2_x1", "dl_xor2_x1", "sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__or2_1"):
+    for cell in ("c2_x1", "dl_and2_x1", "dl_xor2_x1") + KIT_CELLS:
         extracted(run, cell)
     path = run / "spec" / "values.csv"
     path.write_text(path.read_text().replace(",schematic", ",layout"))
@@ -90,7 +94,7 @@ def test_every_cell_extracted(at_root, run):
 
 
 def test_netlist_that_disagrees_with_values_fails(at_root, run):
-    for cell in ("c2_x1", "dl_and2_x1", "dl_xor2_x1", "sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__or2_1"):
+    for cell in ("c2_x1", "dl_and2_x1", "dl_xor2_x1") + KIT_CELLS:
         extracted(run, cell)
     with pytest.raises(comparison.ComparisonError, match="on the schematic netlist in values.csv"):
         comparison.page([run])
@@ -102,10 +106,77 @@ def test_layout_in_values_with_a_schematic_cell_fails(at_root, run):
         comparison.page([run])
 
 
-def test_kit_pair_half_extracted_fails(at_root, run):
-    extracted(run, "sky130_fd_sc_hd__and2_1")
-    with pytest.raises(comparison.ComparisonError, match="one cell of the kit pair"):
+@pytest.mark.parametrize("cell, circuit", [("sky130_fd_sc_hd__and2_1", "and2_1 plus or2_1"),
+                                           ("sky130_fd_sc_hd__or3_1", "4 maj3_1 plus or3_1")])
+def test_kit_reference_half_extracted_fails(at_root, run, cell, circuit):
+    extracted(run, cell)
+    with pytest.raises(comparison.ComparisonError, match=f"some kit cells of {circuit} are extracted"):
         comparison.page([run])
+
+
+def test_kit_dims_count_by_hand(at_root):
+    # maj3_1 holds seven nfet_01v8 and seven pfet_01v8_hvt in the kit's netlist, or3_1 four of each
+    count = comparison.counts()["kit_dims_and2"]
+    assert (count.nfet, count.pfet, count.total) == (4 * 7 + 4, 4 * 7 + 4, 64)
+
+
+def against(text):
+    return text.split("Direct logic against the kit\n", 1)[1].split("\nHold\n", 1)[0]
+
+
+def test_against_the_kit(at_root, run):
+    section = against(comparison.page([run]))
+    # areas: 11.04 by 2.72 um in lef/dl_and2_x1.lef; the kit's 2.3 by 2.72 um for and2_1, or2_1 and or3_1 and
+    # 3.68 by 2.72 um for maj3_1
+    assert ("   * - dl_and2_x1\n     - tt (1.80 V, 25 C)\n     - schematic\n     - 156.4\n     - 276.7\n     - 433.1\n"
+            "     - 59.2\n     - 97.8\n     - 30.03\n     - 26\n") in section
+    assert ("   * - and2_1 plus or2_1\n     - tt (1.80 V, 25 C)\n     - schematic\n     - 128.2\n     - 194.4\n"
+            "     - 322.6\n     - 40.6\n     - 65.7\n     - 12.51\n     - 12\n") in section
+    assert ("   * - 4 maj3_1 plus or3_1\n     - tt (1.80 V, 25 C)\n     - schematic\n     - 240.0\n     - 531.9\n"
+            "     - 771.9\n     - 64.0\n     - 108.0\n     - 46.29\n     - 64\n") in section
+    assert "the library's LEF (``lef/NAME.lef``), as ``signoff sim`` leaves no report.json" in section
+
+
+def test_area_of_a_signoff_run_from_its_report(at_root, run):
+    shutil.copy(CASE / "report.json", run / "report.json")
+    rewrite(run / "report.json", '"dl_and2_x1.area_um2": 30.0288', '"dl_and2_x1.area_um2": 31.5')
+    section = against(comparison.page([run]))
+    assert "     - 97.8\n     - 31.50\n     - 26\n" in section
+    assert f"``{run / 'report.json'}``" in section
+
+
+@pytest.mark.parametrize("spoil", [
+    lambda path: path.write_text("{}"),
+    lambda path: path.write_text("{\"figures\": "),
+    lambda path: rewrite(path, '"dl_and2_x1.area_um2": 30.0288', '"dl_and2_x1.area_um2": "wide"'),
+    lambda path: rewrite(path, '"dl_and2_x1.area_um2"', '"dl_and2_x2.area_um2"'),
+])
+def test_signoff_run_without_the_area_fails(at_root, run, spoil):
+    shutil.copy(CASE / "report.json", run / "report.json")
+    spoil(run / "report.json")
+    with pytest.raises(comparison.ComparisonError, match="report.json"):
+        comparison.page([run])
+
+
+def test_lef_area():
+    assert comparison.lef_area(CASE / "sizes.lef", "cell_sized") == pytest.approx(2.3 * 2.72)
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("cell_unsized", "no SIZE line"),
+    ("cell_garbled", "not a number"),
+    ("cell_flat", "is 0 by 2.72 um"),
+    ("cell_missing", "no MACRO cell_missing"),
+    ("cell", "no MACRO cell$"),
+])
+def test_lef_area_fails(cell, message):
+    with pytest.raises(comparison.ComparisonError, match=message):
+        comparison.lef_area(CASE / "sizes.lef", cell)
+
+
+def test_lef_area_without_the_file_fails(tmp_path):
+    with pytest.raises(comparison.ComparisonError, match="no "):
+        comparison.lef_area(tmp_path / "missing.lef", "cell_sized")
 
 
 def test_document_counts_beside_ours(at_root, run):
@@ -131,6 +202,8 @@ def rewrite(path, old, new):
     lambda run: rewrite(run / "spec" / "values.csv", "c2_x1_early,tt,0.0", "c2_x1_early,tt,1.0"),
     lambda run: rewrite(run / "spec" / "dualrail" / "tt" / "post.log", "dl_and2_x1_set_ps = 156.4\n", ""),
     lambda run: rewrite(run / "spec" / "dualrail" / "tt" / "post.log", "= 156.4", "= 15x6.4"),
+    lambda run: rewrite(run / "spec" / "dualrail" / "tt" / "post.log", "kit_dims_and2_energy_drivers_fj = 108.0\n", ""),
+    lambda run: rewrite(run / "spec" / "dualrail" / "tt" / "post.log", "kit_dims_and2_set_ps = 240.0\n", ""),
     lambda run: (run / "spec" / "dualrail" / "tt" / "post.log").unlink(),
     lambda run: (run / "spec" / "dualrail" / "tt" / "run.sp").write_text("* a deck\n"),
     lambda run: (run / "spec" / "dualrail" / "tt" / "cells.spice").unlink(),

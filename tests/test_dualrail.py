@@ -55,11 +55,12 @@ def ideal(device, plan, set_delays=None, return_delays=None, vdd=VDD):
     return {name: points + [(end, 0.0)] for name, points in vectors.items()}
 
 
-def bench_wave(path, change=None, vdd=VDD):
+def bench_wave(path, change=None, vdd=VDD, devices=None):
     vectors = {}
     plans = dualrail.plans()
-    for device in dualrail.DEVICES:
+    for device in devices or dualrail.DEVICES:
         vectors |= ideal(device, plans[device.name], vdd=vdd)
+        vectors |= {current: [(0.0, 0.0)] for current in dualrail.currents(device)}
     if change:
         change(vectors)
     return write_wave(path / dualrail.WAVEFORM, vectors, vdd)
@@ -106,7 +107,7 @@ def test_every_codeword_and_order():
     assert len(plans["c2_x1"]) == 4
     assert {(sequence.arrivals, sequence.returns) for sequence in plans["c2_x1"]} == {
         (("A", "B"), ("A", "B")), (("A", "B"), ("B", "A")), (("B", "A"), ("A", "B")), (("B", "A"), ("B", "A"))}
-    for name in ("dl_and2_x1", "dl_xor2_x1", "kit_and2_or2"):
+    for name in ("dl_and2_x1", "dl_xor2_x1", "kit_and2_or2", "kit_dims_and2"):
         plan = plans[name]
         assert len(plan) == 16
         assert len({(sequence.arrivals, sequence.returns) for sequence in plan}) == 16
@@ -114,9 +115,71 @@ def test_every_codeword_and_order():
     rails = {frozenset(sequence.arrivals): sequence.rail for sequence in plans["dl_and2_x1"]}
     assert rails == {frozenset(("A0", "B0")): "Y0", frozenset(("A0", "B1")): "Y0",
                      frozenset(("A1", "B0")): "Y0", frozenset(("A1", "B1")): "Y1"}
+    assert [(one.arrivals, one.returns, one.rail) for one in plans["kit_dims_and2"]] == [
+        (one.arrivals, one.returns, one.rail) for one in plans["dl_and2_x1"]]
     rails = {frozenset(sequence.arrivals): sequence.rail for sequence in plans["dl_xor2_x1"]}
     assert rails == {frozenset(("A0", "B0")): "Y0", frozenset(("A0", "B1")): "Y1",
                      frozenset(("A1", "B0")): "Y1", frozenset(("A1", "B1")): "Y0"}
+
+
+def lines_of(text, prefix):
+    return [line.split() for line in text.splitlines() if line.startswith(prefix)]
+
+
+def test_every_circuit_on_its_own_supply():
+    text = dualrail.deck()
+    for device in dualrail.DEVICES:
+        own, drivers = dualrail.own(device), dualrail.drivers(device)
+        assert lines_of(text, f"{own} ") == [[own, own, "0", "{vdd}"]]
+        assert lines_of(text, f"{drivers} ") == [[drivers, drivers, "0", "{vdd}"]]
+        buffers = lines_of(text, f"xbuf_{device.prefix}_")
+        assert len(buffers) == len(device.inputs)
+        assert all(words[2:6] == ["0", "0", drivers, drivers] for words in buffers)
+        loads = lines_of(text, f"xload_{device.prefix}_")
+        assert len(loads) == dualrail.LOADS * len(device.outputs)
+        assert all(words[2:6] == ["0", "0", "vpwr", "vpwr"] and words[-1] == dualrail.LOAD for words in loads)
+        assert f"i({own})" in text and f"i({drivers})" in text
+    assert lines_of(text, "xand2 ")[0][-5:] == ["0", "0", "vpwr_and2", "vpwr_and2", "dl_and2_x1"]
+    assert all(words[-6:-2] == ["0", "0", "vpwr_kit", "vpwr_kit"] for words in lines_of(text, "xkit_y"))
+
+
+def test_dims_and_from_kit_cells():
+    text = dualrail.deck()
+    found = {words[0]: words for words in lines_of(text, "xdims_")}
+    # A1 B1 drives Y1 directly, A0 B0, A0 B1 and A1 B0 meet in the or3_1 of Y0; each maj3_1 holds through C
+    majority = "sky130_fd_sc_hd__maj3_1"
+    assert found["xdims_y1"] == ["xdims_y1", "dims_a1", "dims_b1", "dims_y1", "0", "0", "vpwr_dims", "vpwr_dims",
+                                 "dims_y1", majority]
+    for name, first, second in (("m00", "a0", "b0"), ("m01", "a0", "b1"), ("m10", "a1", "b0")):
+        assert found[f"xdims_{name}"] == [f"xdims_{name}", f"dims_{first}", f"dims_{second}", f"dims_{name}", "0", "0",
+                                          "vpwr_dims", "vpwr_dims", f"dims_{name}", majority]
+    assert found["xdims_y0"] == ["xdims_y0", "dims_m00", "dims_m01", "dims_m10", "0", "0", "vpwr_dims", "vpwr_dims",
+                                 "dims_y0", "sky130_fd_sc_hd__or3_1"]
+    assert len(found) == 5
+
+
+def test_deck_of_some_devices_by_hand():
+    header = ['.include "models.spice"', ".param vdd=1.6"]
+    text = dualrail.deck([AND2], header=header)
+    lines = text.splitlines()
+    assert lines[0].startswith("dualrail: dl_and2_x1,")
+    assert header[0] in lines and header[1] in lines
+    assert ".lib" not in text and "sky130_fd_sc_hd.spice" not in text
+    assert not any(line.startswith(("xc2", "xkit", "xdims", "xxor2")) for line in lines)
+    wrdata = next(line for line in lines if line.startswith("wrdata"))
+    assert "v(c2_y)" not in wrdata and "i(vpwr_and2)" in wrdata and "i(vpwr_kit)" not in wrdata
+
+
+def test_same_loads():
+    text = dualrail.deck(same_loads=True)
+    # one input of each copy is on the output, the others are held at 0
+    assert lines_of(text, "xload_c2_y_1 ") == [["xload_c2_y_1", "c2_y", "0", "c2_y_load1_y", "0", "0", "vpwr", "vpwr",
+                                                "c2_x1"]]
+    assert lines_of(text, "xload_and2_y1_4 ") == [["xload_and2_y1_4", "and2_y1", "0", "0", "0", "and2_y1_load4_y0",
+                                                   "and2_y1_load4_y1", "0", "0", "vpwr", "vpwr", "dl_and2_x1"]]
+    assert len([words for words in lines_of(text, "xload_xor2_") if words[-1] == "dl_xor2_x1"]) == 2 * dualrail.LOADS
+    assert all(words[-1] == dualrail.LOAD for words in lines_of(text, "xload_kit_") + lines_of(text, "xload_dims_"))
+    assert lines_of(dualrail.deck(), "xload_c2_y_1 ")[0][-1] == dualrail.LOAD
 
 
 # early and late at their edges
@@ -246,6 +309,7 @@ def test_post_of_correct_cells(tmp_path, capsys, monkeypatch):
         assert float(values[f"{device.name}_set_ps"]) == pytest.approx(100, abs=0.1)
         assert float(values[f"{device.name}_cycle_ps"]) == pytest.approx(200, abs=0.1)
         assert (f"{device.name}_rails11" in values) == (device.name != "c2_x1")
+        assert float(values[f"{device.name}_energy_fj"]) == float(values[f"{device.name}_energy_drivers_fj"]) == 0
     # 20 % to 80 % of a 100 ps straight ramp
     assert float(values["input_slew_ps"]) == pytest.approx(60, abs=0.1)
 
@@ -288,6 +352,35 @@ def test_post_fails_without_the_corners_supply(tmp_path, capsys, monkeypatch, vd
     code, printed = post(capsys, tmp_path, monkeypatch, vdd)
     assert code != 0
     assert printed.out == ""
+
+
+def test_post_fails_without_a_supply_current(tmp_path, capsys, monkeypatch):
+    def unmeasured(vectors):
+        del vectors["i(vbuf_dims)"]
+
+    bench_wave(tmp_path, unmeasured)
+    code, printed = post(capsys, tmp_path, monkeypatch)
+    assert code != 0
+    assert printed.out == ""
+    assert "i(vbuf_dims)" in printed.err
+
+
+def test_measure_judges_only_the_devices_given(tmp_path):
+    def stuck(vectors):
+        vectors["v(xor2_y1)"] = [(0.0, 0.0), (dualrail.stop(), 0.0)]
+
+    bench_wave(tmp_path, stuck)
+    found = dualrail.measure(tmp_path, VDD, [AND2, dualrail.DEVICES[4]])
+    assert {name.rsplit("_", 1)[0] for name in found} >= {"dl_and2_x1", "kit_dims_and2_energy"}
+    assert not any(name.startswith(("c2_x1", "dl_xor2_x1", "kit_and2_or2")) for name in found)
+    with pytest.raises(MeasureError, match="dl_xor2_x1"):
+        dualrail.measure(tmp_path, VDD)
+
+
+def test_measure_of_devices_not_in_the_run_fails(tmp_path):
+    bench_wave(tmp_path, devices=[C2])
+    with pytest.raises(MeasureError, match="no vector"):
+        dualrail.measure(tmp_path, VDD, [AND2])
 
 
 def test_post_fails_where_a_rail_never_rises(tmp_path, capsys, monkeypatch):

@@ -4,6 +4,9 @@ import bisect
 import math
 from pathlib import Path
 
+# a charge is integrated over at least this many of the simulator's own points
+LEAST_SAMPLES = 3
+
 
 class MeasureError(RuntimeError):
     pass
@@ -146,6 +149,25 @@ def settled(waveform, output, high, vdd, share=0.02):
 def supply_energy(waveform, supplies, start, end):
     """Energy drawn from the supplies, each given as (current vector, volts); ngspice's source current is negative when it delivers."""
     return sum(-volts * waveform.integral(current, start, end) for current, volts in supplies)
+
+
+def charge(waveform, current, start, end):
+    """Charge in C that a voltage source delivers over [start, end], from its current vector.
+
+    ngspice's i(source) is negative while the source delivers, so the integral is negated.
+    """
+    time = waveform.time
+    values = waveform[current]
+    if not (math.isfinite(start) and math.isfinite(end) and time[0] <= start < end <= time[-1]):
+        raise MeasureError(f"{waveform.source}: {start * 1e9:.4g} to {end * 1e9:.4g} ns lies outside the run "
+                           f"({time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns)")
+    first, last = bisect.bisect_left(time, start), bisect.bisect_right(time, end)
+    if last - first < LEAST_SAMPLES:
+        raise MeasureError(f"{waveform.source}: {last - first} samples of {current} between {start * 1e9:.4g} and "
+                           f"{end * 1e9:.4g} ns, fewer than {LEAST_SAMPLES}")
+    if not all(math.isfinite(value) for value in values[max(first - 1, 0):last + 1]):
+        raise MeasureError(f"{waveform.source}: {current} is not finite between {start * 1e9:.4g} and {end * 1e9:.4g} ns")
+    return -waveform.integral(current, start, end)
 
 
 def slowest(measured):

@@ -1,11 +1,13 @@
-"""doc/comparison.rst: transistor counts and dualrail figures beside the reference document's and the kit pair's."""
+"""doc/comparison.rst: transistor counts and dualrail figures beside the reference document's and the kit references'."""
 
 import argparse
 import csv
+import json
 import math
 import os
 import re
 import sys
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,11 +22,16 @@ DOCUMENT = "Area and Speed Oriented Implementations of Asynchronous Logic Operat
 # the document's page "Comparison": transistors of a Direct-logic gate and of its DIMS equivalent, by inputs
 REFERENCE = {2: (22, 24), 3: (34, 64)}
 KIT_SPICE = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-KIT_PAIR = ("sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__or2_1")
+KIT_LEF = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+# kit cells of each reference circuit, with how many of each
+KIT_CELLS = {name: Counter(part.cell for part in parts) for name, parts in dualrail.KIT_CIRCUITS.items()}
+# the library's cell set beside the kit references
+AGAINST = ("dl_and2_x1", "kit_and2_or2", "kit_dims_and2")
 HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {"schematic": "schematic", "layout": "extracted"}
 STYLES = {"c2_x1": "Muller C-element", "dl_and2_x1": "Direct logic", "dl_xor2_x1": "Direct logic",
-          "kit_and2_or2": "kit, single-rail"}
+          "kit_and2_or2": "kit, single-rail", "kit_dims_and2": "kit, DIMS"}
+LABELS = {"kit_and2_or2": "and2_1 plus or2_1", "kit_dims_and2": "4 maj3_1 plus or3_1"}
 DECK_FIGURES = ("input_ramp_ps", "max_step_ps")
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -184,10 +191,12 @@ def corners(run):
         figures = read_figures(folder / "post.log") | read_figures(folder / "run.log", DECK_FIGURES)
         name, vdd, temp = conditions(folder / "run.sp")
         netlists = {device.name: simulated(folder / "cells.spice", device.name) for device in cells()}
-        netlists["kit_and2_or2"] = {simulated(folder / "cells.spice", cell) for cell in KIT_PAIR}
-        if len(netlists["kit_and2_or2"]) != 1:
-            raise ComparisonError(f"{folder / 'cells.spice'}: one cell of the kit pair is extracted and one is not")
-        netlists["kit_and2_or2"] = netlists["kit_and2_or2"].pop()
+        for reference, kit_cells in KIT_CELLS.items():
+            kinds = {simulated(folder / "cells.spice", cell) for cell in kit_cells}
+            if len(kinds) != 1:
+                raise ComparisonError(f"{folder / 'cells.spice'}: some kit cells of {label(reference)} are extracted "
+                                      "and some are not")
+            netlists[reference] = kinds.pop()
         # values.csv marks every row of a session schematic where any of its cells is one
         session = "schematic" if "schematic" in netlists.values() else "layout"
         for device in cells():
@@ -206,21 +215,70 @@ def corners(run):
     return found
 
 
+def kit_file(name):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise ComparisonError("PDK_ROOT is not set, so the kit references can't be counted")
+    return Path(pdk) / "sky130A" / name
+
+
 def counts(root="."):
     found = {}
     for device in cells():
         found[device.name] = transistors(Path(root) / "cells" / f"{device.name}.spice", device.name)
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise ComparisonError("PDK_ROOT is not set, so the kit pair can't be counted")
-    kit = Path(pdk) / "sky130A" / KIT_SPICE
-    parts = [transistors(kit, name) for name in KIT_PAIR]
-    found["kit_and2_or2"] = Count(sum(part.nfet for part in parts), sum(part.pfet for part in parts))
+    kit = kit_file(KIT_SPICE)
+    for name, kit_cells in KIT_CELLS.items():
+        parts = {cell: transistors(kit, cell) for cell in kit_cells}
+        found[name] = Count(sum(parts[cell].nfet * many for cell, many in kit_cells.items()),
+                            sum(parts[cell].pfet * many for cell, many in kit_cells.items()))
     return found
 
 
+def lef_area(path, cell):
+    """Area in um2 from the SIZE line of a cell's MACRO in a LEF file."""
+    if not path.is_file():
+        raise ComparisonError(f"no {path}")
+    text = path.read_text(errors="replace")
+    macro = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", text, re.M | re.S)
+    if not macro:
+        raise ComparisonError(f"{path} has no MACRO {cell}")
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro[1], re.M)
+    if not size:
+        raise ComparisonError(f"{path}: MACRO {cell} has no SIZE line")
+    width, height = (number(value, f"{path}: SIZE of {cell}") for value in size.groups())
+    if width <= 0 or height <= 0:
+        raise ComparisonError(f"{path}: MACRO {cell} is {width:g} by {height:g} um")
+    return width * height
+
+
+def run_areas(run, names):
+    """Our cells' areas in um2 from a signoff run's report.json."""
+    path = Path(run) / "report.json"
+    try:
+        figures = json.loads(path.read_text())["figures"]
+        found = {name: figures[f"{name}.area_um2"] for name in names}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ComparisonError(f"{path}: no area of {', '.join(names)} ({error})") from None
+    return {name: number(str(value), f"{path}: {name}.area_um2") for name, value in found.items()}
+
+
+def areas(run, root="."):
+    """The area of each circuit that is set beside the kit references, and where ours was read."""
+    ours = [name for name in AGAINST if name in library.CELLS]
+    if command(run) == "signoff run":
+        found, source = run_areas(run, ours), f"``{Path(run) / 'report.json'}``"
+    else:
+        found = {name: lef_area(Path(root) / "lef" / f"{name}.lef", name) for name in ours}
+        source = "the library's LEF (``lef/NAME.lef``), as ``signoff sim`` leaves no report.json"
+    lef = kit_file(KIT_LEF)
+    for name in AGAINST:
+        if name in KIT_CELLS:
+            found[name] = sum(lef_area(lef, cell) * many for cell, many in KIT_CELLS[name].items())
+    return found, source
+
+
 def label(name):
-    return "and2_1 plus or2_1" if name == "kit_and2_or2" else name
+    return LABELS.get(name, name)
 
 
 def whole(value):
@@ -229,8 +287,8 @@ def whole(value):
 
 def count_section(found):
     lines = heading("Transistors", "-")
-    lines += [f"The library's cells are counted in their schematics (``cells/NAME.spice``) and the kit pair in the kit's "
-              f"``{KIT_SPICE}``. The document's counts are those of its page \"Comparison\" at two inputs.", ""]
+    lines += [f"The library's cells are counted in their schematics (``cells/NAME.spice``) and the kit references in the "
+              f"kit's ``{KIT_SPICE}``. The document's counts are those of its page \"Comparison\" at two inputs.", ""]
     body = []
     for device in dualrail.DEVICES:
         count = found[device.name]
@@ -268,6 +326,28 @@ def corner_section(corner):
                           "Early", "Late", "Both rails high (samples)"], body, [14, 9, 10, 10, 10, 9, 7, 7, 10])
 
 
+def against_section(every, found, area, source):
+    lines = heading("Direct logic against the kit", "-")
+    lines += [
+        "dl_and2_x1 beside the two dual-rail ANDs that a designer would build from the kit: the single-rail pair, "
+        "and the DIMS AND of four sky130_fd_sc_hd__maj3_1, each wired as a C-element with X back on C, for the "
+        "minterms A1 B1, A0 B0, A0 B1 and A1 B0, where the A1 B1 element drives Y1 and a sky130_fd_sc_hd__or3_1 of "
+        "the other three drives Y0. The energy is that drawn from the circuit's own supply per four-phase cycle, "
+        f"and with drivers adds that of its input buffers. The area of dl_and2_x1 is read from {source}. The kit "
+        f"cells' areas come from the SIZE lines of the kit's ``{KIT_LEF}``.", ""]
+    body = []
+    for corner in every:
+        for name in AGAINST:
+            body.append([label(name), f"{corner.name} ({corner.vdd:.2f} V, {corner.temp:g} C)",
+                         NETLISTS[corner.netlists[name]], f"{corner.figure(f'{name}_set_ps'):.1f}",
+                         f"{corner.figure(f'{name}_return_ps'):.1f}", f"{corner.figure(f'{name}_cycle_ps'):.1f}",
+                         f"{corner.figure(f'{name}_energy_fj'):.1f}", f"{corner.figure(f'{name}_energy_drivers_fj'):.1f}",
+                         f"{area[name]:.2f}", str(found[name].total)])
+    return lines + table(["Circuit", "Corner", "Netlist", "Codeword delay (ps)", "Return delay (ps)", "Cycle (ps)",
+                          "Energy (fJ per cycle)", "With drivers (fJ per cycle)", "Area (um2)", "Transistors"],
+                         body, [16, 16, 9, 9, 9, 9, 9, 9, 8, 8])
+
+
 def page(runs, root="."):
     if not runs:
         raise ComparisonError("no run given")
@@ -276,6 +356,7 @@ def page(runs, root="."):
         found = counts(root)
     except SchematicError as error:
         raise ComparisonError(str(error)) from error
+    area, source = areas(runs[0], root)
     sources = " ".join(f"--run {run}" for run in runs)
     lines = [f".. written by `{COMMAND} {sources}` from the runs' spec/values.csv and dualrail logs and from the "
              "schematics; edit those, not this", ""]
@@ -283,9 +364,10 @@ def page(runs, root="."):
     lines += [
         "The Direct-logic cells build each output rail as one generalized C-element, set by the minterms of that "
         "rail and reset once every input is back at the spacer. This page sets their transistor counts and the "
-        f"figures of the dualrail bench beside the counts of *{DOCUMENT}* (page \"Comparison\") and beside the kit's "
-        "single-rail pair, in which sky130_fd_sc_hd__and2_1 drives Y1 and sky130_fd_sc_hd__or2_1 drives Y0. "
-        "The counts are compared and are not pass marks.", ""]
+        f"figures of the dualrail bench beside the counts of *{DOCUMENT}* (page \"Comparison\") and beside two "
+        "references built from the kit: the single-rail pair, in which sky130_fd_sc_hd__and2_1 drives Y1 and "
+        "sky130_fd_sc_hd__or2_1 drives Y0, and a DIMS AND of sky130_fd_sc_hd__maj3_1 C-elements and a "
+        "sky130_fd_sc_hd__or3_1. The counts are compared and are not pass marks.", ""]
     plain = [label(device.name) for device in dualrail.DEVICES
              if any(corner.netlists[device.name] == "schematic" for corner in every)]
     if plain:
@@ -301,7 +383,8 @@ def page(runs, root="."):
     lines += [
         "The dualrail bench (``benches/dualrail.sp``) takes every cell through every codeword, every order of "
         "arrival and every order of return, from the spacer and back. Each input is driven through a "
-        "sky130_fd_sc_hd__buf_1, and each output rail drives four sky130_fd_sc_hd__inv_1 inputs. A delay is "
+        "sky130_fd_sc_hd__buf_1, and each output rail drives four sky130_fd_sc_hd__inv_1 inputs. Each circuit and "
+        "its buffers have supplies of their own, and the loads share VPWR. A delay is "
         "taken from the last input's 50 % crossing to the 50 % crossing of the output rail. The cycle is the "
         "worst codeword delay plus the worst return delay, which is the part of the four-phase cycle that the "
         "gate itself adds.", "",
@@ -310,9 +393,14 @@ def page(runs, root="."):
         "the simulator's samples at which both rails of an output pair are above half of VPWR. The kit pair is "
         "not delay-insensitive. Its or2_1 rail rises as soon as one pair holds a 0 and, where only one pair does, "
         "falls as soon as that pair returns. Its and2_1 rail falls on the first input to return. Its early and "
-        "late counts are therefore not zero, and its delays from the last input can be negative.", ""]
+        "late counts are therefore not zero, and its delays from the last input can be negative. The kit's DIMS AND "
+        "is delay-insensitive, as ours are.", "",
+        "The energy per cycle is the charge drawn from a circuit's own supply from the start of its first sequence to "
+        "the end of its last, times VPWR, over its number of sequences, each of which is one four-phase cycle. It "
+        "includes the charging of the four load inputs on each rail.", ""]
     for corner in every:
         lines += corner_section(corner)
+    lines += against_section(every, found, area, source)
     lines += hold_section(runs)
     return "\n".join(lines).rstrip("\n") + "\n"
 

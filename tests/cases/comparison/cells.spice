@@ -17,3 +17,9 @@ X1 VGND A X VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 .subckt sky130_fd_sc_hd__and2_1 A B VGND VNB VPB VPWR X
 X0 VGND A X VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 .ends
+.subckt sky130_fd_sc_hd__maj3_1 A B C VGND VNB VPB VPWR X
+X0 VGND A X VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__or3_1 A B C VGND VNB VPB VPWR X
+X0 VGND A X VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends

@@ -32,6 +32,12 @@ The other cells of the plan are listed in `signoff/pending` until they are drawn
 and the datasheet of each state-holding cell takes its hold figures from `doc/hold.csv`,
 which `python -m wisp_rail.views.hold --to doc` writes from a signoff run.
 
+`make dl-speed` runs the Direct-logic speed study (`python -m wisp_rail.characterise.dlspeed`):
+every hold-high network and reset stack of dl_and2_x1 and dl_xor2_x1 on schematics with junction
+areas, and the drawn gates on their extracted netlists, through the dualrail, hold and
+writability benches. It takes the kit buffer and load from the last signoff run and about
+25 minutes on 7 cores, so it is not part of `make check`; its page is `doc/dl_speed.rst`.
+
 | Corner | Liberty | Process, VPWR, temperature |
 |---|---|---|
 | tt | `lib/wisp_rail__tt_025C_1v80.lib` | tt, 1.80 V, 25 C |
@@ -76,11 +82,12 @@ item that failed is listed in `signoff/pending`, the one list of what is not met
 | `cells/` | hand-written schematics |
 | `lef/`, `lib/`, `verilog/` | committed views, written by `python -m wisp_rail` |
 | `doc/cells/` | datasheets, written by `python -m wisp_rail datasheet` |
-| `doc/comparison.rst` | counts and dualrail figures beside the reference and the kit, written by `python -m wisp_rail.views.comparison` |
+| `doc/comparison.rst` | counts, dualrail figures and energy beside the reference, the kit pair and the kit DIMS AND, written by `python -m wisp_rail.views.comparison` |
 | `doc/power.rst`, `doc/power.csv` | iso_spc_x1 beside the kit's isolation cell, written by `python -m wisp_rail.views.power` |
 | `doc/hold.rst` | the hold bench, the switch-level check and the hold study |
 | `doc/hold.csv` | the hold bench's figures, written by `python -m wisp_rail.views.hold` |
 | `doc/hold_study.rst` | the hold bench at sf and fs, written by `python -m wisp_rail.characterise.holdstudy` |
+| `doc/dl_speed.rst` | the Direct-logic speed study, written by `python -m wisp_rail.characterise.dlspeed` |
 | `blocks/core/` | the routed block: structural Verilog, ORFS `config.mk`, constraints |
 | `signoff/` | signoff configuration, locked limits, open items |
 | `tests/faults/` | planted bugs, each a patch applied to a copy by a signoff fault run or the hold study |
