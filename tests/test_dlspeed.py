@@ -16,7 +16,8 @@ def figures(variant="dual_one", cycle=400.0, hold=1.0, margin=0.2, faults=0, col
     one = dlspeed.Figures(dlspeed.Candidate(GATE, variant, Path("nowhere.spice"), "schematic"))
     for corner in dlspeed.SPEED_CORNERS:
         for load in dlspeed.LOADS:
-            one.speed[corner, load] = {f"{GATE}_cycle_ps": cycle, f"{GATE}_early": early, f"{GATE}_late": 0}
+            one.speed[corner, load] = {f"{GATE}_cycle_ps": cycle, f"{GATE}_early": early, f"{GATE}_late": 0,
+                                       f"{GATE}_rails11": 0}
     one.holds = {corner: hold for corner in dlspeed.HOLD_CORNERS}
     one.writability = {"ss": margin, "fs": margin, "sf": margin}
     one.switch_faults = faults
@@ -53,6 +54,25 @@ def test_a_faster_variant_that_fails_is_not_chosen():
     fast, slow = figures("gated_two", cycle=300.0, columns=35), figures("gated_one", cycle=420.0)
     assert dlspeed.choose([fast, slow], BOUNDS) is slow
     assert dlspeed.choose([fast], BOUNDS) is None
+
+
+@pytest.mark.parametrize("drop", ["hold", "writability", "speed", "rails11", "switch", "bound"])
+def test_a_figure_not_measured_fails_the_choice(drop):
+    one, bounds = figures(), dict(BOUNDS)
+    if drop == "hold":
+        del one.holds["sf"]
+    elif drop == "writability":
+        del one.writability["fs"]
+    elif drop == "speed":
+        del one.speed["ss", "same"]
+    elif drop == "rails11":
+        del one.speed["tt", "bench"][f"{GATE}_rails11"]
+    elif drop == "switch":
+        one.switch_faults = None
+    else:
+        bounds = {}
+    with pytest.raises(StudyError):
+        dlspeed.passes(one, bounds)
 
 
 def test_missing_figure_fails():

@@ -48,8 +48,9 @@ def peak(moment, volts):
 
 
 def write_wave(folder, vectors):
-    """A wrdata file from breakpoints, every vector on the union of the times and the run's end."""
-    times = sorted({round(moment, 12) for points in vectors.values() for moment, _ in points} | {STOP})
+    """A wrdata file from breakpoints, every vector on the union of the times, a 1 us grid and the run's end."""
+    grid = {round(index * 1e-6, 12) for index in range(int(STOP / 1e-6) + 1)}
+    times = sorted({round(moment, 12) for points in vectors.values() for moment, _ in points} | grid | {STOP})
     return wrdata(Path(folder) / powerdown.WAVEFORM, vectors, times)
 
 

@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..characterise.measure import MeasureError, Waveform, held, window
+from ..characterise.measure import MeasureError, Waveform, charge, held, window
 from . import command, fourphase
 from .dualrail import KIT, MODELS
 
@@ -151,8 +151,7 @@ def greatest(waveform, names, start, end):
 def static(waveform, source):
     """Mean current that a source delivers over the last AVERAGE_US of the run, in A."""
     start, end = average_window()
-    # ngspice's source current is negative when the source delivers
-    return -waveform.integral(f"i({source})", start, end) / (end - start)
+    return charge(waveform, f"i({source})", start, end) / (end - start)
 
 
 def levels(waveform, device, vdd):

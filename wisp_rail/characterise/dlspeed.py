@@ -260,24 +260,39 @@ def agreement(study, characterised, where):
 
 # judgement and report
 
+def needed(table, key, what):
+    if key not in table:
+        raise StudyError(f"{what}: not measured")
+    return table[key]
+
+
 def passes(figures, bounds):
-    """Reasons a variant cannot be chosen; none when it can."""
+    """Reasons a variant cannot be chosen; none when it can. A figure that was not measured fails the study."""
+    label = figures.candidate.label
     reasons = []
+    if figures.switch_faults is None:
+        raise StudyError(f"{label}: no switch-level result")
     if figures.switch_faults:
         reasons.append(f"switch level: {figures.switch_faults} violations")
-    bound = bounds[figures.candidate.gate]
+    bound = needed(bounds, figures.candidate.gate, f"the hold row of {figures.candidate.gate}")
     for corner in HOLD_CORNERS:
-        if figures.holds[corner] > bound:
-            reasons.append(f"hold at {corner}: {figures.holds[corner]:.2f} % over {bound:g} %")
-    for corner, margin in figures.writability.items():
+        droop = needed(figures.holds, corner, f"{label}, hold at {corner}")
+        if droop > bound:
+            reasons.append(f"hold at {corner}: {droop:.2f} % over {bound:g} %")
+    for corner in WRITE_CORNERS:
+        margin = needed(figures.writability, corner.name, f"{label}, writability at {corner.name}")
         if margin <= 0:
-            reasons.append(f"writability at {corner}: margin {margin * 1000:.0f} mV")
-    for key, values in figures.speed.items():
-        for rule in ("early", "late", "rails11"):
-            count = values.get(f"{figures.candidate.gate}_{rule}", 0)
-            if count:
-                reasons.append(f"{rule} {count} at {key[0]}, {key[1]} loads")
+            reasons.append(f"writability at {corner.name}: margin {margin * 1000:.0f} mV")
+    for corner in SPEED_CORNERS:
+        for load in LOADS:
+            values = needed(figures.speed, (corner, load), f"{label}, dualrail at {corner} with {load} loads")
+            for rule in ("early", "late", "rails11"):
+                count = needed(values, f"{figures.candidate.gate}_{rule}", f"{label}, {rule} at {corner}")
+                if count:
+                    reasons.append(f"{rule} {count} at {corner}, {load} loads")
     number, how = figures.columns
+    if number is None:
+        raise StudyError(f"{label}: no column count")
     if number > LIMIT_COLUMNS:
         reasons.append(f"{number} columns ({how}) over {LIMIT_COLUMNS}")
     return reasons

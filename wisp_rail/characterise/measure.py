@@ -147,8 +147,8 @@ def settled(waveform, output, high, vdd, share=0.02):
 
 
 def supply_energy(waveform, supplies, start, end):
-    """Energy drawn from the supplies, each given as (current vector, volts); ngspice's source current is negative when it delivers."""
-    return sum(-volts * waveform.integral(current, start, end) for current, volts in supplies)
+    """Energy drawn from the supplies, each given as (current vector, volts)."""
+    return sum(volts * charge(waveform, current, start, end) for current, volts in supplies)
 
 
 def charge(waveform, current, start, end):

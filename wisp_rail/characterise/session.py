@@ -11,7 +11,7 @@ from pathlib import Path
 from .. import kit
 from . import conditions as cond
 from .logic import Machine, arcs, quiet
-from .measure import MeasureError, Waveform, delay, settled, slew, slowest, supply_energy
+from .measure import MeasureError, Waveform, charge, delay, settled, slew, slowest, supply_energy
 
 DONE = "characterisation complete"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -325,7 +325,7 @@ class Figures:
 
     def charge(self, waveform, run, event):
         start = run.edge - cond.LEAD_NS / 2 * 1e-9
-        delivered = -waveform.integral(f"i(v_{event.pin.lower()})", start, waveform.time[-1])
+        delivered = charge(waveform, f"i(v_{event.pin.lower()})", start, waveform.time[-1])
         if not event.rising:
             delivered = -delivered
         farads = delivered / self.corner.vdd
