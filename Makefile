@@ -47,11 +47,11 @@ check: test switchlevel writability hold-study signoff comparison power hold-fig
 
 # every node of every schematic driven or held, in every reachable state
 switchlevel: install
-	$(PYTHON) -m wisp_rail.switchlevel
+	$(PYTHON) -m wisp_rail.studies.switchlevel
 
 # set and reset networks against the hold devices, on the extracted netlists; a miss is reported, not fatal
 writability: extract
-	$(PYTHON) -m wisp_rail.characterise.writability --netlists build/extracted/{cell}.spice
+	$(PYTHON) -m wisp_rail.studies.writability --netlists build/extracted/{cell}.spice
 
 # copies of the sources with one planted bug each, drawn and extracted; the bug's name, then its cell
 COPIES := build/copies
@@ -71,14 +71,14 @@ copies: install
 
 # the hold bench at sf and fs, 1.6 V, 100 C on the drawn cells and the S1 copy, and the drift of the cut copy's node
 hold-study: extract copies
-	$(PYTHON) -m wisp_rail.characterise.holdstudy --netlists build/extracted/{cell}.spice \
+	$(PYTHON) -m wisp_rail.studies.holdstudy --netlists build/extracted/{cell}.spice \
 		--planted dl_and2_hold_high_missing=dl_and2_x1=$(COPIES)/dl_and2_hold_high_missing/build/extracted/dl_and2_x1.spice \
 		--drift c2_feedback_cut=c2_x1=$(COPIES)/c2_feedback_cut/build/extracted/c2_x1.spice
 
 # every Direct-logic variant on schematics with junction areas, and the drawn gates extracted;
 # about 40 minutes of ngspice, so it stays out of check and its page is committed
 dl-speed: extract
-	$(PYTHON) -m wisp_rail.characterise.dlspeed --report build/doc/dl_speed.rst
+	$(PYTHON) -m wisp_rail.studies.dlspeed --report build/doc/dl_speed.rst
 
 test: install
 	$(PYTHON) -m pytest -q

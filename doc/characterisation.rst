@@ -212,7 +212,7 @@ iso_spc_x1 has 8 arcs over all eight input states, since its function holds for 
 Table study
 -----------
 
-``python -m wisp_rail.characterise.study --corner tt`` (and ``--corner ss``) characterises
+``python -m wisp_rail.studies.grid --corner tt`` (and ``--corner ss``) characterises
 ``tests/cases/fa_study.spice``, a 106-transistor Direct-logic full-adder bit written for
 this study in the style of the library's Direct-logic gates, on the 5 by 5 grid. It reports
 the time of a run and the error of the 3 by 3 grid made of the first, middle and last

@@ -27,7 +27,7 @@ Findings of the first review
      - No ratioed keeper on the reset side. The hold-low path is the rail's feedback nFET
        in series with a bank of the input nFETs, which opens when the last input returns.
        Only a weak hold-high pFET remains, and it meets the lvt set network alone.
-     - The writability study (``python -m wisp_rail.characterise.writability``, run by
+     - The writability study (``python -m wisp_rail.studies.writability``, run by
        ``make check``) sets each rail by each minterm against its hold-high pFET and resets
        it through its stack, with the rail held at its old value. Run on 2026-12-20 on the
        extracted netlists of c2_x1, dl_and2_x1 and dl_xor2_x1, at ss 100 C and at the kit's

@@ -102,7 +102,7 @@ ended at 99.48 %. Both states with the inputs partly arrived held.
 Switch-level check
 ------------------
 
-``python -m wisp_rail.switchlevel`` reads every schematic in ``cells/``. An nFET conducts
+``python -m wisp_rail.studies.switchlevel`` reads every schematic in ``cells/``. An nFET conducts
 when its gate is 1 and a pFET when its gate is 0. For each state-holding node it walks every
 state that single legal input changes reach from the spacer, and the moment after each
 change before the outputs move. In each, a path of conducting devices through internal nets
@@ -123,7 +123,7 @@ Study at sf and fs
 
 sky130's pfet_01v8 leaks about 60 times more per um than nfet_01v8_lvt at tt and ss, so at
 the locked corners the reset stack's leakage holds a node whose hold-high pFET is missing.
-``python -m wisp_rail.characterise.holdstudy``, run by ``make check``, runs the bench's own
+``python -m wisp_rail.studies.holdstudy``, run by ``make check``, runs the bench's own
 deck at the kit's sf section (fast nFETs, slow pFETs) and fs section, 1.60 V and 100 C, on
 the extracted netlists and on the S1 copy, which ``make copies`` patches, draws and extracts
 under ``build/copies/``. Its report is ``doc/hold_study.rst``.
@@ -158,7 +158,7 @@ under ``build/copies/``. Its report is ``doc/hold_study.rst``.
      - 0.00 %
      - holds
 
-The tt and ss rows come from ``python -m wisp_rail.characterise.holdstudy --no-drawn
+The tt and ss rows come from ``python -m wisp_rail.studies.holdstudy --no-drawn
 --corners tt,ss`` with the S1 copy, and the sf and fs rows from ``doc/hold_study.rst``, both
 run on 2026-12-21. At the locked corners the hold bench cannot see S1, and the switch-level
 check and the sf study can.

@@ -96,13 +96,13 @@ def test_every_cell_extracted(at_root, run):
 def test_netlist_that_disagrees_with_values_fails(at_root, run):
     for cell in ("c2_x1", "dl_and2_x1", "dl_xor2_x1") + KIT_CELLS:
         extracted(run, cell)
-    with pytest.raises(comparison.ComparisonError, match="on the schematic netlist in values.csv"):
+    with pytest.raises(comparison.PageError, match="on the schematic netlist in values.csv"):
         comparison.page([run])
 
 
 def test_layout_in_values_with_a_schematic_cell_fails(at_root, run):
     rewrite(run / "spec" / "values.csv", "c2_x1_early,tt,0.0,sequences,schematic", "c2_x1_early,tt,0.0,sequences,layout")
-    with pytest.raises(comparison.ComparisonError, match="on the layout netlist in values.csv"):
+    with pytest.raises(comparison.PageError, match="on the layout netlist in values.csv"):
         comparison.page([run])
 
 
@@ -110,7 +110,7 @@ def test_layout_in_values_with_a_schematic_cell_fails(at_root, run):
                                            ("sky130_fd_sc_hd__or3_1", "4 maj3_1 plus or3_1")])
 def test_kit_reference_half_extracted_fails(at_root, run, cell, circuit):
     extracted(run, cell)
-    with pytest.raises(comparison.ComparisonError, match=f"some kit cells of {circuit} are extracted"):
+    with pytest.raises(comparison.PageError, match=f"some kit cells of {circuit} are extracted"):
         comparison.page([run])
 
 
@@ -154,7 +154,7 @@ def test_area_of_a_signoff_run_from_its_report(at_root, run):
 def test_signoff_run_without_the_area_fails(at_root, run, spoil):
     shutil.copy(CASE / "report.json", run / "report.json")
     spoil(run / "report.json")
-    with pytest.raises(comparison.ComparisonError, match="report.json"):
+    with pytest.raises(comparison.PageError, match="report.json"):
         comparison.page([run])
 
 
@@ -170,12 +170,12 @@ def test_lef_area():
     ("cell", "no MACRO cell$"),
 ])
 def test_lef_area_fails(cell, message):
-    with pytest.raises(comparison.ComparisonError, match=message):
+    with pytest.raises(comparison.PageError, match=message):
         comparison.lef_area(CASE / "sizes.lef", cell)
 
 
 def test_lef_area_without_the_file_fails(tmp_path):
-    with pytest.raises(comparison.ComparisonError, match="no "):
+    with pytest.raises(comparison.PageError, match="no "):
         comparison.lef_area(tmp_path / "missing.lef", "cell_sized")
 
 
@@ -225,7 +225,7 @@ def test_rows_of_other_benches_are_left_alone(at_root, run):
 
 def test_no_run_of_the_bench_fails(at_root, run):
     (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
-    with pytest.raises(comparison.ComparisonError, match="no row of the dualrail bench"):
+    with pytest.raises(comparison.PageError, match="no row of the dualrail bench"):
         comparison.page([run])
 
 
@@ -238,5 +238,5 @@ def test_hold_section(at_root, run):
 
 def test_run_without_the_hold_bench_fails(at_root, run):
     shutil.rmtree(run / "spec" / "hold")
-    with pytest.raises(comparison.ComparisonError, match="post.log"):
+    with pytest.raises(comparison.PageError, match="post.log"):
         comparison.page([run])

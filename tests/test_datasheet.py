@@ -4,7 +4,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from wisp_rail import library
-from wisp_rail.schematic import Count, SchematicError, transistors
+from wisp_rail.spice.netlist import Count, NetlistError, transistors
 from wisp_rail.views import datasheet
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -47,13 +47,13 @@ def test_c2_count_by_hand():
 
 
 def test_schematic_missing_or_without_cell(tmp_path):
-    with pytest.raises(SchematicError, match="no schematic"):
+    with pytest.raises(NetlistError, match="no schematic"):
         transistors(tmp_path / "nokit.spice", "c2_x1")
     other = tmp_path / "other.spice"
     other.write_text(".subckt inv_x1 A Y VGND VNB VPB VPWR\n"
                      "XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
                      ".ends inv_x1\n")
-    with pytest.raises(SchematicError, match="no .subckt c2_x1"):
+    with pytest.raises(NetlistError, match="no .subckt c2_x1"):
         transistors(other, "c2_x1")
 
 
@@ -69,7 +69,7 @@ def test_garbled_liberty_refused(tmp_path, at_root, garble):
     broken = tmp_path / "wisp_rail__tt_025C_1v80.lib"
     if garble != "missing":
         broken.write_text(text)
-    with pytest.raises(datasheet.DatasheetError):
+    with pytest.raises(datasheet.FiguresError):
         build([broken, SS])
 
 

@@ -4,9 +4,9 @@ import pytest
 
 from waves import wrdata
 from wisp_rail import library
-from wisp_rail.characterise import dlspeed, variants
-from wisp_rail.characterise.measure import MeasureError
-from wisp_rail.characterise.writability import StudyError
+from wisp_rail.studies import dlspeed, variants
+from wisp_rail.spice.measure import MeasureError
+from wisp_rail.studies.writability import StudyError
 
 GATE = "dl_and2_x1"
 BOUNDS = {GATE: 10.0}

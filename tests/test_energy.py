@@ -7,7 +7,7 @@ from waves import at, wrdata
 from wisp_rail import kit
 from wisp_rail.benches import dualrail
 from wisp_rail.benches.fourphase import Device
-from wisp_rail.characterise.measure import LEAST_SAMPLES, MeasureError, Waveform, charge
+from wisp_rail.spice.measure import LEAST_SAMPLES, MeasureError, Waveform, charge
 
 VDD = 1.8
 NS = 1e-9

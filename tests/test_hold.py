@@ -5,8 +5,8 @@ import pytest
 from waves import wrdata
 from wisp_rail import library
 from wisp_rail.benches import hold
-from wisp_rail.characterise.logic import evaluate
-from wisp_rail.characterise.measure import MeasureError
+from wisp_rail.spice.logic import evaluate
+from wisp_rail.spice.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.6

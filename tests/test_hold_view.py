@@ -89,7 +89,7 @@ def test_hold_section(tmp_path):
 def test_hold_section_refuses_a_broken_file(tmp_path, spoil):
     path = tmp_path / "hold.csv"
     path.write_text(spoil(GOOD))
-    with pytest.raises(datasheet.DatasheetError):
+    with pytest.raises(datasheet.FiguresError):
         datasheet.hold_section(C2, path)
 
 

@@ -4,10 +4,11 @@ import pytest
 
 from wisp_rail import library
 from wisp_rail.benches import hold
-from wisp_rail.characterise import holdstudy
+from wisp_rail.studies import holdstudy
 from wisp_rail.characterise.conditions import CORNERS
-from wisp_rail.characterise.measure import MeasureError
-from wisp_rail.characterise.writability import Netlist, StudyError
+from wisp_rail.spice.measure import MeasureError
+from wisp_rail.spice.netlist import Netlist
+from wisp_rail.studies.writability import StudyError
 
 ROOT = Path(__file__).resolve().parent.parent
 PLAN = dict(hold.plan())

@@ -3,8 +3,8 @@ from pathlib import Path
 import pytest
 
 from wisp_rail import library
-from wisp_rail.views import datasheet, power
-from wisp_rail.views.datasheet import Arc, Grid
+from wisp_rail.views import datasheet, figures, power
+from wisp_rail.views.figures import Arc, Grid
 
 ROOT = Path(__file__).resolve().parent.parent
 ISO = library.CELLS["iso_spc_x1"]
@@ -24,7 +24,7 @@ def test_bilinear_by_hand():
 
 @pytest.mark.parametrize("slew, load", [(0.0999, 0.006), (0.2001, 0.006), (0.15, 0.00399), (0.15, 0.00801)])
 def test_bilinear_refuses_to_extrapolate(slew, load):
-    with pytest.raises(power.PowerError):
+    with pytest.raises(power.PageError):
         power.bilinear(grid([[1.0, 3.0], [5.0, 7.0]]), slew, load, "t")
 
 
@@ -50,12 +50,12 @@ def test_worst_delay_is_the_greatest_either_order(first, second):
 
 def test_worst_delay_needs_every_edge():
     arcs = [arc("A0", "rise", 0.1), arc("A0", "fall", 0.1), arc("ISO", "fall", 0.03)]
-    with pytest.raises(power.PowerError, match="enable arc with the output rising"):
+    with pytest.raises(power.PageError, match="enable arc with the output rising"):
         power.worst_delays(Figures(arcs), ["A0"], "ISO", "t")
 
 
 def test_worst_delay_refuses_a_stray_pin():
-    with pytest.raises(power.PowerError):
+    with pytest.raises(power.PageError):
         power.worst_delays(Figures([arc("B", "rise", 0.1)]), ["A0"], "ISO", "t")
 
 
@@ -63,9 +63,9 @@ def test_lef_area(tmp_path):
     path = tmp_path / "cell.lef"
     path.write_text("MACRO other\n  SIZE 9.00 BY 2.72 ;\nEND other\nMACRO iso\n  SIZE 5.06 BY 2.72 ;\nEND iso\n")
     assert power.lef_area(path, "iso") == pytest.approx(13.7632)
-    with pytest.raises(power.PowerError):
+    with pytest.raises(power.PageError):
         power.lef_area(path, "missing")
-    with pytest.raises(power.PowerError):
+    with pytest.raises(power.PageError):
         power.lef_area(tmp_path / "none.lef", "iso")
 
 
@@ -79,9 +79,9 @@ def test_kit_cell_is_read_from_its_library():
 
 def test_group_text_needs_its_closing_brace():
     assert power.group_text('x cell ("a") { b { } } y', 'cell ("a")', "t") == 'cell ("a") { b { } }'
-    with pytest.raises(power.PowerError):
+    with pytest.raises(power.PageError):
         power.group_text('cell ("a") { b { }', 'cell ("a")', "t")
-    with pytest.raises(power.PowerError):
+    with pytest.raises(power.PageError):
         power.group_text('cell ("b") { }', 'cell ("a")', "t")
 
 
@@ -116,12 +116,12 @@ def test_power_section(tmp_path):
 def test_power_section_refuses_a_broken_file(tmp_path, spoil):
     path = tmp_path / "power.csv"
     path.write_text(spoil(GOOD))
-    with pytest.raises(datasheet.DatasheetError):
+    with pytest.raises(datasheet.FiguresError):
         datasheet.power_section(ISO, path)
 
 
 def test_power_section_needs_its_file(tmp_path):
-    with pytest.raises(datasheet.DatasheetError):
+    with pytest.raises(datasheet.FiguresError):
         datasheet.power_section(ISO, tmp_path / "none.csv")
 
 
@@ -153,32 +153,32 @@ def test_page_from_a_run(run):
     assert "   * - Area (um2)\n     - 16.27\n     - 15.01\n" in text
     written = power.figures_file([run], every)
     assert "iso_spc_x1,tt,mid_static,0.034,nA,layout\n" in written
-    assert list(power.BENCH_ROWS) == list(datasheet.POWER_FIGURES)
+    assert list(power.BENCH_ROWS) == list(figures.POWER_FIGURES)
 
 
 def test_page_refuses_a_row_that_differs_from_the_log(run):
     path = run / "spec" / "values.csv"
     path.write_text(path.read_text().replace("5.83", "5.84"))
-    with pytest.raises(power.PowerError, match="iso_spc_x1_up_out at tt is 5.84"):
+    with pytest.raises(power.PageError, match="iso_spc_x1_up_out at tt is 5.84"):
         power.page([run])
 
 
 @pytest.mark.parametrize("spoil", ["post.log", "run.log", "run.sp", "cells.spice"])
 def test_page_refuses_a_run_without_its_files(run, spoil):
     (run / "spec" / "powerdown" / "tt" / spoil).unlink()
-    with pytest.raises(power.PowerError):
+    with pytest.raises(power.PageError):
         power.page([run])
 
 
 def test_page_refuses_a_figure_the_bench_did_not_print(run):
     path = run / "spec" / "powerdown" / "tt" / "post.log"
     path.write_text(path.read_text().replace("kit_iso_up_out_pct = 12.34\n", ""))
-    with pytest.raises(power.PowerError, match="no kit_iso_up_out_pct"):
+    with pytest.raises(power.PageError, match="no kit_iso_up_out_pct"):
         power.page([run])
 
 
 def test_page_refuses_a_run_without_rows(run):
     path = run / "spec" / "values.csv"
     path.write_text(path.read_text().splitlines()[0] + "\n")
-    with pytest.raises(power.PowerError, match="no row of the powerdown bench"):
+    with pytest.raises(power.PageError, match="no row of the powerdown bench"):
         power.page([run])

@@ -7,7 +7,7 @@ import pytest
 from waves import wrdata
 from wisp_rail import kit
 from wisp_rail.benches import powerdown
-from wisp_rail.characterise.measure import MeasureError, Waveform
+from wisp_rail.spice.measure import MeasureError, Waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "powerdown"

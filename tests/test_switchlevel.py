@@ -5,8 +5,8 @@ from pathlib import Path
 import pytest
 
 from wisp_rail import library
-from wisp_rail.characterise.logic import LogicError
-from wisp_rail.switchlevel import check, main
+from wisp_rail.spice.logic import LogicError
+from wisp_rail.studies.switchlevel import check, main
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "switchlevel"

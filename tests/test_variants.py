@@ -2,7 +2,7 @@ from itertools import product
 
 import pytest
 
-from wisp_rail.characterise import variants
+from wisp_rail.studies import variants
 from wisp_rail.pcells.fet import bare_length, contacted_length
 
 

@@ -7,10 +7,11 @@ from pathlib import Path
 import pytest
 
 from wisp_rail import kit, library
-from wisp_rail.characterise.session import SPICEINIT
-from wisp_rail.characterise.writability import (
-    CORNERS, Case, Corner, Netlist, Result, Study, StudyError, cases, held, main, read_log, read_sweep, renamed,
-    switching_point, table_rows, worst)
+from wisp_rail.spice.netlist import Netlist, NetlistError
+from wisp_rail.spice.ngspice import SPICEINIT
+from wisp_rail.studies.writability import (
+    CORNERS, Case, Corner, Result, Study, StudyError, cases, held, main, read_log, read_sweep, renamed, switching_point,
+    table_rows, worst)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "writability"
@@ -179,14 +180,14 @@ def test_inverter_copy_is_renamed():
 ])
 def test_missing_node_fails(name, message):
     netlist = Netlist.read(CASES / name, "c2_x1")
-    with pytest.raises(StudyError, match=message):
+    with pytest.raises(NetlistError, match=message):
         Study(C2, netlist, CORNERS[0], "unused")
 
 
 def test_missing_netlist_fails(tmp_path, capsys):
-    with pytest.raises(StudyError, match="no netlist"):
+    with pytest.raises(NetlistError, match="no netlist"):
         Netlist.read(CASES / "none.spice", "c2_x1")
-    with pytest.raises(StudyError, match="no .subckt c2_x1"):
+    with pytest.raises(NetlistError, match="no .subckt c2_x1"):
         Netlist.read(ROOT / "cells" / "dl_and2_x1.spice", "c2_x1")
     code = main(["c2_x1", "--netlist", f"c2_x1={CASES / 'none.spice'}", "--runs", str(tmp_path / "runs"),
                  "--report", str(tmp_path / "report.rst")])

@@ -43,13 +43,15 @@ def main(argv=None):
             parser.error(f"no corner {', '.join(wrong)}; corners: {', '.join(characterise.CORNERS)}")
         if set(names) != set(cells.DRAWN):
             parser.error("a library holds every drawn cell; name none")
+        command = "python -m wisp_rail liberty"
         try:
             figures = characterise.characterise(names, corners, args.netlist, args.runs, args.jobs)
-        except (characterise.CharacteriseError, characterise.MeasureError, ValueError) as error:
+            texts = characterise.libraries(figures, command)
+        except (characterise.CharacteriseError, characterise.MeasureError, characterise.NgspiceError,
+                ValueError) as error:
             print(f"characterisation failed: {error}", file=sys.stderr)
             return 1
-        command = "python -m wisp_rail liberty"
-        for corner, text in characterise.libraries(figures, command).items():
+        for corner, text in texts.items():
             path = folder / f"{characterise.CORNERS[corner].library}.lib"
             path.write_text(text)
             print(f"wrote {path}")
@@ -75,7 +77,7 @@ def main(argv=None):
             try:
                 text = datasheet.page(library.CELLS[name], args.libraries.split(","), f"cells/{name}.spice",
                                       args.power, args.hold)
-            except datasheet.DatasheetError as error:
+            except datasheet.FiguresError as error:
                 print(f"datasheet of {name} failed: {error}", file=sys.stderr)
                 return 1
             path.write_text(text)

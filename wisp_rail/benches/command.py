@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from ..characterise.measure import MeasureError
+from ..spice.measure import MeasureError
 
 
 def corner_vdd():

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import library
-from ..characterise.measure import MeasureError, Waveform, charge
+from ..spice.measure import MeasureError, Waveform, charge
 from . import command, fourphase
 from .fourphase import Device
 

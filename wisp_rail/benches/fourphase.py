@@ -4,8 +4,8 @@ import math
 from dataclasses import dataclass
 from itertools import permutations, product
 
-from ..characterise.logic import evaluate
-from ..characterise.measure import MeasureError
+from ..spice.logic import evaluate
+from ..spice.measure import MeasureError
 
 # shares of VPWR
 LEAVE = 0.1

@@ -7,9 +7,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import library
-from ..characterise.logic import evaluate
-from ..characterise.measure import MeasureError, Waveform, held, window
-from ..characterise.writability import Netlist, StudyError
+from ..spice.logic import evaluate
+from ..spice.measure import MeasureError, Waveform, held, window
+from ..spice.netlist import Netlist, NetlistError
 from . import command, fourphase
 from .dualrail import MODELS
 
@@ -144,7 +144,7 @@ def nodes(netlist_paths=None, only=None):
         try:
             netlist = Netlist.read(path, cell.name)
             found[cell.name] = {rail: netlist.inverter(rail)[0] for rail in cell.outputs}
-        except StudyError as error:
+        except NetlistError as error:
             raise MeasureError(str(error)) from None
     return found
 

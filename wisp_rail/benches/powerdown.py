@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..characterise.measure import MeasureError, Waveform, charge, held, window
+from ..spice.measure import MeasureError, Waveform, charge, held, window
 from . import command, fourphase
 from .dualrail import KIT, MODELS
 

@@ -1,23 +1,17 @@
 """Liberty from ngspice runs on the extracted netlists: one session per cell and corner, one process per core."""
 
-import os
-import re
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import library
+from ..spice.measure import MeasureError
+from ..spice.ngspice import NgspiceError, cores, simulator
 from .conditions import CORNERS
 from .liberty import write
-from .measure import MeasureError
 from .session import CharacteriseError, Session
 
-__all__ = ["CORNERS", "CharacteriseError", "MeasureError", "Session", "characterise", "cores"]
-
-
-def cores():
-    return len(os.sched_getaffinity(0))
+__all__ = ["CORNERS", "CharacteriseError", "MeasureError", "NgspiceError", "Session", "characterise"]
 
 
 def report(session, count):
@@ -49,15 +43,6 @@ def characterise(names, corners, netlist, folder, jobs=None):
               f"{per_run}", flush=True)
     print(f"characterised {len(names)} cells at {len(corners)} corners in {time.monotonic() - began:.1f} s", flush=True)
     return figures
-
-
-def simulator():
-    """The ngspice release, as its banner names it."""
-    banner = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
-    found = re.search(r"ngspice-\S+", banner)
-    if not found:
-        raise CharacteriseError("ngspice -v names no release")
-    return found.group(0)
 
 
 def libraries(figures, command):

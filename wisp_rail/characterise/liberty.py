@@ -8,8 +8,9 @@ from liberty.types import Attribute, EscapedString, Group
 
 from .. import frame
 from ..cells import DRAWN
+from ..spice.logic import evaluate
 from . import conditions as cond
-from .logic import evaluate, state_when, when
+from .logic import state_when, when
 
 SUPPLY_PINS = (
     ("VGND", "primary_ground", "VNB"),

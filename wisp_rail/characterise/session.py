@@ -1,37 +1,23 @@
 """One ngspice session per cell and corner: the deck, the run, and the figures read from its waveforms."""
 
-import os
 import re
-import shutil
 import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit
+from ..spice.measure import MeasureError, Waveform, charge
+from ..spice.ngspice import environment, prepare
 from . import conditions as cond
 from .logic import Machine, arcs, quiet
-from .measure import MeasureError, Waveform, charge, delay, settled, slew, slowest, supply_energy
+from .measure import delay, settled, slew, slowest, supply_energy
 
 DONE = "characterisation complete"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 
 class CharacteriseError(RuntimeError):
     pass
-
-
-def environment():
-    return {**os.environ, "OMP_NUM_THREADS": "1"}
-
-
-def prepare(folder, deck):
-    """An empty run folder holding the deck and a single-threaded .spiceinit."""
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(deck)
 
 
 @dataclass

@@ -1,9 +1,7 @@
 """doc/comparison.rst: transistor counts and dualrail figures beside the reference document's and the kit references'."""
 
 import argparse
-import csv
 import json
-import math
 import os
 import re
 import sys
@@ -12,12 +10,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import library
-from ..benches import dualrail
-from ..schematic import Count, SchematicError, definitions, transistors
-from .datasheet import heading, table
+from ..benches import dualrail, hold
+from ..spice.netlist import Count, NetlistError, transistors
+from .rst import heading, table
+from .run import (DEFAULT_RUN, NETLISTS, PageError, command, conditions, hold_benches, hold_cells, hold_figure, number,
+                  read_figures, read_values, simulated)
 
 COMMAND = "python -m wisp_rail.views.comparison"
-DEFAULT_RUN = "build/signoff/wisp_rail"
 DOCUMENT = "Area and Speed Oriented Implementations of Asynchronous Logic Operating Under Strong Constraints"
 # the document's page "Comparison": transistors of a Direct-logic gate and of its DIMS equivalent, by inputs
 REFERENCE = {2: (22, 24), 3: (34, 64)}
@@ -27,86 +26,10 @@ KIT_LEF = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 KIT_CELLS = {name: Counter(part.cell for part in parts) for name, parts in dualrail.KIT_CIRCUITS.items()}
 # the library's cell set beside the kit references
 AGAINST = ("dl_and2_x1", "kit_and2_or2", "kit_dims_and2")
-HEADER = ["row", "where", "value", "unit", "netlist"]
-NETLISTS = {"schematic": "schematic", "layout": "extracted"}
 STYLES = {"c2_x1": "Muller C-element", "dl_and2_x1": "Direct logic", "dl_xor2_x1": "Direct logic",
           "kit_and2_or2": "kit, single-rail", "kit_dims_and2": "kit, DIMS"}
 LABELS = {"kit_and2_or2": "and2_1 plus or2_1", "kit_dims_and2": "4 maj3_1 plus or3_1"}
 DECK_FIGURES = ("input_ramp_ps", "max_step_ps")
-FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
-
-class ComparisonError(ValueError):
-    pass
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ComparisonError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ComparisonError(f"{where}: {text!r} is not a number")
-    return value
-
-
-def read_values(path, names):
-    """{(row, where): (value, netlist)} of the named rows in a run's spec/values.csv."""
-    if not path.is_file():
-        raise ComparisonError(f"no {path}: run signoff first")
-    with open(path, newline="") as stream:
-        rows = list(csv.reader(stream))
-    if not rows or rows[0] != HEADER:
-        raise ComparisonError(f"{path}: the header is {rows[0] if rows else 'missing'}, not {HEADER}")
-    found = {}
-    for line, row in enumerate(rows[1:], 2):
-        if len(row) != len(HEADER):
-            raise ComparisonError(f"{path}:{line}: {len(row)} fields where the header names {len(HEADER)}")
-        name, where, value, _, netlist = row
-        if name not in names:
-            continue
-        if netlist not in NETLISTS:
-            raise ComparisonError(f"{path}:{line}: netlist {netlist!r}")
-        if (name, where) in found:
-            raise ComparisonError(f"{path}:{line}: {name} at {where} twice")
-        found[name, where] = (number(value, f"{path}:{line}"), netlist)
-    return found
-
-
-def read_figures(path, names=None):
-    """The name = number lines of a log, or those of the names given."""
-    if not path.is_file():
-        raise ComparisonError(f"no {path}")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match and (names is None or match[1].lower() in names):
-            found[match[1].lower()] = number(match[2], f"{path}: {match[1]}")
-    return found
-
-
-def conditions(path):
-    if not path.is_file():
-        raise ComparisonError(f"no {path}")
-    first = path.read_text(errors="replace").split("\n", 1)[0]
-    match = re.fullmatch(r"\* run at (\S+), (\S+) V, (\S+) C", first.strip())
-    if not match:
-        raise ComparisonError(f"{path}: the first line {first!r} names no corner")
-    return match[1], number(match[2], str(path)), number(match[3], str(path))
-
-
-def simulated(path, cell):
-    """schematic or layout: an extracted subcircuit carries its parasitic capacitors and resistors."""
-    if not path.is_file():
-        raise ComparisonError(f"no {path}")
-    try:
-        found = definitions(path)
-    except SchematicError as error:
-        raise ComparisonError(str(error)) from error
-    if cell not in found:
-        raise ComparisonError(f"{path} has no .subckt {cell}")
-    elements = {words[0][:1].lower() for words in found[cell][1]}
-    return "layout" if {"c", "r"} & elements else "schematic"
 
 
 @dataclass
@@ -121,52 +44,8 @@ class Corner:
 
     def figure(self, name):
         if name not in self.figures:
-            raise ComparisonError(f"{self.folder / 'post.log'} has no {name}")
+            raise PageError(f"{self.folder / 'post.log'} has no {name}")
         return self.figures[name]
-
-
-@dataclass
-class BenchCorner:
-    where: str
-    name: str
-    vdd: float
-    temp: float
-    figures: dict
-    netlists: dict
-    folder: Path
-
-
-def bench_corners(run, bench, rows, printed, deck, cells):
-    """Each corner of one bench in a run. rows maps the bench's rows in values.csv to the figures of post.log
-    that must equal them, printed names the figures that post.log must hold and deck those of run.log."""
-    run = Path(run)
-    values = read_values(run / "spec" / "values.csv", set(rows))
-    wheres = list(dict.fromkeys(where for _, where in values))
-    if not wheres:
-        raise ComparisonError(f"{run / 'spec' / 'values.csv'} holds no row of the {bench} bench")
-    found = []
-    for where in wheres:
-        folder = run / "spec" / bench / re.sub(r"[^\w.+-]", "_", where)
-        figures = read_figures(folder / "post.log") | read_figures(folder / "run.log", deck)
-        name, vdd, temp = conditions(folder / "run.sp")
-        netlists = {cell: simulated(folder / "cells.spice", cell) for cell in cells}
-        for figure in list(printed) + list(deck):
-            if figure not in figures:
-                raise ComparisonError(f"{folder}: the bench printed no {figure}")
-        for row, figure in rows.items():
-            if (row, where) not in values:
-                raise ComparisonError(f"{run / 'spec' / 'values.csv'} has no {row} at {where}")
-            value, _ = values[row, where]
-            if value != figures[figure]:
-                raise ComparisonError(f"{run}: {row} at {where} is {value:g} in values.csv but {figures[figure]:g} "
-                                      f"in {folder / 'post.log'}")
-        found.append(BenchCorner(where, name, vdd, temp, figures, netlists, folder))
-    return found
-
-
-def command(run):
-    """signoff run leaves its report.json in the folder, and signoff sim does not."""
-    return "signoff run" if (Path(run) / "report.json").is_file() else "signoff sim"
 
 
 def rows(device):
@@ -184,7 +63,7 @@ def corners(run):
     values = read_values(run / "spec" / "values.csv", names)
     wheres = list(dict.fromkeys(where for _, where in values))
     if not wheres:
-        raise ComparisonError(f"{run / 'spec' / 'values.csv'} holds no row of the dualrail bench")
+        raise PageError(f"{run / 'spec' / 'values.csv'} holds no row of the dualrail bench")
     found = []
     for where in wheres:
         folder = run / "spec" / "dualrail" / re.sub(r"[^\w.+-]", "_", where)
@@ -194,7 +73,7 @@ def corners(run):
         for reference, kit_cells in KIT_CELLS.items():
             kinds = {simulated(folder / "cells.spice", cell) for cell in kit_cells}
             if len(kinds) != 1:
-                raise ComparisonError(f"{folder / 'cells.spice'}: some kit cells of {label(reference)} are extracted "
+                raise PageError(f"{folder / 'cells.spice'}: some kit cells of {label(reference)} are extracted "
                                       "and some are not")
             netlists[reference] = kinds.pop()
         # values.csv marks every row of a session schematic where any of its cells is one
@@ -202,14 +81,14 @@ def corners(run):
         for device in cells():
             for row in (f"{device.name}_{kind}" for kind in rows(device)):
                 if (row, where) not in values:
-                    raise ComparisonError(f"{run / 'spec' / 'values.csv'} has no {row} at {where}")
+                    raise PageError(f"{run / 'spec' / 'values.csv'} has no {row} at {where}")
                 value, netlist = values[row, where]
                 if netlist != session:
-                    raise ComparisonError(f"{run}: {row} at {where} is on the {netlist} netlist in values.csv, but "
+                    raise PageError(f"{run}: {row} at {where} is on the {netlist} netlist in values.csv, but "
                                           f"{folder / 'cells.spice'} holds {'no' if session == 'layout' else 'a'} "
                                           "schematic")
                 if figures.get(row) != value:
-                    raise ComparisonError(f"{run}: {row} at {where} is {value:g} in values.csv but "
+                    raise PageError(f"{run}: {row} at {where} is {value:g} in values.csv but "
                                           f"{figures.get(row)} in {folder / 'post.log'}")
         found.append(Corner(run, name, vdd, temp, netlists, figures, folder))
     return found
@@ -218,7 +97,7 @@ def corners(run):
 def kit_file(name):
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
-        raise ComparisonError("PDK_ROOT is not set, so the kit references can't be counted")
+        raise PageError("PDK_ROOT is not set, so the kit references can't be counted")
     return Path(pdk) / "sky130A" / name
 
 
@@ -237,17 +116,17 @@ def counts(root="."):
 def lef_area(path, cell):
     """Area in um2 from the SIZE line of a cell's MACRO in a LEF file."""
     if not path.is_file():
-        raise ComparisonError(f"no {path}")
+        raise PageError(f"no {path}")
     text = path.read_text(errors="replace")
     macro = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", text, re.M | re.S)
     if not macro:
-        raise ComparisonError(f"{path} has no MACRO {cell}")
+        raise PageError(f"{path} has no MACRO {cell}")
     size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro[1], re.M)
     if not size:
-        raise ComparisonError(f"{path}: MACRO {cell} has no SIZE line")
+        raise PageError(f"{path}: MACRO {cell} has no SIZE line")
     width, height = (number(value, f"{path}: SIZE of {cell}") for value in size.groups())
     if width <= 0 or height <= 0:
-        raise ComparisonError(f"{path}: MACRO {cell} is {width:g} by {height:g} um")
+        raise PageError(f"{path}: MACRO {cell} is {width:g} by {height:g} um")
     return width * height
 
 
@@ -258,7 +137,7 @@ def run_areas(run, names):
         figures = json.loads(path.read_text())["figures"]
         found = {name: figures[f"{name}.area_um2"] for name in names}
     except (OSError, ValueError, KeyError, TypeError) as error:
-        raise ComparisonError(f"{path}: no area of {', '.join(names)} ({error})") from None
+        raise PageError(f"{path}: no area of {', '.join(names)} ({error})") from None
     return {name: number(str(value), f"{path}: {name}.area_um2") for name, value in found.items()}
 
 
@@ -350,12 +229,12 @@ def against_section(every, found, area, source):
 
 def page(runs, root="."):
     if not runs:
-        raise ComparisonError("no run given")
+        raise PageError("no run given")
     every = [corner for run in runs for corner in corners(run)]
     try:
         found = counts(root)
-    except SchematicError as error:
-        raise ComparisonError(str(error)) from error
+    except NetlistError as error:
+        raise PageError(str(error)) from error
     area, source = areas(runs[0], root)
     sources = " ".join(f"--run {run}" for run in runs)
     lines = [f".. written by `{COMMAND} {sources}` from the runs' spec/values.csv and dualrail logs and from the "
@@ -406,14 +285,7 @@ def page(runs, root="."):
 
 
 def hold_section(runs):
-    # the hold view reads runs with this module's readers
-    from . import hold as view
-    from ..benches import hold
-
-    try:
-        every = [(run, bench) for run in runs for bench in view.benches(run)]
-    except view.HoldError as error:
-        raise ComparisonError(str(error)) from error
+    every = [(run, bench) for run in runs for bench in hold_benches(run)]
     lines = heading("Hold", "-")
     lines += [
         f"The hold bench (``benches/hold.sp``) holds each state-holding cell for {hold.HOLD_US:g} us in every state "
@@ -429,10 +301,10 @@ def hold_section(runs):
         states[state.cell] = states.get(state.cell, 0) + 1
     body = []
     for run, bench in every:
-        for name in view.names():
+        for name in hold_cells():
             body.append([name, f"{bench.name} ({bench.vdd:.2f} V, {bench.temp:g} C)", NETLISTS[bench.netlists[name]],
-                         str(states[name]), f"{view.figure(bench, name, 'droop'):.3f}", f"{view.figure(bench, name, 'worst'):.2f}",
-                         f"{view.figure(bench, name, 'node'):.3f}"])
+                         str(states[name]), f"{hold_figure(bench, name, 'droop'):.3f}",
+                         f"{hold_figure(bench, name, 'worst'):.2f}", f"{hold_figure(bench, name, 'node'):.3f}"])
     lines += table(["Cell", "Corner", "Netlist", "States", "Output at end (%)", "Output during (%)",
                     "Node at end (%)"], body, [12, 20, 9, 6, 10, 10, 10])
     folders = ", ".join(f"``{bench.folder.relative_to(run)}``" for run, bench in every)
@@ -449,7 +321,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         text = page(args.run or [DEFAULT_RUN])
-    except ComparisonError as error:
+    except PageError as error:
         print(f"comparison failed: {error}", file=sys.stderr)
         return 1
     Path(args.to).write_text(text)

@@ -11,12 +11,12 @@ from liberty.parser import parse_liberty
 
 from .. import frame, library
 from ..cells import DRAWN
-from ..schematic import SchematicError, transistors
-from .comparison import ComparisonError, bench_corners, command
-from .datasheet import BENCH_HEADER, POWER_FIGURES, DatasheetError, Library, collect, heading, read, table
+from ..spice.netlist import NetlistError, transistors
+from .figures import BENCH_HEADER, POWER_FIGURES, FiguresError, Library, collect, read
+from .rst import heading, table
+from .run import DEFAULT_RUN, PageError, bench_corners, command
 
 COMMAND = "python -m wisp_rail.views.power"
-DEFAULT_RUN = "build/signoff/wisp_rail"
 CELL = "iso_spc_x1"
 KIT = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
 KIT_COUNT = 2
@@ -41,14 +41,10 @@ BENCH_ROWS = {"down_out": ("% of VPWR", 2), "up_out": ("% of VPWR", 2), "static"
 SLEW_NS, LOAD_PF = 0.12, 0.006
 
 
-class PowerError(ValueError):
-    pass
-
-
 def interpolate(axis, value, where):
     """Index and share between two neighbouring points of an axis; no extrapolation."""
     if not axis[0] - 1e-12 <= value <= axis[-1] + 1e-12:
-        raise PowerError(f"{where}: {value} lies outside {axis[0]} to {axis[-1]}")
+        raise PageError(f"{where}: {value} lies outside {axis[0]} to {axis[-1]}")
     for index in range(len(axis) - 1):
         if axis[index] <= value <= axis[index + 1]:
             return index, (value - axis[index]) / (axis[index + 1] - axis[index])
@@ -75,14 +71,14 @@ def worst_delays(figures, data, enable, where):
         elif arc.pin in data:
             kind = "data"
         else:
-            raise PowerError(f"{where}: an arc from {arc.pin}, which is neither data nor enable")
+            raise PageError(f"{where}: an arc from {arc.pin}, which is neither data nor enable")
         value = bilinear(arc.delay, SLEW_NS, LOAD_PF, f"{where} {arc.pin} to {arc.output}")
         key = (kind, arc.output_edge)
         found[key] = max(found.get(key, value), value)
     missing = [key for key in delay_keys() if key not in found]
     if missing:
         kind, edge = missing[0]
-        raise PowerError(f"{where}: no {kind} arc with the output {'rising' if edge == 'rise' else 'falling'}")
+        raise PageError(f"{where}: no {kind} arc with the output {'rising' if edge == 'rise' else 'falling'}")
     return found
 
 
@@ -93,7 +89,7 @@ def delay_keys():
 def kit_root():
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
-        raise PowerError("PDK_ROOT is not set, so the kit's cell can't be read")
+        raise PageError("PDK_ROOT is not set, so the kit's cell can't be read")
     return Path(pdk) / "sky130A" / KIT_FOLDER
 
 
@@ -101,7 +97,7 @@ def group_text(text, opening, where):
     """One brace-delimited group of a Liberty file, from its opening line to its closing brace."""
     start = text.find(opening)
     if start < 0:
-        raise PowerError(f"{where}: no {opening}")
+        raise PageError(f"{where}: no {opening}")
     depth = 0
     for index in range(text.index("{", start), len(text)):
         if text[index] == "{":
@@ -110,23 +106,23 @@ def group_text(text, opening, where):
             depth -= 1
             if depth == 0:
                 return text[start:index + 1]
-    raise PowerError(f"{where}: {opening} is never closed")
+    raise PageError(f"{where}: {opening} is never closed")
 
 
 def kit_figures(corner):
     """The kit cell's Liberty figures at a corner; its 13 MB library is cut to the header and this cell."""
     path = kit_root() / "lib" / KIT_LIBRARIES[corner]
     if not path.is_file():
-        raise PowerError(f"no {path}")
+        raise PageError(f"no {path}")
     text = path.read_text()
     first_cell = text.find("\n    cell (")
     if first_cell < 0:
-        raise PowerError(f"{path}: no cell")
+        raise PageError(f"{path}: no cell")
     cut = text[:first_cell] + "\n" + group_text(text, f'cell ("{KIT}")', str(path)) + "\n}\n"
     try:
         group = parse_liberty(cut)
     except Exception as error:
-        raise PowerError(f"{path}: {error}") from error
+        raise PageError(f"{path}: {error}") from error
     kit_cell = library.Cell(KIT, ("A", "SLEEP"), ("X",), function={"X": "A & !SLEEP"}, isolation="SLEEP")
     templates = {str(template.args[0]).strip('"'): template for kind in ("lu_table_template", "power_lut_template")
                  for template in group.get_groups(kind)}
@@ -134,26 +130,26 @@ def kit_figures(corner):
                   float(group["nom_temperature"]), group, templates)
     try:
         return collect(kit_cell, lib), kit_cell
-    except DatasheetError as error:
-        raise PowerError(str(error)) from error
+    except FiguresError as error:
+        raise PageError(str(error)) from error
 
 
 def our_figures(corner, root):
     cell = library.CELLS[CELL]
     try:
         return collect(cell, read(Path(root) / LIBRARIES[corner])), cell
-    except DatasheetError as error:
-        raise PowerError(str(error)) from error
+    except FiguresError as error:
+        raise PageError(str(error)) from error
 
 
 def lef_area(path, name):
     text = Path(path).read_text() if Path(path).is_file() else ""
     macro = re.search(rf"MACRO {re.escape(name)}\b(.*?)END {re.escape(name)}", text, re.S)
     if not macro:
-        raise PowerError(f"{path} has no MACRO {name}")
+        raise PageError(f"{path} has no MACRO {name}")
     size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", macro.group(1))
     if not size:
-        raise PowerError(f"{path}: {name} has no SIZE")
+        raise PageError(f"{path}: {name} has no SIZE")
     return float(size.group(1)) * float(size.group(2))
 
 
@@ -161,13 +157,13 @@ def sizes(root):
     ours = lef_area(Path(root) / "lef" / f"{CELL}.lef", CELL)
     drawn = frame.width(DRAWN[CELL].COLUMNS) * frame.HEIGHT
     if abs(ours - drawn) > 1e-6:
-        raise PowerError(f"lef/{CELL}.lef gives {ours} um2 but the drawn cell is {drawn} um2")
+        raise PageError(f"lef/{CELL}.lef gives {ours} um2 but the drawn cell is {drawn} um2")
     theirs = lef_area(kit_root() / "lef" / "sky130_fd_sc_hd.lef", KIT)
     try:
         count = transistors(Path(root) / "cells" / f"{CELL}.spice", CELL)
         kit_count = transistors(kit_root() / "spice" / "sky130_fd_sc_hd.spice", KIT)
-    except SchematicError as error:
-        raise PowerError(str(error)) from error
+    except NetlistError as error:
+        raise PageError(str(error)) from error
     return {"area": (ours, KIT_COUNT * theirs), "transistors": (count.total, KIT_COUNT * kit_count.total)}
 
 
@@ -188,10 +184,7 @@ def benches(run):
     """Each corner of the powerdown bench in a run: our rows from values.csv, the rest from its logs."""
     rows = {row: OURS[key] for key, row in ROWS.items()}
     printed = list(OURS.values()) + list(THEIRS.values())
-    try:
-        corners = bench_corners(run, "powerdown", rows, printed, DECK_FIGURES, (CELL, KIT))
-    except ComparisonError as error:
-        raise PowerError(str(error)) from error
+    corners = bench_corners(run, "powerdown", rows, printed, DECK_FIGURES, (CELL, KIT))
     return [Bench(one.where, one.name, one.vdd, one.temp, {key: one.figures[name] for key, name in OURS.items()},
                   {key: one.figures[name] for key, name in THEIRS.items()},
                   {name: one.figures[name] for name in DECK_FIGURES}, one.netlists, one.folder) for one in corners]
@@ -219,7 +212,7 @@ def timing_rows(corner, root):
 
 def page(runs, root="."):
     if not runs:
-        raise PowerError("no run given")
+        raise PageError("no run given")
     every = [bench for run in runs for bench in benches(run)]
     size = sizes(root)
     sources = " ".join(f"--run {run}" for run in runs)
@@ -289,7 +282,7 @@ def main(argv=None):
     runs = args.run or [DEFAULT_RUN]
     try:
         text, every = page(runs)
-    except (PowerError, DatasheetError) as error:
+    except (PageError, FiguresError) as error:
         print(f"power page failed: {error}", file=sys.stderr)
         return 1
     folder = Path(args.to)

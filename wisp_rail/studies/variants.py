@@ -161,7 +161,7 @@ def netlist(gate, variant):
     hold, stack = parse(variant)
     found = devices(gate, hold, stack)
     areas = junctions(found)
-    lines = [f"* {gate}, variant {variant}: written by `python -m wisp_rail.characterise.variants`",
+    lines = [f"* {gate}, variant {variant}: written by `python -m wisp_rail.studies.variants`",
              f"* hold high: {ABOUT[hold]}",
              f"* reset: {ABOUT[stack]}",
              f"* {len(found)} transistors", "",
@@ -175,7 +175,7 @@ def netlist(gate, variant):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m wisp_rail.characterise.variants")
+    parser = argparse.ArgumentParser(prog="python -m wisp_rail.studies.variants")
     parser.add_argument("--to", default="build/speed/variants", help="folder; writes GATE/VARIANT.spice")
     args = parser.parse_args(argv)
     for gate in GATES:

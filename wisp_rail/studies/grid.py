@@ -6,10 +6,10 @@ import time
 from pathlib import Path
 
 from .. import library
-from . import conditions as cond
-from .conditions import CORNERS
-from .measure import MeasureError
-from .session import CharacteriseError, Session
+from ..characterise import conditions as cond
+from ..characterise.conditions import CORNERS
+from ..characterise.session import CharacteriseError, Session
+from ..spice.measure import MeasureError
 
 # study netlist of a Direct-logic full-adder bit, with its inputs and outputs in the netlist's order
 RETURNED = "!A0 & !A1 & !B0 & !B1 & !CI0 & !CI1"
@@ -68,7 +68,7 @@ def worst_arc(items, kind, table, keep):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m wisp_rail.characterise.study")
+    parser = argparse.ArgumentParser(prog="python -m wisp_rail.studies.grid")
     parser.add_argument("--netlist", default="tests/cases/fa_study.spice")
     parser.add_argument("--corner", default="tt", choices=list(CORNERS))
     parser.add_argument("--runs", default="build/study")

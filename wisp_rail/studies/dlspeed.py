@@ -4,7 +4,6 @@ import argparse
 import importlib
 import math
 import shlex
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -12,15 +11,17 @@ from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
 
-from .. import library, switchlevel
+from .. import library
 from ..benches import dualrail, hold
 from ..benches.dualrail import MODELS
-from . import cores, simulator, variants
-from .conditions import CORNERS as LOCKED
+from ..characterise.conditions import CORNERS as LOCKED
+from ..spice.measure import MeasureError, Waveform, charge
+from ..spice.netlist import Netlist, NetlistError
+from ..spice.ngspice import NgspiceError, batch, cores, prepare, simulator
+from ..views.figures import FiguresError, collect, read
+from . import switchlevel, variants
 from .holdstudy import KNOWN, Session as HoldSession, limits
-from .measure import MeasureError, Waveform, charge
-from .session import environment, prepare
-from .writability import CORNERS as WRITE_CORNERS, Netlist, StudyError, Study as WriteStudy, check_log, simple_table
+from .writability import CORNERS as WRITE_CORNERS, StudyError, Study as WriteStudy, check_log, simple_table
 
 LIMIT_COLUMNS = 28
 SPEED_CORNERS = ("tt", "ss")
@@ -164,11 +165,8 @@ def read_caps(folder, cell, vdd):
 
 def run(folder, text):
     prepare(folder, text)
-    log = folder / "ngspice.log"
-    with open(log, "w") as output:
-        process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output,
-                                 stderr=subprocess.STDOUT, env=environment())
-    check_log(log.read_text(errors="replace"), process.returncode, log)
+    text, returncode = batch(folder)
+    check_log(text, returncode, folder / "ngspice.log")
 
 
 # jobs
@@ -237,10 +235,9 @@ def static(figures, drawn_variant, drawn_path):
 
 def liberty_caps(path, gate):
     """Input capacitance of each pin in fF, from a Liberty file."""
-    from ..views.datasheet import DatasheetError, collect, read
     try:
         return {pin: value * 1e3 for pin, value in collect(library.CELLS[gate], read(path)).capacitance.items()}
-    except (DatasheetError, OSError) as error:
+    except (FiguresError, OSError) as error:
         raise StudyError(f"{path}: {error}") from None
 
 
@@ -377,7 +374,7 @@ def report(found, bounds, chosen, command, release, date, drawn_variant, agreeme
         "",
         "Each output rail of dl_and2_x1 and dl_xor2_x1 is a generalized C-element. The study compares two ways "
         "of holding the internal node high while its rail is low, and three reset stacks, on schematics that "
-        "carry the junction areas the fet PCell draws (``python -m wisp_rail.characterise.variants``), so that "
+        "carry the junction areas the fet PCell draws (``python -m wisp_rail.studies.variants``), so that "
         "every variant, the drawn one included, is measured on the same terms. The chosen variant is then run "
         "again on its extracted netlist.",
         "",
@@ -430,7 +427,7 @@ def report(found, bounds, chosen, command, release, date, drawn_variant, agreeme
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    parser = argparse.ArgumentParser(prog="python -m wisp_rail.characterise.dlspeed")
+    parser = argparse.ArgumentParser(prog="python -m wisp_rail.studies.dlspeed")
     parser.add_argument("--gates", default=",".join(variants.GATES))
     parser.add_argument("--variants", default=",".join(variants.every()))
     parser.add_argument("--drawn", default="_".join(variants.DRAWN), help="the variant that cells/ draws now")
@@ -485,14 +482,15 @@ def main(argv=None):
         agreements = {one.candidate.gate: agreement(one.caps, liberty_caps(args.liberty, one.candidate.gate),
                                                     one.candidate.label)
                       for one in found if one.candidate.source == "extracted"}
-        command = shlex.join(["python", "-m", "wisp_rail.characterise.dlspeed"] + argv)
+        command = shlex.join(["python", "-m", "wisp_rail.studies.dlspeed"] + argv)
         date = datetime.now(timezone.utc).date().isoformat()
-        sources = [("variants", f"{args.schematics}/GATE/VARIANT.spice", "this study, from wisp_rail.characterise.variants"),
+        sources = [("variants", f"{args.schematics}/GATE/VARIANT.spice", "this study, from wisp_rail.studies.variants"),
                    ("kit buffer and load", args.kit, "signoff run, dualrail bench at tt")]
         if args.extracted:
             sources.append(("drawn gates", args.extracted.replace("{cell}", "GATE"), "signoff extract"))
         text = report(found, bounds, chosen, command, release, date, args.drawn, agreements, args.liberty, sources)
-    except (StudyError, MeasureError, variants.VariantError, switchlevel.UndecidedError) as error:
+    except (StudyError, MeasureError, NetlistError, NgspiceError, variants.VariantError,
+            switchlevel.UndecidedError) as error:
         print(f"speed study failed: {error}", file=sys.stderr)
         return 1
     path = Path(args.report)

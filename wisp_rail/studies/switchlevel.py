@@ -4,9 +4,9 @@ import argparse
 import sys
 from itertools import product
 
-from . import library
-from .characterise.logic import LogicError, evaluate
-from .characterise.writability import Netlist, StudyError, parse_netlists
+from .. import library
+from ..spice.logic import LogicError, evaluate
+from ..spice.netlist import Netlist, NetlistError, parse_netlists
 
 SUPPLIES = {"vgnd": 0, "vnb": 0, "vpwr": 1, "vpb": 1}
 SHOWN = 5
@@ -210,7 +210,7 @@ def check(cell, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m wisp_rail.switchlevel")
+    parser = argparse.ArgumentParser(prog="python -m wisp_rail.studies.switchlevel")
     parser.add_argument("cells", nargs="*", help="default: every cell of the library")
     parser.add_argument("--netlists", default="cells/{cell}.spice", help="schematic of each cell, {cell} for its name")
     parser.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH", help="one cell's own schematic")
@@ -222,7 +222,7 @@ def main(argv=None):
         return 1
     try:
         netlists = parse_netlists(args.netlists, args.netlist, names)
-    except StudyError as error:
+    except NetlistError as error:
         print(f"switchlevel: {error}", file=sys.stderr)
         return 1
 
@@ -230,7 +230,7 @@ def main(argv=None):
     for name in names:
         try:
             rows = check(library.CELLS[name], netlists[name])
-        except (StudyError, LogicError, UndecidedError, OSError) as error:
+        except (NetlistError, LogicError, UndecidedError, OSError) as error:
             print(f"{name}: cannot decide: {error}", file=sys.stderr)
             failed += 1
             continue

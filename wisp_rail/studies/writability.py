@@ -4,7 +4,6 @@ import argparse
 import math
 import re
 import shlex
-import subprocess
 import sys
 import textwrap
 import time
@@ -15,10 +14,9 @@ from itertools import product
 from pathlib import Path
 
 from .. import kit, library
-from ..schematic import FET, SchematicError, definitions
-from . import cores, simulator
-from .logic import LogicError, evaluate
-from .session import environment, prepare
+from ..spice.logic import LogicError, evaluate
+from ..spice.netlist import Netlist, parse_netlists
+from ..spice.ngspice import batch, cores, prepare, simulator
 
 DONE = "writability complete"
 SWEEP_STEP = 0.002
@@ -82,64 +80,6 @@ def cases(cell):
 def held(cell, case, vdd):
     """Output levels during a case: the rail at its old value, the other rails low as in a codeword or the spacer."""
     return {output: vdd if output == case.rail and case.kind == "reset" else 0.0 for output in cell.outputs}
-
-
-# netlist
-
-@dataclass
-class Netlist:
-    path: Path
-    cell: str
-    ports: list
-    body: list
-
-    @classmethod
-    def read(cls, path, cell):
-        path = Path(path)
-        if not path.is_file():
-            raise StudyError(f"{cell}: no netlist {path}")
-        try:
-            found = definitions(path)
-        except SchematicError as error:
-            raise StudyError(f"{path}: {error}") from error
-        if cell not in found:
-            raise StudyError(f"{path}: no .subckt {cell}")
-        ports, body = found[cell]
-        return cls(path, cell, ports, body)
-
-    def fets(self):
-        """(n or p, statement, drain, gate, source) of every kit FET in the body."""
-        for words in self.body:
-            if words[0][0].lower() not in "xm":
-                continue
-            plain = [word for word in words[1:] if "=" not in word]
-            match = FET.fullmatch(plain[-1]) if plain else None
-            if match and len(plain) == 5:
-                drain, gate, source = (name.lower() for name in plain[:3])
-                yield match.group(1).lower(), words, drain, gate, source
-
-    def nets(self):
-        names = {port.lower() for port in self.ports}
-        for _, _, drain, gate, source in self.fets():
-            names |= {drain, gate, source}
-        return names
-
-    def inverter(self, rail):
-        """The node that drives a rail's output inverter, and that inverter's statements."""
-        devices, gates = [], set()
-        for kind, words, drain, gate, source in self.fets():
-            supply = "vgnd" if kind == "n" else "vpwr"
-            if {drain, source} == {rail.lower(), supply}:
-                devices.append((kind, words))
-                gates.add(gate)
-        if {kind for kind, _ in devices} != {"n", "p"}:
-            raise StudyError(f"{self.path}: no inverter of an nFET to VGND and a pFET to VPWR drives {rail}")
-        if len(gates) != 1:
-            raise StudyError(f"{self.path}: the inverter that drives {rail} has its gates on {', '.join(sorted(gates))}")
-        node = gates.pop()
-        if node in {port.lower() for port in self.ports}:
-            raise StudyError(f"{self.path}: {rail} is driven from the port {node}, which holds no state")
-        return node, [words for _, words in devices]
 
 
 def renamed(words, names, suffix):
@@ -221,13 +161,10 @@ class Study:
 
     def simulate(self):
         prepare(self.folder, self.deck())
-        log = self.folder / "ngspice.log"
         began = time.monotonic()
-        with open(log, "w") as output:
-            process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=self.folder, stdout=output,
-                                     stderr=subprocess.STDOUT, env=environment())
+        text, returncode = batch(self.folder)
         self.seconds = time.monotonic() - began
-        return self.read(log.read_text(errors="replace"), process.returncode)
+        return self.read(text, returncode)
 
     def read(self, text, returncode):
         where = f"{self.cell.name} {self.corner.name}, {self.folder / 'ngspice.log'}"
@@ -415,21 +352,9 @@ def report(rows, netlists, command, release, date):
     return "\n".join(lines) + "\n"
 
 
-def parse_netlists(template, overrides, names):
-    paths = {name: template.format(cell=name) for name in names}
-    for item in overrides:
-        name, equals, path = item.partition("=")
-        if not equals or not path:
-            raise StudyError(f"--netlist {item!r}: give CELL=PATH")
-        if name not in paths:
-            raise StudyError(f"--netlist {item!r}: {name} is not studied")
-        paths[name] = path
-    return paths
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    parser = argparse.ArgumentParser(prog="python -m wisp_rail.characterise.writability")
+    parser = argparse.ArgumentParser(prog="python -m wisp_rail.studies.writability")
     parser.add_argument("cells", nargs="*", help="default: every state-holding cell of the library")
     parser.add_argument("--netlists", default="cells/{cell}.spice", help="netlist of each cell, {cell} for its name")
     parser.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH", help="one cell's own netlist")
@@ -462,7 +387,7 @@ def main(argv=None):
     print("\n".join(table(rows)))
     for study in studies:
         print(f"{study.cell.name} {study.corner.name}: {len(study.cases)} cases in {study.seconds:.1f} s")
-    command = shlex.join(["python", "-m", "wisp_rail.characterise.writability"] + argv)
+    command = shlex.join(["python", "-m", "wisp_rail.studies.writability"] + argv)
     date = datetime.now(timezone.utc).date().isoformat()
     path = Path(args.report)
     path.parent.mkdir(parents=True, exist_ok=True)

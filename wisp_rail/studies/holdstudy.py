@@ -4,7 +4,6 @@ import argparse
 import math
 import re
 import shlex
-import subprocess
 import sys
 import time
 import tomllib
@@ -16,11 +15,11 @@ from pathlib import Path
 from .. import library
 from ..benches import hold
 from ..benches.dualrail import MODELS
-from . import cores, simulator
-from .conditions import CORNERS as LOCKED
-from .measure import MeasureError, Waveform
-from .session import environment, prepare
-from .writability import Netlist, StudyError, check_log, parse_netlists, simple_table
+from ..characterise.conditions import CORNERS as LOCKED
+from ..spice.measure import MeasureError, Waveform
+from ..spice.netlist import Netlist, NetlistError, parse_netlists
+from ..spice.ngspice import NgspiceError, batch, cores, prepare, simulator
+from .writability import StudyError, check_log, simple_table
 
 LIMITS = "signoff/wisp_rail.limits.toml"
 # an output that ends past half of VPWR has lost its state
@@ -65,12 +64,9 @@ class Session:
         try:
             prepare(self.folder, hold.deck(self.header(), self.only))
             began = time.monotonic()
-            log = self.folder / "ngspice.log"
-            with open(log, "w") as output:
-                process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=self.folder, stdout=output,
-                                         stderr=subprocess.STDOUT, env=environment())
+            text, returncode = batch(self.folder)
             self.seconds = time.monotonic() - began
-            check_log(log.read_text(errors="replace"), process.returncode, log)
+            check_log(text, returncode, self.folder / "ngspice.log")
             nodes = hold.nodes({name: self.netlists[name] for name in self.only}, self.only)
             self.holds = hold.holds(self.folder, self.corner.vdd, nodes, self.only)
         except MeasureError as error:
@@ -237,11 +233,8 @@ def drift(session, corner):
     folder = session.folder / "operating"
     prepare(folder, operating_deck(netlist, cell, state, node, volts, corner))
     log = folder / "ngspice.log"
-    with open(log, "w") as output:
-        process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                 env=environment())
-    text = log.read_text(errors="replace")
-    check_log(text, process.returncode, log)
+    text, returncode = batch(folder)
+    check_log(text, returncode, log)
     current, capacitance = read_operating(text, log)
     return Drift(instance, state, rail, volts, rate, current, capacitance)
 
@@ -328,7 +321,7 @@ def parse_copies(items, flag):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    parser = argparse.ArgumentParser(prog="python -m wisp_rail.characterise.holdstudy")
+    parser = argparse.ArgumentParser(prog="python -m wisp_rail.studies.holdstudy")
     parser.add_argument("--netlists", default="build/extracted/{cell}.spice", help="drawn netlists, {cell} for the name")
     parser.add_argument("--planted", action="append", default=[], metavar="NAME=CELL=PATH",
                         help="a planted copy's netlist, which must lose its state at sf or fs")
@@ -370,14 +363,14 @@ def main(argv=None):
         for session in drift_sessions:
             one = drift(session, ss)
             drifts.append(DriftRow(session.source, one.instance, one.rail, ss.name, one))
-    except (StudyError, MeasureError) as error:
+    except (StudyError, MeasureError, NetlistError, NgspiceError) as error:
         print(f"hold study failed: {error}", file=sys.stderr)
         return 1
 
     paths = {"drawn": args.netlists}
     paths.update({name: path for name, (_, path) in planted.items()})
     paths.update({name: path for name, (_, path) in floating.items()})
-    command = shlex.join(["python", "-m", "wisp_rail.characterise.holdstudy"] + argv)
+    command = shlex.join(["python", "-m", "wisp_rail.studies.holdstudy"] + argv)
     date = datetime.now(timezone.utc).date().isoformat()
     text = report(found, drifts, paths, corners, command, release, date)
     path = Path(args.report)

@@ -32,7 +32,7 @@ The other cells of the plan are listed in `signoff/pending` until they are drawn
 and the datasheet of each state-holding cell takes its hold figures from `doc/hold.csv`,
 which `python -m wisp_rail.views.hold --to doc` writes from a signoff run.
 
-`make dl-speed` runs the Direct-logic speed study (`python -m wisp_rail.characterise.dlspeed`):
+`make dl-speed` runs the Direct-logic speed study (`python -m wisp_rail.studies.dlspeed`):
 every hold-high network and reset stack of dl_and2_x1 and dl_xor2_x1 on schematics with junction
 areas, and the drawn gates on their extracted netlists, through the dualrail, hold and
 writability benches. It takes the kit buffer and load from the last signoff run and about
@@ -71,13 +71,15 @@ item that failed is listed in `signoff/pending`, the one list of what is not met
 | Path | Holds |
 |---|---|
 | `wisp_rail/rules.py` | the rule table, each value with its KLayout and Magic rule names |
+| `wisp_rail/library.py`, `wisp_rail/kit.py` | pins, function and legal inputs of each cell; paths into the kit |
+| `wisp_rail/spice/` | netlist reading, waveforms and their measurements, logic evaluation, ngspice run folders |
 | `wisp_rail/frame.py` | the slice frame: rails, wells, implants, pin grid, keep-outs |
 | `wisp_rail/pcells/` | the `fet` and `via` PCells |
 | `wisp_rail/cells/` | one layout generator per cell |
-| `wisp_rail/library.py` | pins, function and legal inputs of each cell |
-| `wisp_rail/characterise/` | the characteriser: states and walks, ngspice sessions, measurements, Liberty; the writability and hold studies |
-| `wisp_rail/switchlevel.py` | the switch-level check of every schematic |
+| `wisp_rail/characterise/` | the Liberty characteriser: states and walks, its sessions, delays and energies, Liberty |
 | `wisp_rail/benches/` | bench decks and their post-processing |
+| `wisp_rail/studies/` | the writability study, the switch-level check, the hold study, the Direct-logic speed study and its variants, the table grid study |
+| `wisp_rail/views/` | LEF, Verilog, datasheets and the pages, which read signoff runs through `views/run.py` |
 | `benches/` | bench decks, written by `wisp_rail.benches` |
 | `cells/` | hand-written schematics |
 | `lef/`, `lib/`, `verilog/` | committed views, written by `python -m wisp_rail` |
@@ -86,8 +88,8 @@ item that failed is listed in `signoff/pending`, the one list of what is not met
 | `doc/power.rst`, `doc/power.csv` | iso_spc_x1 beside the kit's isolation cell, written by `python -m wisp_rail.views.power` |
 | `doc/hold.rst` | the hold bench, the switch-level check and the hold study |
 | `doc/hold.csv` | the hold bench's figures, written by `python -m wisp_rail.views.hold` |
-| `doc/hold_study.rst` | the hold bench at sf and fs, written by `python -m wisp_rail.characterise.holdstudy` |
-| `doc/dl_speed.rst` | the Direct-logic speed study, written by `python -m wisp_rail.characterise.dlspeed` |
+| `doc/hold_study.rst` | the hold bench at sf and fs, written by `python -m wisp_rail.studies.holdstudy` |
+| `doc/dl_speed.rst` | the Direct-logic speed study, written by `python -m wisp_rail.studies.dlspeed` |
 | `blocks/core/` | the routed block: structural Verilog, ORFS `config.mk`, constraints |
 | `signoff/` | signoff configuration, locked limits, open items |
 | `tests/faults/` | planted bugs, each a patch applied to a copy by a signoff fault run or the hold study |
