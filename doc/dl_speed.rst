@@ -1,9 +1,9 @@
-.. written by `python -m wisp_rail.characterise.dlspeed --runs build/study/dlspeed --report build/doc/dl_speed.rst --jobs 7`; edit the study, not this
+.. written by `python -m wisp_rail.studies.dlspeed --runs build/study/dlspeed --report build/doc/dl_speed.rst --jobs 7`; edit the study, not this
 
 Direct-logic speed study
 ========================
 
-Each output rail of dl_and2_x1 and dl_xor2_x1 is a generalized C-element. The study compares two ways of holding the internal node high while its rail is low, and three reset stacks, on schematics that carry the junction areas the fet PCell draws (``python -m wisp_rail.characterise.variants``), so that every variant, the drawn one included, is measured on the same terms. The chosen variant is then run again on its extracted netlist.
+Each output rail of dl_and2_x1 and dl_xor2_x1 is a generalized C-element. The study compares two ways of holding the internal node high while its rail is low, and three reset stacks, on schematics that carry the junction areas the fet PCell draws (``python -m wisp_rail.studies.variants``), so that every variant, the drawn one included, is measured on the same terms. The chosen variant is then run again on its extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -32,13 +32,13 @@ Each output rail of dl_and2_x1 and dl_xor2_x1 is a generalized C-element. The st
 
 The variant drawn when this page was written is gated_one. Delays are in ps from the last input's 50 % crossing to the rail's, the worst over every codeword and order of the dualrail bench. The bench's loads are four kit inv_1 inputs on each output, and own loads are four inputs of the same variant (its A0 pin, the other pins low). The kit's buffers and loads are those that signoff extracted for its dualrail run. Energy is per four-phase cycle in fJ, from the circuit's own supply, and with its input buffers' supply added. Input capacitance is in fF at tt, the greater of the charge over the pin's rising and falling edges over VPWR, with the other pins low. Columns are measured for the drawn variant, and otherwise estimated as the drawn gate's columns per gate line times the gate lines that a one-row plan of the variant needs (per input, the greater of its n and p devices). Hold is the worse distance of an output from its rail after 100 us, in % of VPWR (sf and fs at 1.6 V and 100 C), and writability the least margin of a set or reset stack past the inverter's switching point, in mV. An estimate over the column limit excludes a variant, and no such variant was drawn.
 
-===================  ========================================================  ================================================
+===================  ========================================================  ===========================================
 Netlists             Path                                                      Written by
-===================  ========================================================  ================================================
-variants             ``build/speed/variants/GATE/VARIANT.spice``               this study, from wisp_rail.characterise.variants
+===================  ========================================================  ===========================================
+variants             ``build/speed/variants/GATE/VARIANT.spice``               this study, from wisp_rail.studies.variants
 kit buffer and load  ``build/signoff/wisp_rail/spec/dualrail/tt/cells.spice``  signoff run, dualrail bench at tt
 drawn gates          ``build/extracted/GATE.spice``                            signoff extract
-===================  ========================================================  ================================================
+===================  ========================================================  ===========================================
 
 dl_and2_x1
 ----------
