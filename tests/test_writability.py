@@ -196,6 +196,13 @@ def test_missing_netlist_fails(tmp_path, capsys):
     assert not (tmp_path / "report.rst").exists()
 
 
+def test_netlist_that_opens_with_a_continuation_fails(tmp_path):
+    path = tmp_path / "c2_x1.spice"
+    path.write_text("+ r1 a b 1k\n.subckt c2_x1 A B Y\n.ends\n")
+    with pytest.raises(NetlistError, match=f"{path}: a continuation line opens the netlist"):
+        Netlist.read(path, "c2_x1")
+
+
 def test_netlist_of_another_cell_fails():
     netlist = Netlist.read(ROOT / "cells" / "dl_and2_x1.spice", "dl_and2_x1")
     with pytest.raises(StudyError, match="ports"):

@@ -21,7 +21,7 @@ class Count:
         return self.nfet + self.pfet
 
 
-def statements(text):
+def statements(text, where):
     lines = []
     for line in text.splitlines():
         line = re.split(r"[;$]", line, maxsplit=1)[0].strip()
@@ -29,7 +29,7 @@ def statements(text):
             continue
         if line.startswith("+"):
             if not lines:
-                raise NetlistError("a continuation line opens the netlist")
+                raise NetlistError(f"{where}: a continuation line opens the netlist")
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line)
@@ -39,7 +39,7 @@ def statements(text):
 def definitions(path):
     """Ports and body of every .subckt of a netlist, by name."""
     found, body, name, ports = {}, None, None, None
-    for words in statements(Path(path).read_text(errors="replace")):
+    for words in statements(Path(path).read_text(errors="replace"), path):
         keyword = words[0].lower()
         if keyword == ".subckt":
             if body is not None:
