@@ -1,8 +1,10 @@
 Design review
 =============
 
-The plan has two design reviews: the first before any cell was drawn, with short ngspice
-runs, and a second list of cases read from the plan and the specification. Each finding
+The plan has been reviewed four times: first before any cell was drawn, with short ngspice
+runs, then as a list of cases read from the plan and the specification, and twice more as
+the plan grew. This page carries the first two and the cases of the fourth review that the
+Direct-logic drawing turns on. Each finding
 is listed with the case that fails, the fix that the project carries, and the test or run
 that covers it. Where that test belongs to a part that is not built yet, the row names
 the part, and the item stands in ``signoff/pending`` under the key given.
@@ -190,3 +192,38 @@ Cases of the second review
        10 ps maximum step, as budgeted, but the 3 by 3 grid is off by up to 16.1 %
        (15.1 ps) between its points at tt, and with the characteriser's quiet-edge and
        leakage runs the estimate is 33 minutes on 2 cores, not 20.
+
+Cases of the fourth review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Rule taken
+     - Status
+   * - U1
+     - Each return charges the hold bank's node h through the rail's feedback nFET until
+       the inverter switches, and in the drawn gates h carries more wiring than n1 or n0.
+       Cutting the wiring of n0 and n1 alone leaves the return well short of the
+       junction-annotated schematic.
+     - h, q and r are critical nodes beside n0 and n1. Their wiring is measured on every
+       drawing, and the Direct-logic gates are to be drawn with one group of columns per
+       rail and the bank between both feedback nFETs.
+     - The node report of the speed study gives the wiring to the supplies and to each net,
+       and the junction area, of every internal node of both drawn gates
+       (``doc/dl_speed.rst``). The drawing is the one the page measures; the column-group
+       arrangement is open (``brief:review:U1_column_groups``).
+   * - U4
+     - A reset stack of A1 and B1 alone on Y1 of dl_and2_x1 meets the hold-low path in the
+       legal state A0 high, B at the spacer and Y1 high, which single legal input changes
+       reach without a full spacer. Both paths conduct and n1 settles between the rails.
+     - A reset stack holds every input rail that can be high while its rail is set in any
+       legal input state, so both rails of dl_and2_x1 keep stacks of all four input rails.
+     - Covered. The switch-level check walks every state that single legal input changes
+       reach from the spacer, and the drawn gates pass it in ``make check``. The case
+       ``tests/cases/switchlevel/dl_and2_x1_two_high.spice``, with Y1's stack cut to A1 and
+       B1, fails it at n1 in three states, A0 high with B at the spacer and Y1 high among
+       them (``tests/test_switchlevel.py``).

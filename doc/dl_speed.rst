@@ -79,6 +79,15 @@ dual_shared           2 violations  0.000    0.000    0.000    0.003    767     
 gated_one, extracted  pass          0.000    0.000    0.000    0.003    474             390             454             yes
 ====================  ============  =======  =======  =======  =======  ==============  ==============  ==============  =============================================================
 
+The drawn gate's extracted netlist beside the schematic of gated_one with junction areas, with the bench's loads, in ps.
+
+======  ==================  ==================  =====  ================  ================  =====
+Corner  Codeword extracted  Codeword schematic  Ratio  Return extracted  Return schematic  Ratio
+======  ==================  ==================  =====  ================  ================  =====
+tt      246                 192                 1.28   475               314               1.51
+ss      393                 299                 1.31   708               469               1.51
+======  ==================  ==================  =====  ================  ================  =====
+
 The input capacitance of the drawn gate's extracted netlist beside the characteriser's in ``lib/wisp_rail__tt_025C_1v80.lib``, in fF, as a second method for the study's figure.
 
 ===  =====  =======  =====
@@ -89,6 +98,24 @@ A1   4.70   5.76     0.82
 B0   3.62   3.88     0.93
 B1   3.14   3.26     0.96
 ===  =====  =======  =====
+
+Internal nodes of the drawn gate, read from its extracted netlist beside the junction-annotated schematic of the drawn variant: wiring capacitance to the supplies and to every other net in fF, the largest of those couplings, and the drain and source area that the devices on the node carry.
+
+====  ===========  ==========  ========  ================  ==============  ==================
+Node  Supplies fF  Coupled fF  Total fF  Largest coupling  Area drawn um2  Area schematic um2
+====  ===========  ==========  ========  ================  ==============  ==================
+n1    0.50         1.35        1.85      h 0.54            0.724           0.285
+q     0.34         0.72        1.06      A0 0.17           0.424           0.218
+n0    0.38         0.89        1.27      h 0.29            0.811           0.430
+r     0.11         0.83        0.94      A1 0.23           0.489           0.218
+h     1.07         1.04        2.11      n1 0.54           0.685           0.353
+p1a   0.01         0.02        0.03      A0 0.01           0.236           0.142
+p1b   0.01         0.03        0.04      A1 0.02           0.358           0.142
+p1c   0.01         0.02        0.02      B0 0.01           0.236           0.142
+p0a   0.01         0.03        0.04      A0 0.02           0.358           0.142
+p0b   0.01         0.16        0.18      A1 0.06           1.667           0.142
+p0c   0.00         0.03        0.03      q 0.01            0.236           0.142
+====  ===========  ==========  ========  ================  ==============  ==================
 
 Chosen: gated_one, the least cycle at tt with the bench's loads among the variants that pass every check within 28 columns.
 
@@ -131,6 +158,15 @@ dual_shared           2 violations  0.000    0.000    0.000    0.003    767     
 gated_one, extracted  pass          0.000    0.000    0.000    0.003    474             390             454             yes
 ====================  ============  =======  =======  =======  =======  ==============  ==============  ==============  =============================================================
 
+The drawn gate's extracted netlist beside the schematic of gated_one with junction areas, with the bench's loads, in ps.
+
+======  ==================  ==================  =====  ================  ================  =====
+Corner  Codeword extracted  Codeword schematic  Ratio  Return extracted  Return schematic  Ratio
+======  ==================  ==================  =====  ================  ================  =====
+tt      253                 189                 1.34   491               303               1.62
+ss      406                 293                 1.38   732               452               1.62
+======  ==================  ==================  =====  ================  ================  =====
+
 The input capacitance of the drawn gate's extracted netlist beside the characteriser's in ``lib/wisp_rail__tt_025C_1v80.lib``, in fF, as a second method for the study's figure.
 
 ===  =====  =======  =====
@@ -141,6 +177,24 @@ A1   4.89   6.24     0.78
 B0   3.63   3.93     0.92
 B1   3.14   3.26     0.96
 ===  =====  =======  =====
+
+Internal nodes of the drawn gate, read from its extracted netlist beside the junction-annotated schematic of the drawn variant: wiring capacitance to the supplies and to every other net in fF, the largest of those couplings, and the drain and source area that the devices on the node carry.
+
+====  ===========  ==========  ========  ================  ==============  ==================
+Node  Supplies fF  Coupled fF  Total fF  Largest coupling  Area drawn um2  Area schematic um2
+====  ===========  ==========  ========  ================  ==============  ==================
+n1    0.51         1.66        2.17      h 0.67            0.786           0.358
+q     0.11         0.93        1.03      n0 0.35           0.489           0.218
+n0    0.41         1.38        1.79      q 0.35            0.748           0.358
+r     0.33         0.74        1.07      A0 0.17           0.424           0.218
+h     1.07         1.04        2.11      n1 0.67           0.685           0.353
+p1a   0.01         0.02        0.03      A0 0.01           0.236           0.142
+p1b   0.01         0.03        0.04      A1 0.02           0.358           0.142
+p1c   0.01         0.02        0.02      B0 0.01           0.236           0.142
+p0a   0.01         0.04        0.04      A0 0.02           0.358           0.142
+p0b   0.01         0.16        0.18      A1 0.05           1.667           0.142
+p0c   0.00         0.03        0.03      r 0.01            0.236           0.142
+====  ===========  ==========  ========  ================  ==============  ==================
 
 Chosen: gated_one, the least cycle at tt with the bench's loads among the variants that pass every check within 28 columns.
 

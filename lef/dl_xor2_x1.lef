@@ -15,6 +15,8 @@ MACRO dl_xor2_x1
     PORT
       LAYER li1 ;
         RECT 2.275 1.000 2.615 1.330 ;
+      LAYER met1 ;
+        RECT 2.175 2.140 9.015 2.280 ;
     END
   END A0
   PIN A1
@@ -23,6 +25,8 @@ MACRO dl_xor2_x1
     PORT
       LAYER li1 ;
         RECT 2.835 1.000 3.075 1.330 ;
+      LAYER met1 ;
+        RECT 2.735 1.800 8.335 1.940 ;
     END
   END A1
   PIN B0
@@ -31,6 +35,8 @@ MACRO dl_xor2_x1
     PORT
       LAYER li1 ;
         RECT 3.365 1.000 3.625 1.330 ;
+      LAYER met1 ;
+        RECT 3.685 1.460 5.465 1.600 ;
     END
   END B0
   PIN B1
@@ -123,11 +129,18 @@ MACRO dl_xor2_x1
       POLYGON 1.615 1.305 1.615 1.260 0.470 1.260 0.470 1.305 0.100 1.305 0.100 1.075 0.470 1.075 0.470 1.120 1.615 1.120 1.615 1.075 1.985 1.075 1.985 1.305 ;
       POLYGON 7.625 0.965 7.625 0.920 1.525 0.920 1.525 0.965 1.155 0.965 1.155 0.735 1.525 0.735 1.525 0.780 7.625 0.780 7.625 0.735 7.995 0.735 7.995 0.965 ;
       POLYGON 9.480 0.625 9.480 0.580 4.440 0.580 4.440 0.625 4.070 0.625 4.070 0.580 3.385 0.580 3.385 0.625 3.015 0.625 3.015 0.580 2.205 0.580 2.205 0.625 1.835 0.625 1.835 0.395 2.205 0.395 2.205 0.440 3.015 0.440 3.015 0.395 3.385 0.395 3.385 0.440 4.070 0.440 4.070 0.395 4.440 0.395 4.440 0.440 9.480 0.440 9.480 0.395 9.850 0.395 9.850 0.625 ;
-      POLYGON 8.645 2.325 8.645 2.280 7.655 2.280 7.655 2.325 7.285 2.325 7.285 2.280 2.545 2.280 2.545 2.325 2.175 2.325 2.175 2.095 2.545 2.095 2.545 2.140 7.285 2.140 7.285 2.095 7.655 2.095 7.655 2.140 8.645 2.140 8.645 2.095 9.015 2.095 9.015 2.325 ;
-      POLYGON 7.965 1.985 7.965 1.940 6.975 1.940 6.975 1.985 6.605 1.985 6.605 1.940 3.105 1.940 3.105 1.985 2.735 1.985 2.735 1.755 3.105 1.755 3.105 1.800 6.605 1.800 6.605 1.755 6.975 1.755 6.975 1.800 7.965 1.800 7.965 1.755 8.335 1.755 8.335 1.985 ;
-      POLYGON 5.095 1.645 5.095 1.600 4.055 1.600 4.055 1.645 3.685 1.645 3.685 1.415 4.055 1.415 4.055 1.460 5.095 1.460 5.095 1.415 5.465 1.415 5.465 1.645 ;
+      POLYGON 2.175 2.280 2.545 2.280 2.545 2.325 2.175 2.325 2.175 2.095 2.545 2.095 2.545 2.140 7.285 2.140 7.285 2.095 7.655 2.095 7.655 2.140 8.645 2.140 8.645 2.095 9.015 2.095 9.015 2.140 2.175 2.140 ;
+      RECT 2.735 1.755 3.105 1.800 ;
+      RECT 2.735 1.940 3.105 1.985 ;
+      POLYGON 3.685 1.600 4.055 1.600 4.055 1.645 3.685 1.645 3.685 1.415 4.055 1.415 4.055 1.460 5.095 1.460 5.095 1.415 5.465 1.415 5.465 1.460 3.685 1.460 ;
+      RECT 5.095 1.600 5.465 1.645 ;
       POLYGON 8.305 1.305 8.305 1.260 6.055 1.260 6.055 1.305 5.685 1.305 5.685 1.075 6.055 1.075 6.055 1.120 8.305 1.120 8.305 1.075 8.675 1.075 8.675 1.305 ;
       POLYGON 8.985 1.645 8.985 1.600 6.515 1.600 6.515 1.645 6.145 1.645 6.145 1.415 6.515 1.415 6.515 1.460 8.985 1.460 8.985 1.415 9.355 1.415 9.355 1.645 ;
+      RECT 6.605 1.755 6.975 1.800 ;
+      POLYGON 8.335 1.985 7.965 1.985 7.965 1.940 6.975 1.940 6.975 1.985 6.605 1.985 6.605 1.940 8.335 1.940 ;
+      RECT 7.285 2.280 7.655 2.325 ;
+      RECT 7.965 1.755 8.335 1.800 ;
+      RECT 8.645 2.280 9.015 2.325 ;
       POLYGON 10.195 0.965 10.195 0.920 9.355 0.920 9.355 0.965 8.985 0.965 8.985 0.735 9.355 0.735 9.355 0.780 10.195 0.780 10.195 0.735 10.565 0.735 10.565 0.965 ;
   END
 END dl_xor2_x1

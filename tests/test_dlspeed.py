@@ -4,7 +4,7 @@ import pytest
 
 from waves import wrdata
 from wisp_rail import library
-from wisp_rail.studies import dlspeed, variants
+from wisp_rail.studies import dlspeed, nodes, variants
 from wisp_rail.spice.measure import MeasureError
 from wisp_rail.studies.writability import StudyError
 
@@ -197,3 +197,23 @@ def test_missing_or_cut_kit_cell_fails(tmp_path, text):
         source.write_text(text)
     with pytest.raises(StudyError):
         dlspeed.kit_cells(source, tmp_path / "kit.spice")
+
+
+def test_node_table_of_the_drawn_gate():
+    found = [nodes.Node("n1", 0.5, {"h": 0.54, "Y1": 0.29}, 0.724, 0.285)]
+    text = "\n".join(dlspeed.node_table(found))
+    assert "extracted netlist" in text
+    row = next(line for line in text.splitlines() if line.startswith("n1 "))
+    assert row.split() == ["n1", "0.50", "0.83", "1.33", "h", "0.54", "0.724", "0.285"]
+
+
+def test_ratio_of_extracted_to_schematic():
+    schematic, drawn = figures("gated_one"), figures("gated_one")
+    drawn.candidate = dlspeed.Candidate(GATE, "gated_one", Path("x.spice"), "extracted")
+    for one, codeword, back in ((schematic, 200.0, 300.0), (drawn, 250.0, 450.0)):
+        for corner in dlspeed.SPEED_CORNERS:
+            one.speed[corner, "bench"].update({f"{GATE}_set_ps": codeword, f"{GATE}_return_ps": back})
+    for order in ((schematic, drawn), (drawn, schematic)):
+        rows = [line.split() for line in dlspeed.ratio_table(list(order), "gated_one") if line.startswith(("tt", "ss"))]
+        assert rows == [[corner, "250", "200", "1.25", "450", "300", "1.50"] for corner in ("tt", "ss")]
+    assert dlspeed.ratio_table([schematic], "gated_one") == []

@@ -81,6 +81,14 @@ def test_expression_that_cannot_be_evaluated_fails():
         check(cell, ROOT / "cells" / "c2_x1.spice")
 
 
+# case U4 of the fourth review: Y1 reset by a stack of A1 and B1 alone
+def test_two_high_reset_stack_meets_the_hold_low_path(capsys):
+    code, out, _ = run("dl_and2_x1", "dl_and2_x1_two_high.spice", capsys)
+    assert code == 1
+    assert "dl_and2_x1 n1 (Y1): 33 cases, 3 violations" in out
+    assert "n1 at A0=1 A1=0 B0=0 B1=0, Y0=1 Y1=1: node 0, held at 0; VPWR opposes it" in out
+
+
 # planted case S1: the hold-high pFET of Y1 gone from dl_and2_x1, in a copy
 
 def test_planted_hold_high_missing_fails(tmp_path, capsys):

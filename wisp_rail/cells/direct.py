@@ -297,18 +297,18 @@ def _draw(name, slice_columns, shared, single, x, end, shift):
     a0_pin = pad(2, up=high[6])
     pad(9, up=high[6])
     pad(11, up=high[6])
-    wire(6, x[2], x[9], x[11])
+    a0_wire = wire(6, x[2], x[9], x[11])
     a1_pin = pad(3, shift, up=high[5])
     pad(8, up=high[5])
     pad(10, up=high[5])
-    wire(5, x[3] + shift, x[8], x[10])
+    a1_wire = wire(5, x[3] + shift, x[8], x[10])
     # B0's first via sits as far right as the B1 line allows, which leaves its pin room on the left
     b0_vias = (snap(x[5] - side / 2), mid(6, 7))
     b0_pin = pad(4, up=level_low[1])
     li(x[4] - plan.half, low[4], b0_vias[0] + plan.half, level_low[1])
     pad(7, up=level_low[1])
     li(b0_vias[1] - plan.half, low[4], x[7] + plan.half, level_low[1])
-    wire(4, *b0_vias)
+    b0_wire = wire(4, *b0_vias)
 
     # q: the set network's node under B1, through both rows and along the top of the p side;
     # its first stripe passes the B1 line, which has no contact of its own there
@@ -378,6 +378,10 @@ def _draw(name, slice_columns, shared, single, x, end, shift):
     a1_box = widen("A1", a1_pin, a0_box.x1 + apart, b0_pin.x0 - apart)
     widen("B0", b0_pin, a1_box.x1 + apart, b0_vias[0] - clearance("across"))
     pins.signal(drawing, "B1", Box(b1_pin.x0, pad_low, b1_pin.x1, pad_high), slice_columns)
+    # the inputs' met1 runs are pin shapes too, so that a router lands on them anywhere along their
+    # tracks instead of crowding the four gate contacts in the band
+    for pin_name, run in (("A0", a0_wire), ("A1", a1_wire), ("B0", b0_wire)):
+        pins.signal(drawing, pin_name, run, slice_columns, layer="met1")
     for pin_name, at, level in (("Y1", y1_x, 1), ("Y0", y0_x, 6)):
         column = pins.nearest_column(at, slice_columns)
         box = li(min(at - plan.half, column - mcon), low[level], max(at + plan.half, column + mcon), high[level])

@@ -19,7 +19,7 @@ from ..spice.measure import MeasureError, Waveform, charge
 from ..spice.netlist import Netlist, NetlistError
 from ..spice.ngspice import NgspiceError, batch, cores, prepare, simulator
 from ..views.figures import FiguresError, collect, read
-from . import switchlevel, variants
+from . import nodes, switchlevel, variants
 from .holdstudy import KNOWN, Session as HoldSession, limits
 from .writability import CORNERS as WRITE_CORNERS, StudyError, Study as WriteStudy, check_log, simple_table
 
@@ -365,7 +365,33 @@ def agreement_table(rows, liberty):
                                 [[pin, f"{mine:.2f}", f"{theirs:.2f}", f"{ratio:.2f}"] for pin, mine, theirs, ratio in rows])
 
 
-def report(found, bounds, chosen, command, release, date, drawn_variant, agreements=None, liberty=None, sources=None):
+def ratio_table(mine, drawn_variant):
+    """Codeword and return of the drawn gate's extracted netlist over its junction-annotated schematic."""
+    pair = {one.candidate.source: one for one in mine if one.candidate.variant == drawn_variant}
+    if set(pair) != {"schematic", "extracted"}:
+        return []
+    rows = []
+    for corner in SPEED_CORNERS:
+        row = [corner]
+        for figure in ("set_ps", "return_ps"):
+            drawn, schematic = (value(pair[source], corner, "bench", figure) for source in ("extracted", "schematic"))
+            row += [f"{drawn:.0f}", f"{schematic:.0f}", f"{drawn / schematic:.2f}"]
+        rows.append(row)
+    lines = [f"The drawn gate's extracted netlist beside the schematic of {drawn_variant} with junction areas, "
+             "with the bench's loads, in ps.", ""]
+    return lines + simple_table(["Corner", "Codeword extracted", "Codeword schematic", "Ratio",
+                                 "Return extracted", "Return schematic", "Ratio"], rows)
+
+
+def node_table(found):
+    lines = ["Internal nodes of the drawn gate, read from its extracted netlist beside the junction-annotated "
+             "schematic of the drawn variant: wiring capacitance to the supplies and to every other net in fF, "
+             "the largest of those couplings, and the drain and source area that the devices on the node carry.", ""]
+    return lines + nodes.table(found)
+
+
+def report(found, bounds, chosen, command, release, date, drawn_variant, agreements=None, liberty=None, sources=None,
+           node_reports=None):
     lines = [
         f".. written by `{command}`; edit the study, not this",
         "",
@@ -414,8 +440,13 @@ def report(found, bounds, chosen, command, release, date, drawn_variant, agreeme
         pick = chosen.get(gate)
         lines += [gate, "-" * len(gate), ""]
         lines += speed_table(mine) + [""] + cost_table(mine) + [""] + check_table(mine, bounds) + [""]
+        ratios = ratio_table(mine, drawn_variant)
+        if ratios:
+            lines += ratios + [""]
         if agreements and gate in agreements:
             lines += agreement_table(agreements[gate], liberty) + [""]
+        if node_reports and gate in node_reports:
+            lines += node_table(node_reports[gate]) + [""]
         if pick is None:
             lines += ["No variant meets every check and the column limit.", ""]
         else:
@@ -482,15 +513,20 @@ def main(argv=None):
         agreements = {one.candidate.gate: agreement(one.caps, liberty_caps(args.liberty, one.candidate.gate),
                                                     one.candidate.label)
                       for one in found if one.candidate.source == "extracted"}
+        node_reports = {one.candidate.gate: nodes.measure(one.candidate.path,
+                                                          Path(args.schematics) / one.candidate.gate / f"{args.drawn}.spice",
+                                                          one.candidate.gate)
+                        for one in found if one.candidate.source == "extracted"}
         command = shlex.join(["python", "-m", "wisp_rail.studies.dlspeed"] + argv)
         date = datetime.now(timezone.utc).date().isoformat()
         sources = [("variants", f"{args.schematics}/GATE/VARIANT.spice", "this study, from wisp_rail.studies.variants"),
                    ("kit buffer and load", args.kit, "signoff run, dualrail bench at tt")]
         if args.extracted:
             sources.append(("drawn gates", args.extracted.replace("{cell}", "GATE"), "signoff extract"))
-        text = report(found, bounds, chosen, command, release, date, args.drawn, agreements, args.liberty, sources)
+        text = report(found, bounds, chosen, command, release, date, args.drawn, agreements, args.liberty, sources,
+                      node_reports)
     except (StudyError, MeasureError, NetlistError, NgspiceError, variants.VariantError,
-            switchlevel.UndecidedError) as error:
+            switchlevel.UndecidedError, nodes.NodeError) as error:
         print(f"speed study failed: {error}", file=sys.stderr)
         return 1
     path = Path(args.report)
