@@ -132,6 +132,15 @@ detailed router needed 11 iterations for this block, against 6 at 0.30, to clear
 crowding at the input pins of neighbouring cells (flow runs on 8 cores while iso_spc_x1
 was added). ``OR_SEED`` is fixed at 1 and ``NUM_CORES`` is what ``nproc`` reports.
 
+That crowding lay at the Direct-logic gates. dl_and2_x1 and dl_xor2_x1 carry their four
+input pins side by side in the gate band, each reachable on one row between the cell's own
+met1 runs. With the detailed router stopped after its fourth pass on the block as routed
+before the change below, all 20 violations left were met1 spacing at those pins, in the
+sum and carry gates of bits 5 to 7, and the router then spent most of its time in a fifth
+pass on those tiles. The two gates now give the met1 runs of A0, A1 and B0 as pin shapes
+as well as the gate contacts, so a router can land anywhere along them, and the detailed
+route ends with no violation after its third pass.
+
 .. list-table::
    :header-rows: 1
 
@@ -144,11 +153,11 @@ was added). ``OR_SEED`` is fixed at 1 and ``NUM_CORES`` is what ``nproc`` report
        ``iso_spc_x1`` (ISO to Y1 falling), ``dl_xor2_x1``, ``or2_1`` and four ``c2_x1``,
        0.36 ns of slack on the 2.5 ns virtual clock
    * - instances, with taps, fill and decap
-     - 532
+     - 523
    * - signoff routed check
      - no DRC violation in Magic or KLayout, 1408 devices matched by LVS
    * - ``make block`` on 2 cores
-     - 493 s
+     - 110 s
 
 All figures are from one run of ``.ci/run`` on a clean clone under ``taskset -c 0,1``:
 the area from ``6_report.log`` and the latency from ``6_finish.rpt`` in

@@ -35,8 +35,10 @@ which `python -m wisp_rail.views.hold --to doc` writes from a signoff run.
 `make dl-speed` runs the Direct-logic speed study (`python -m wisp_rail.studies.dlspeed`):
 every hold-high network and reset stack of dl_and2_x1 and dl_xor2_x1 on schematics with junction
 areas, and the drawn gates on their extracted netlists, through the dualrail, hold and
-writability benches. It takes the kit buffer and load from the last signoff run and about
+writability benches, and reports the wiring capacitance and junction area of every internal
+node of the drawn gates. It takes the kit buffer and load from the last signoff run and about
 25 minutes on 7 cores, so it is not part of `make check`; its page is `doc/dl_speed.rst`.
+`python -m wisp_rail.studies.nodes` gives the node report alone from `build/extracted/`.
 
 | Corner | Liberty | Process, VPWR, temperature |
 |---|---|---|
