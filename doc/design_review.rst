@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan has been reviewed four times: first before any cell was drawn, with short ngspice
-runs, then as a list of cases read from the plan and the specification, and twice more as
-the plan grew. This page carries the first two and the cases of the fourth review that the
-Direct-logic drawing turns on. Each finding
+The plan has four design reviews: the first before any cell was drawn, with short ngspice
+runs, a second list of cases read from the plan and the specification, and two more as the
+plan grew. This page carries the first two and the cases of the fourth on which the
+Direct-logic drawing turns. Each finding
 is listed with the case that fails, the fix that the project carries, and the test or run
 that covers it. Where that test belongs to a part that is not built yet, the row names
 the part, and the item stands in ``signoff/pending`` under the key given.
