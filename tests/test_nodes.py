@@ -1,7 +1,7 @@
 import pytest
 
 from wisp_rail.spice.netlist import NetlistError
-from wisp_rail.studies.nodes import Node, NodeError, femtofarads, main, measure, read_csv, table, write_csv
+from wisp_rail.studies.nodes import Node, NodeError, femtofarads, main, measure, table
 
 PORTS = "A B Y VGND VNB VPB VPWR"
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -111,53 +111,17 @@ def test_missing_file_or_subcircuit_fails(tmp_path):
         measure(drawn, schematic, "other")
 
 
-# reports
+# report
 
-def figures():
-    return {"tiny": [Node("m", 0.8, {"A": 0.4, "k": 0.5}, 0.18, 0.17), Node("k", 0.0, {}, 0.25, 0.05)],
-            "dl_and2_x1": [Node("n1", 0.50337, {"h": 0.53509, "Y1": 0.29191}, 0.724, 0.2849)]}
-
-
-def test_report_read_back(tmp_path):
-    path = tmp_path / "nodes.csv"
-    write_csv(path, figures(), "python -m wisp_rail.studies.nodes")
-    assert path.read_text().startswith("# written by python -m wisp_rail.studies.nodes\n")
-    found = read_csv(path)
-    assert list(found) == ["tiny", "dl_and2_x1"]
-    for cell, nodes in figures().items():
-        assert found[cell] == nodes
-        assert table(found[cell]) == table(nodes)
-    assert table(found["tiny"])[3].split() == ["m", "0.80", "0.90", "1.70", "k", "0.50", "0.180", "0.170"]
-
-
-@pytest.mark.parametrize("edit", [
-    lambda text: text.replace(",drawn_um2", ""),
-    lambda text: text.replace("0.724", "0.7x4"),
-    lambda text: text.replace("0.724", "-0.724"),
-    lambda text: text.replace("h=0.53509", "h:0.53509"),
-    lambda text: text + text.splitlines()[-1] + "\n",
-    lambda text: text[:text.rindex(",0.724")],
-    lambda text: text.partition("\n")[2],
-    lambda text: "\n".join(text.splitlines()[:2]) + "\n",
-    lambda text: "",
-])
-def test_garbled_report_fails(tmp_path, edit):
-    path = tmp_path / "nodes.csv"
-    write_csv(path, figures(), "python -m wisp_rail.studies.nodes")
-    path.write_text(edit(path.read_text()))
-    with pytest.raises(NodeError):
-        read_csv(path)
-
-
-def test_missing_report_fails(tmp_path):
-    with pytest.raises(NodeError):
-        read_csv(tmp_path / "none.csv")
+def test_table_row():
+    rows = table([Node("m", 0.8, {"A": 0.4, "k": 0.5}, 0.18, 0.17), Node("k", 0.0, {}, 0.25, 0.05)])
+    assert rows[3].split() == ["m", "0.80", "0.90", "1.70", "k", "0.50", "0.180", "0.170"]
+    assert rows[4].split() == ["k", "0.00", "0.00", "0.00", "none", "0.250", "0.050"]
 
 
 def test_command_fails_plainly(tmp_path, capsys):
     argv = ["--cells", "dl_and2_x1", "--extracted", str(tmp_path / "{cell}.spice"),
-            "--schematics", str(tmp_path / "{cell}" / "gated_one.spice"), "--csv", str(tmp_path / "nodes.csv")]
+            "--schematics", str(tmp_path / "{cell}" / "gated_one.spice")]
     assert main(argv) == 1
     assert capsys.readouterr().err.startswith("node report failed: ")
     assert (tmp_path / "dl_and2_x1" / "gated_one.spice").is_file()
-    assert not (tmp_path / "nodes.csv").exists()

@@ -1,10 +1,8 @@
 """Wiring capacitance and junction area of each internal node of a cell, from its extracted netlist beside its schematic."""
 
 import argparse
-import csv
 import math
 import re
-import shlex
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,7 +14,6 @@ from .writability import simple_table
 SUPPLIES = {"vgnd", "vnb", "vpb", "vpwr", "0"}
 VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([fpnum]?)(f?)", re.I)
 TO_FF = {"": 1e15, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9, "m": 1e12}
-COLUMNS = ("cell", "node", "supplies_ff", "couplings", "drawn_um2", "schematic_um2")
 
 
 class NodeError(ValueError):
@@ -162,67 +159,6 @@ def table(nodes):
                          "Area schematic um2"), lines)
 
 
-def write_csv(path, found, command):
-    """Figures of each cell's nodes, found being {cell: nodes}, under a comment naming the command."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as stream:
-        stream.write(f"# written by {command}\n")
-        writer = csv.writer(stream, lineterminator="\n")
-        writer.writerow(COLUMNS)
-        for cell, nodes in found.items():
-            for node in nodes:
-                couplings = " ".join(f"{net}={value!r}" for net, value in node.couplings.items())
-                writer.writerow((cell, node.name, repr(node.supplies_ff), couplings, repr(node.drawn_area_um2),
-                                 repr(node.schematic_area_um2)))
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise NodeError(f"{where}: cannot read {text!r}") from None
-    if not math.isfinite(value) or value < 0:
-        raise NodeError(f"{where}: {text!r} is no capacitance or area")
-    return value
-
-
-def read_csv(path):
-    """{cell: nodes} of a CSV written by write_csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise NodeError(f"no node report {path}")
-    lines = path.read_text().splitlines()
-    if not lines or not lines[0].startswith("# written by "):
-        raise NodeError(f"{path}: the first line does not name what wrote it")
-    reader = csv.DictReader(lines[1:])
-    missing = [column for column in COLUMNS if column not in (reader.fieldnames or ())]
-    if missing:
-        raise NodeError(f"{path}: no column {', '.join(missing)}")
-
-    found, seen = {}, set()
-    for line, row in enumerate(reader, 3):
-        where = f"{path}:{line}"
-        if None in row or None in row.values():
-            raise NodeError(f"{where}: {len(reader.fieldnames)} fields expected")
-        key = row["cell"], row["node"]
-        if key in seen:
-            raise NodeError(f"{where}: {key[1]} of {key[0]} seen twice")
-        seen.add(key)
-        couplings = {}
-        for item in row["couplings"].split():
-            net, equals, value = item.partition("=")
-            if not equals or not net or net in couplings:
-                raise NodeError(f"{where}: coupling {item!r}")
-            couplings[net] = number(value, where)
-        found.setdefault(row["cell"], []).append(Node(row["node"], number(row["supplies_ff"], where), couplings,
-                                                      number(row["drawn_um2"], where),
-                                                      number(row["schematic_um2"], where)))
-    if not found:
-        raise NodeError(f"{path}: no node")
-    return found
-
-
 def show(found):
     for cell, nodes in found.items():
         print(cell)
@@ -230,8 +166,8 @@ def show(found):
         print()
 
 
-def measured(args, argv):
-    """Each cell's nodes, its drawn variant's schematic written beside them, and the CSV of them all."""
+def measured(args):
+    """Each cell's nodes, its drawn variant's schematic written beside them."""
     found = {}
     for cell in [name for name in args.cells.split(",") if name]:
         schematic = Path(args.schematics.format(cell=cell))
@@ -240,30 +176,24 @@ def measured(args, argv):
         found[cell] = measure(args.extracted.format(cell=cell), schematic, cell)
     if not found:
         raise NodeError("no cell given")
-    write_csv(args.csv, found, shlex.join(["python", "-m", "wisp_rail.studies.nodes"] + argv))
     return found
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="python -m wisp_rail.studies.nodes")
     parser.add_argument("--cells", default=",".join(variants.GATES), help="comma-separated")
     parser.add_argument("--extracted", default="build/extracted/{cell}.spice", help="{cell} for the cell's name")
     parser.add_argument("--schematics", default="build/speed/variants/{cell}/gated_one.spice",
                         help="where the drawn variant's schematic is written, {cell} for the cell's name")
-    parser.add_argument("--csv", default="build/speed/nodes.csv")
-    parser.add_argument("--show", metavar="CSV", help="print the tables of a report written earlier, and measure nothing")
     args = parser.parse_args(argv)
 
     try:
-        found = read_csv(args.show) if args.show else measured(args, argv)
+        found = measured(args)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"node report failed: {error}", file=sys.stderr)
         return 1
 
     show(found)
-    if not args.show:
-        print(f"wrote {args.csv}")
     return 0
 
 
