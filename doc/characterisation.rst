@@ -154,6 +154,18 @@ with a separate ngspice run, and fails beyond the bound given.
        C VPWR\ :sup:`2` and leakage)
      - 5 %
 
+The benches ``waited_and2`` and ``waited_xor2`` of the signoff run (``python -m
+wisp_rail.benches.waited CELL``) simulate the B0 and B1 return arcs of dl_and2_x1 and
+dl_xor2_x1 again at each corner, on the netlist that signoff extracts, and compare them with
+the committed Liberty. Each side state is reached twice: by the characteriser's walk and then
+a wait of 300 ns before the measured edge, at the least slew and load of the grid; and from the
+side state's operating point, the outputs pulled to their levels by 0.01 S until 0.2 ns and
+the edge at 0.5 ns, which is the state after an unbounded wait, at the least, middle and
+greatest slew and load. The maximum step is 10 ps. Each table entry is held to the slowest
+side state that its ``when`` allows, and the rows ``dl_and2_x1_return_waited`` and
+``dl_xor2_x1_return_waited`` bound the largest error at 5 % of ngspice's delay, an error
+within 2 ps counting as none.
+
 Time
 ----
 
