@@ -65,11 +65,62 @@ inputs reach.
 
 An arc is a related pin's edge that moves an output. Each arc keeps every side state that
 gives it, and its ``when`` condition is the cover of those side states over the other
-inputs. Before the measured edge, each run walks the cell into its side state with 50 ps
-edges (0.5 ns apart where no output moves, otherwise the settling time below), and the
-run fails unless the outputs stand where the walk should have left them. Each table point
-holds the delay of the slowest side state at that point, with that state's slew and
-energy. A state-holding output is written as a ``statetable`` with an internal node, and
+inputs. Each side state is simulated twice at each table point. The walked run brings the
+cell into the side state with 50 ps edges (0.5 ns apart where no output moves, otherwise
+the settling time below) and starts the measured edge 0.5 ns after the walk's last edge.
+The settled run starts from the side state's operating point, each output pulled to its
+level through 0.01 S until 0.2 ns, and starts the measured edge at 0.5 ns: that is the
+state after an unbounded wait. Either run fails unless the outputs stand where the side
+state holds them. The nodes inside a stack that joins a held node drift while the state
+waits, so the two delays differ, most in the Direct-logic gates (table below). Each
+figure of a side state at a point is the mean of its two runs, so a delay after any wait
+lies within about half the spread of the table; each table point holds the mean delay of
+the slowest side state at that point, with that state's mean slew and energy. Right
+after the walk, where the spread is greatest, the table is slower than ngspice by half
+the spread over the walked delay: 5.3 % for B1 falling to Y0 falling in dl_and2_x1 at ss,
+the least slew and load.
+
+.. list-table:: Settled over walked delay, greatest and least over the arcs and points whose delays are positive, as the ``characterise`` stage prints them
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Greatest
+     - Least
+   * - c2_x1
+     - tt
+     - +0.9 %, A to Y fall, 0.04 ns, 0.5 fF
+     - -0.0 %, B to Y fall, 0.01 ns, 50 fF
+   * - c2_x1
+     - ss
+     - +1.1 %, A to Y rise, 0.04 ns, 0.5 fF
+     - -0.0 %, B to Y rise, 0.01 ns, 0.5 fF
+   * - dl_and2_x1
+     - tt
+     - +8.9 %, B1 to Y0 fall, 0.01 ns, 0.5 fF
+     - -8.9 %, A0 to Y0 rise, 0.01 ns, 0.5 fF
+   * - dl_and2_x1
+     - ss
+     - +10.6 %, B1 to Y0 fall, 0.01 ns, 0.5 fF
+     - -8.9 %, A0 to Y0 rise, 0.04 ns, 0.5 fF
+   * - dl_xor2_x1
+     - tt
+     - +8.5 %, B1 to Y0 fall, 0.01 ns, 0.5 fF
+     - -0.1 %, B1 to Y0 rise, 1.2 ns, 6 fF
+   * - dl_xor2_x1
+     - ss
+     - +10.0 %, B1 to Y0 fall, 0.01 ns, 0.5 fF
+     - -0.1 %, A1 to Y0 rise, 0.01 ns, 0.5 fF
+   * - iso_spc_x1
+     - tt
+     - +1.1 %, ISO to Y0 rise, 0.01 ns, 0.5 fF
+     - -0.0 %, ISO to Y0 fall, 0.01 ns, 0.5 fF
+   * - iso_spc_x1
+     - ss
+     - +1.3 %, ISO to Y1 rise, 0.01 ns, 0.5 fF
+     - -0.0 %, ISO to Y0 fall, 0.01 ns, 18 fF
+
+A state-holding output is written as a ``statetable`` with an internal node, and
 its ``state_function`` names that node. A combinational output, such as each rail of
 iso_spc_x1, is written with its ``function``.
 

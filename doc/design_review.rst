@@ -143,6 +143,12 @@ Findings while drawing
        bench's post-processing is checked instead against an operating point of the same
        netlist in the same state, within 5 %.
      - ``tests/test_powerdown.py``, which also runs the two single devices.
+   * - R11
+     - Direct-logic return delays tabled 0.5 ns after the walk read up to 9.5 % short once
+       the side state waited.
+     - low
+     - Tables take the mean of a walked and a settled run.
+     - benches ``waited_and2``, ``waited_xor2``.
 
 Cases of the second review
 --------------------------

@@ -72,7 +72,7 @@ The bench figures come from the ``signoff run`` in ``build/signoff/wisp_rail``, 
      - 200.2
    * - ISO low to output rising
      - ps
-     - 309.0
+     - 309.8
      - 236.8
    * - ISO high to output falling
      - ps
@@ -132,7 +132,7 @@ The bench figures come from the ``signoff run`` in ``build/signoff/wisp_rail``, 
      - 369.9
    * - ISO low to output rising
      - ps
-     - 431.3
+     - 432.8
      - 424.2
    * - ISO high to output falling
      - ps

@@ -263,3 +263,56 @@ def test_when_covers_side_states():
     events = [Event(State((0, 1, c), (0,)), "A", True, State((1, 1, c), (1,))) for c in (0, 1)]
     assert when(events, machine) == "B"
     assert when(events[:1], machine) == "B&!C"
+
+
+# each switching point: a run right after the walk and one from the settled side state
+
+def test_midway_of_walked_and_settled():
+    from wisp_rail.characterise.session import midway
+
+    assert midway([(1.0, 2.0, 3.0), (3.0, 2.0, -1.0)]) == (2.0, 2.0, 1.0)
+    assert midway([(3.0, 2.0, -1.0), (1.0, 2.0, 3.0)]) == (2.0, 2.0, 1.0)
+    for figures in ([(1.0, 2.0, 3.0)], [(1.0, 2.0, 3.0)] * 3):
+        with pytest.raises(MeasureError, match="not the walked and the settled"):
+            midway(figures)
+
+
+def test_every_switching_point_runs_walked_and_settled():
+    session = Session(library.CELLS["dl_and2_x1"], CORNERS["ss"], "dl_and2_x1.spice", "run")
+    vdd = CORNERS["ss"].vdd
+    for (event, i, j), (walked, settled_run) in session.switching.items():
+        assert (walked.kind, settled_run.kind) == ("arc", "settled")
+        assert walked.walk and not settled_run.walk and not walked.pull
+        assert settled_run.edge == pytest.approx(conditions.SETTLED_EDGE_NS * 1e-9)
+        for pin, level in zip(session.machine.inputs, event.before.inputs):
+            assert settled_run.drive[pin][0] == (0.0, level * vdd)
+        assert settled_run.pull == {pin: value * vdd for pin, value in zip(session.machine.outputs, event.before.outputs)}
+        assert settled_run.step == walked.step and settled_run.loads == walked.loads
+
+
+def test_deck_pulls_only_settled_runs(tmp_path):
+    netlist = tmp_path / "c2_x1.spice"
+    netlist.write_text(".subckt c2_x1 A B Y VGND VNB VPB VPWR\n.ends\n")
+    session = Session(C2, CORNERS["tt"], netlist, tmp_path / "run")
+    pulls = [line for line in session.deck().splitlines() if line.startswith("alter @v_pull")]
+    assert len(pulls) == len(session.runs)
+    held = sum(1 for line in pulls if line.endswith("[ 0.000000e+00 0 ]"))
+    assert held == sum(1 for run in session.runs if run.kind != "settled")
+
+
+@pytest.mark.parametrize("order", [(1.2e-10, 0.9e-10), (0.9e-10, 1.2e-10)])
+def test_spread_keeps_greatest_and_least_in_both_orders(order):
+    from wisp_rail.characterise.session import Figures
+
+    session = Session(C2, CORNERS["tt"], "c2_x1.spice", "run")
+    found = Figures(session)
+    arc = session.arcs[0]
+    event = arc.events[0]
+    for settled_delay in order:
+        found.spread([(1e-10, 0, 0), (settled_delay, 0, 0)], arc, event, 0, 0)
+    (most, _), (least, _) = found.spreads
+    assert most == pytest.approx(0.2) and least == pytest.approx(-0.1)
+    # a negative delay, an output ahead of a slow ramp, has no share
+    found.spread([(-1e-11, 0, 0), (1e-10, 0, 0)], arc, event, 0, 0)
+    found.spread([(1e-10, 0, 0), (-1e-11, 0, 0)], arc, event, 0, 0)
+    assert [share for share, _ in found.spreads] == pytest.approx([0.2, -0.1])

@@ -24,7 +24,7 @@ module c2_x1 (
     end
 
     specify
-        (A +=> Y) = (0.162, 0.243);
+        (A +=> Y) = (0.162, 0.244);
         (B +=> Y) = (0.171, 0.245);
     endspecify
 endmodule

@@ -25,7 +25,7 @@ module iso_spc_x1 (
         (A0 +=> Y0) = (0.191, 0.146);
         (A1 +=> Y1) = (0.191, 0.146);
         (ISO -=> Y0) = (0.309, 0.067);
-        (ISO -=> Y1) = (0.309, 0.067);
+        (ISO -=> Y1) = (0.310, 0.067);
     endspecify
 endmodule
 `endcelldefine

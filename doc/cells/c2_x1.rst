@@ -148,16 +148,16 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - rise
      - ``B``
      - Y rise
-     - 114.3
-     - 161.7
-     - 515.7
+     - 114.7
+     - 162.2
+     - 516.1
    * - A
      - fall
      - ``!B``
      - Y fall
-     - 208.0
-     - 243.1
-     - 415.9
+     - 208.9
+     - 244.0
+     - 416.9
    * - B
      - rise
      - ``A``
@@ -194,7 +194,7 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - ``B``
      - Y rise
      - 47.4
-     - 110.3
+     - 110.2
      - 631.6
    * - A
      - fall
@@ -237,10 +237,10 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - A
      - Y
      - ``B``
-     - 11.43
+     - 11.42
      - ``!B``
-     - 21.82
-     - 33.25
+     - 21.86
+     - 33.28
    * - B
      - Y
      - ``A``
@@ -330,16 +330,16 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - rise
      - ``B``
      - Y rise
-     - 176.5
-     - 241.3
-     - 713.9
+     - 177.3
+     - 242.2
+     - 714.8
    * - A
      - fall
      - ``!B``
      - Y fall
-     - 296.9
-     - 347.9
-     - 610.6
+     - 298.3
+     - 349.4
+     - 612.1
    * - B
      - rise
      - ``A``
@@ -421,15 +421,15 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
      - ``B``
      - 9.61
      - ``!B``
-     - 17.44
-     - 27.05
+     - 17.47
+     - 27.08
    * - B
      - Y
      - ``A``
      - 9.92
      - ``!A``
      - 17.78
-     - 27.70
+     - 27.71
 
 Energy in fJ of an input edge that leaves every output unchanged, at an input slew of 120 ps. A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. From ``lib/wisp_rail__ss_100C_1v60.lib``, written by ``python -m wisp_rail liberty``.
 

@@ -172,9 +172,9 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - rise
      - ``(B0 & !A1 & !B1) | (B1 & !A1 & !B0)``
      - Y0 rise
-     - 153.2
-     - 214.7
-     - 635.0
+     - 147.8
+     - 209.3
+     - 629.2
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
@@ -193,37 +193,37 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 395.9
-     - 449.8
-     - 677.5
+     - 398.7
+     - 452.4
+     - 679.7
    * - B0
      - rise
      - ``(A0 & !A1 & !B1) | (A1 & !A0 & !B1)``
      - Y0 rise
-     - 151.2
-     - 213.4
-     - 633.7
+     - 154.7
+     - 217.3
+     - 637.8
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 420.2
-     - 473.8
-     - 700.3
+     - 434.6
+     - 488.2
+     - 714.7
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y0 rise
-     - 149.8
-     - 211.5
-     - 631.4
+     - 153.3
+     - 215.2
+     - 635.2
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 421.8
-     - 475.4
-     - 702.0
+     - 440.0
+     - 493.6
+     - 720.2
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
@@ -242,30 +242,30 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - fall
      - ``!A0 & !B0 & !B1``
      - Y1 fall
-     - 393.8
-     - 446.5
-     - 670.8
+     - 396.0
+     - 448.5
+     - 672.4
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y1 fall
-     - 353.6
-     - 403.2
-     - 620.0
+     - 364.3
+     - 413.9
+     - 630.7
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y1 rise
-     - 154.8
-     - 213.3
-     - 631.6
+     - 156.0
+     - 214.5
+     - 632.7
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
-     - 401.1
-     - 453.6
-     - 676.9
+     - 411.8
+     - 464.2
+     - 687.6
 
 Output slew
 ~~~~~~~~~~~
@@ -287,7 +287,7 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - rise
      - ``(B0 & !A1 & !B1) | (B1 & !A1 & !B0)``
      - Y0 rise
-     - 53.2
+     - 53.1
      - 117.1
      - 655.0
    * - A0
@@ -315,22 +315,22 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - rise
      - ``(A0 & !A1 & !B1) | (A1 & !A0 & !B1)``
      - Y0 rise
-     - 54.2
-     - 117.7
+     - 55.0
+     - 117.9
      - 655.1
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 58.3
+     - 58.4
      - 93.4
      - 291.4
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y0 rise
-     - 53.3
-     - 117.2
+     - 53.8
+     - 117.3
      - 654.9
    * - B1
      - fall
@@ -358,20 +358,20 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - ``!A0 & !B0 & !B1``
      - Y1 fall
      - 61.0
-     - 95.4
+     - 95.3
      - 291.2
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y1 fall
      - 60.0
-     - 93.7
+     - 93.6
      - 289.6
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y1 rise
-     - 50.9
+     - 50.8
      - 115.5
      - 655.3
    * - B1
@@ -379,7 +379,7 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - ``!A0 & !A1 & !B0``
      - Y1 fall
      - 61.0
-     - 95.4
+     - 95.3
      - 291.3
 
 Energy
@@ -401,31 +401,31 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - A0
      - Y0
      - ``(B0 & !A1 & !B1) | (B1 & !A1 & !B0)``
-     - 19.80
+     - 19.43
      - ``!A1 & !B0 & !B1``
      - 30.28
-     - 50.08
+     - 49.71
    * - A1
      - Y0
      - ``B0 & !A0 & !B1``
-     - 24.16
+     - 24.29
      - ``!A0 & !B0 & !B1``
-     - 28.71
-     - 52.87
+     - 28.73
+     - 53.01
    * - B0
      - Y0
      - ``(A0 & !A1 & !B1) | (A1 & !A0 & !B1)``
-     - 21.42
+     - 21.66
      - ``!A0 & !A1 & !B1``
-     - 28.44
-     - 49.86
+     - 28.63
+     - 50.28
    * - B1
      - Y0
      - ``A0 & !A1 & !B0``
-     - 21.52
+     - 21.70
      - ``!A0 & !A1 & !B0``
-     - 29.15
-     - 50.67
+     - 29.45
+     - 51.15
    * - A0
      - Y1
      -
@@ -436,24 +436,24 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - A1
      - Y1
      - ``B1 & !A0 & !B0``
-     - 26.04
+     - 26.05
      - ``!A0 & !B0 & !B1``
-     - 28.47
-     - 54.51
+     - 28.49
+     - 54.55
    * - B0
      - Y1
      -
      -
      - ``!A0 & !A1 & !B1``
-     - 23.01
+     - 23.17
      -
    * - B1
      - Y1
      - ``A1 & !A0 & !B0``
-     - 22.99
+     - 22.91
      - ``!A0 & !A1 & !B0``
-     - 28.82
-     - 51.81
+     - 29.07
+     - 51.98
 
 Energy in fJ of an input edge that leaves every output unchanged, at an input slew of 120 ps. A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. From ``lib/wisp_rail__tt_025C_1v80.lib``, written by ``python -m wisp_rail liberty``.
 
@@ -650,14 +650,14 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - rise
      - ``(B0 & !A1 & !B1) | (B1 & !A1 & !B0)``
      - Y0 rise
-     - 230.6
-     - 326.6
-     - 928.8
+     - 221.7
+     - 317.1
+     - 917.9
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 548.2
+     - 548.1
      - 627.1
      - 962.1
    * - A1
@@ -671,43 +671,43 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 588.5
-     - 667.9
-     - 1004.9
+     - 592.6
+     - 671.7
+     - 1007.8
    * - B0
      - rise
      - ``(A0 & !A1 & !B1) | (A1 & !A0 & !B1)``
      - Y0 rise
-     - 240.0
-     - 334.2
-     - 936.6
+     - 243.4
+     - 343.4
+     - 946.9
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 613.4
-     - 692.2
-     - 1027.0
+     - 636.8
+     - 715.7
+     - 1050.4
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y0 rise
-     - 234.6
-     - 330.8
-     - 931.6
+     - 241.8
+     - 339.6
+     - 941.4
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 613.3
-     - 692.1
-     - 1026.9
+     - 644.5
+     - 723.4
+     - 1058.2
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y1 fall
      - 440.1
-     - 514.5
+     - 514.4
      - 837.8
    * - A1
      - rise
@@ -715,35 +715,35 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - Y1 rise
      - 246.7
      - 335.3
-     - 930.7
+     - 930.6
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y1 fall
-     - 584.3
-     - 661.9
-     - 993.2
+     - 587.4
+     - 664.8
+     - 995.3
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y1 fall
-     - 517.1
-     - 591.4
-     - 915.1
+     - 534.3
+     - 608.6
+     - 932.2
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y1 rise
-     - 248.8
-     - 337.6
-     - 933.1
+     - 251.5
+     - 340.3
+     - 935.6
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
-     - 587.2
-     - 664.2
-     - 993.7
+     - 604.8
+     - 681.9
+     - 1011.4
 
 Output slew
 ~~~~~~~~~~~
@@ -765,8 +765,8 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - rise
      - ``(B0 & !A1 & !B1) | (B1 & !A1 & !B0)``
      - Y0 rise
-     - 80.9
-     - 167.6
+     - 80.3
+     - 167.4
      - 882.0
    * - A0
      - fall
@@ -786,15 +786,15 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 84.6
+     - 84.7
      - 138.0
      - 448.5
    * - B0
      - rise
      - ``(A0 & !A1 & !B1) | (A1 & !A0 & !B1)``
      - Y0 rise
-     - 73.2
-     - 169.2
+     - 87.3
+     - 170.1
      - 882.3
    * - B0
      - fall
@@ -802,21 +802,21 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - Y0 fall
      - 84.6
      - 138.0
-     - 448.6
+     - 448.5
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y0 rise
-     - 81.6
-     - 167.9
+     - 84.1
+     - 168.6
      - 882.0
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
      - 84.6
-     - 138.1
-     - 448.6
+     - 138.0
+     - 448.5
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
@@ -879,31 +879,31 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - A0
      - Y0
      - ``(B0 & !A1 & !B1) | (B1 & !A1 & !B0)``
-     - 16.44
+     - 16.04
      - ``!A1 & !B0 & !B1``
      - 24.34
-     - 40.77
+     - 40.38
    * - A1
      - Y0
      - ``B0 & !A0 & !B1``
-     - 20.24
+     - 20.35
      - ``!A0 & !B0 & !B1``
-     - 23.14
-     - 43.37
+     - 23.15
+     - 43.50
    * - B0
      - Y0
      - ``(A0 & !A1 & !B1) | (A1 & !A0 & !B1)``
-     - 18.11
+     - 18.44
      - ``!A0 & !A1 & !B1``
-     - 22.79
-     - 40.90
+     - 22.94
+     - 41.38
    * - B1
      - Y0
      - ``A0 & !A1 & !B0``
-     - 18.18
+     - 18.47
      - ``!A0 & !A1 & !B0``
-     - 23.31
-     - 41.50
+     - 23.58
+     - 42.05
    * - A0
      - Y1
      -
@@ -914,24 +914,24 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - A1
      - Y1
      - ``B1 & !A0 & !B0``
-     - 21.82
+     - 21.85
      - ``!A0 & !B0 & !B1``
-     - 22.86
-     - 44.69
+     - 22.87
+     - 44.72
    * - B0
      - Y1
      -
      -
      - ``!A0 & !A1 & !B1``
-     - 18.38
+     - 18.52
      -
    * - B1
      - Y1
      - ``A1 & !A0 & !B0``
-     - 19.77
+     - 19.76
      - ``!A0 & !A1 & !B0``
-     - 23.01
-     - 42.78
+     - 23.21
+     - 42.97
 
 Energy in fJ of an input edge that leaves every output unchanged, at an input slew of 120 ps. A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. From ``lib/wisp_rail__ss_100C_1v60.lib``, written by ``python -m wisp_rail liberty``.
 

@@ -179,7 +179,7 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 369.9
+     - 370.0
      - 424.9
      - 655.6
    * - A1
@@ -193,37 +193,37 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 422.4
-     - 477.7
-     - 709.6
+     - 425.1
+     - 480.2
+     - 711.6
    * - B0
      - rise
      - ``A0 & !A1 & !B1``
      - Y0 rise
-     - 140.2
-     - 198.4
-     - 615.7
+     - 141.2
+     - 199.4
+     - 616.5
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 436.5
-     - 491.4
-     - 722.1
+     - 450.6
+     - 505.5
+     - 736.2
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y0 rise
-     - 154.5
-     - 213.2
-     - 631.5
+     - 155.7
+     - 214.4
+     - 632.7
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 436.6
-     - 491.5
-     - 722.1
+     - 454.6
+     - 509.5
+     - 740.2
    * - A0
      - rise
      - ``B1 & !A1 & !B0``
@@ -235,7 +235,7 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - fall
      - ``!A1 & !B0 & !B1``
      - Y1 fall
-     - 363.9
+     - 363.8
      - 417.5
      - 644.9
    * - A1
@@ -249,37 +249,37 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - fall
      - ``!A0 & !B0 & !B1``
      - Y1 fall
-     - 403.4
-     - 457.3
-     - 685.7
+     - 405.7
+     - 459.5
+     - 687.6
    * - B0
      - rise
      - ``A1 & !A0 & !B1``
      - Y1 rise
-     - 158.6
-     - 217.5
-     - 636.4
+     - 159.6
+     - 218.5
+     - 637.3
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y1 fall
-     - 411.5
-     - 465.2
-     - 692.8
+     - 418.5
+     - 472.2
+     - 699.9
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y1 rise
-     - 150.1
-     - 209.0
-     - 627.1
+     - 151.2
+     - 210.1
+     - 628.3
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
-     - 410.9
-     - 464.5
-     - 692.0
+     - 421.7
+     - 475.4
+     - 703.0
 
 Output slew
 ~~~~~~~~~~~
@@ -322,7 +322,7 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 60.0
+     - 60.1
      - 95.6
      - 294.3
    * - B0
@@ -336,14 +336,14 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 60.0
+     - 60.1
      - 95.7
      - 294.4
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y0 rise
-     - 49.7
+     - 49.6
      - 114.3
      - 653.9
    * - B1
@@ -351,7 +351,7 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - ``!A0 & !A1 & !B0``
      - Y0 fall
      - 60.0
-     - 95.6
+     - 95.7
      - 294.3
    * - A0
      - rise
@@ -399,14 +399,14 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - rise
      - ``A0 & !A1 & !B0``
      - Y1 rise
-     - 51.5
-     - 116.0
+     - 51.4
+     - 115.9
      - 655.5
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
-     - 63.3
+     - 63.2
      - 98.3
      - 295.4
 
@@ -429,59 +429,59 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - A0
      - Y0
      - ``B0 & !A1 & !B1``
-     - 19.89
+     - 20.02
      - ``!A1 & !B0 & !B1``
-     - 30.86
-     - 50.75
+     - 30.83
+     - 50.85
    * - A1
      - Y0
      - ``B1 & !A0 & !B0``
-     - 26.26
+     - 26.27
      - ``!A0 & !B0 & !B1``
-     - 29.96
-     - 56.22
+     - 29.98
+     - 56.25
    * - B0
      - Y0
      - ``A0 & !A1 & !B1``
-     - 19.48
+     - 19.39
      - ``!A0 & !A1 & !B1``
-     - 29.28
-     - 48.76
+     - 29.46
+     - 48.85
    * - B1
      - Y0
      - ``A1 & !A0 & !B0``
-     - 22.47
+     - 22.39
      - ``!A0 & !A1 & !B0``
-     - 29.86
-     - 52.33
+     - 30.18
+     - 52.57
    * - A0
      - Y1
      - ``B1 & !A1 & !B0``
-     - 22.46
+     - 22.47
      - ``!A1 & !B0 & !B1``
-     - 31.36
-     - 53.82
+     - 31.34
+     - 53.81
    * - A1
      - Y1
      - ``B0 & !A0 & !B1``
-     - 24.87
+     - 24.99
      - ``!A0 & !B0 & !B1``
-     - 30.65
-     - 55.52
+     - 30.67
+     - 55.66
    * - B0
      - Y1
      - ``A1 & !A0 & !B1``
-     - 22.36
+     - 22.25
      - ``!A0 & !A1 & !B1``
-     - 29.34
-     - 51.69
+     - 29.46
+     - 51.71
    * - B1
      - Y1
      - ``A0 & !A1 & !B0``
-     - 21.42
+     - 21.35
      - ``!A0 & !A1 & !B0``
-     - 30.00
-     - 51.42
+     - 30.26
+     - 51.61
 
 Energy in fJ of an input edge that leaves every output unchanged, at an input slew of 120 ps. A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. From ``lib/wisp_rail__tt_025C_1v80.lib``, written by ``python -m wisp_rail liberty``.
 
@@ -689,8 +689,8 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 550.0
-     - 630.8
+     - 550.1
+     - 630.9
      - 971.0
    * - A1
      - rise
@@ -703,37 +703,37 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 628.9
-     - 710.3
-     - 1052.9
+     - 632.8
+     - 713.8
+     - 1055.2
    * - B0
      - rise
      - ``A0 & !A1 & !B1``
      - Y0 rise
-     - 222.9
-     - 310.8
-     - 903.9
+     - 225.1
+     - 313.0
+     - 905.8
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 637.3
-     - 718.0
-     - 1057.9
+     - 660.4
+     - 741.1
+     - 1081.1
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y0 rise
-     - 248.9
-     - 338.3
-     - 934.4
+     - 251.6
+     - 341.1
+     - 937.0
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 635.6
-     - 716.2
-     - 1056.2
+     - 666.1
+     - 746.8
+     - 1086.8
    * - A0
      - rise
      - ``B1 & !A1 & !B0``
@@ -746,7 +746,7 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - ``!A1 & !B0 & !B1``
      - Y1 fall
      - 542.4
-     - 621.7
+     - 621.6
      - 957.3
    * - A1
      - rise
@@ -759,37 +759,37 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - fall
      - ``!A0 & !B0 & !B1``
      - Y1 fall
-     - 601.1
-     - 680.8
-     - 1018.5
+     - 604.5
+     - 684.0
+     - 1021.0
    * - B0
      - rise
      - ``A1 & !A0 & !B1``
      - Y1 rise
-     - 256.3
-     - 346.1
-     - 943.3
+     - 258.6
+     - 348.5
+     - 945.2
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y1 fall
-     - 608.4
-     - 687.7
-     - 1023.8
+     - 619.4
+     - 698.7
+     - 1034.7
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y1 rise
-     - 239.0
-     - 328.6
-     - 923.8
+     - 241.7
+     - 331.3
+     - 926.3
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
-     - 603.5
-     - 682.7
-     - 1018.3
+     - 621.8
+     - 701.0
+     - 1036.8
 
 Output slew
 ~~~~~~~~~~~
@@ -846,7 +846,7 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 86.9
+     - 86.8
      - 140.9
      - 452.1
    * - B1
@@ -862,7 +862,7 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - Y0 fall
      - 86.8
      - 140.9
-     - 452.0
+     - 452.1
    * - A0
      - rise
      - ``B1 & !A1 & !B0``
@@ -916,7 +916,7 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
-     - 91.3
+     - 91.4
      - 144.6
      - 453.1
 
@@ -939,59 +939,59 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - A0
      - Y0
      - ``B0 & !A1 & !B1``
-     - 16.41
+     - 16.52
      - ``!A1 & !B0 & !B1``
-     - 24.76
-     - 41.17
+     - 24.73
+     - 41.26
    * - A1
      - Y0
      - ``B1 & !A0 & !B0``
-     - 21.99
+     - 22.01
      - ``!A0 & !B0 & !B1``
      - 24.18
-     - 46.17
+     - 46.20
    * - B0
      - Y0
      - ``A0 & !A1 & !B1``
-     - 16.60
+     - 16.57
      - ``!A0 & !A1 & !B1``
-     - 23.43
-     - 40.04
+     - 23.57
+     - 40.14
    * - B1
      - Y0
      - ``A1 & !A0 & !B0``
-     - 19.39
+     - 19.38
      - ``!A0 & !A1 & !B0``
-     - 23.85
-     - 43.24
+     - 24.12
+     - 43.50
    * - A0
      - Y1
      - ``B1 & !A1 & !B0``
-     - 18.71
+     - 18.74
      - ``!A1 & !B0 & !B1``
-     - 25.12
+     - 25.10
      - 43.83
    * - A1
      - Y1
      - ``B0 & !A0 & !B1``
-     - 21.03
+     - 21.14
      - ``!A0 & !B0 & !B1``
-     - 24.64
-     - 45.67
+     - 24.65
+     - 45.79
    * - B0
      - Y1
      - ``A1 & !A0 & !B1``
-     - 19.42
+     - 19.36
      - ``!A0 & !A1 & !B1``
-     - 23.53
-     - 42.95
+     - 23.62
+     - 42.98
    * - B1
      - Y1
      - ``A0 & !A1 & !B0``
-     - 18.26
+     - 18.27
      - ``!A0 & !A1 & !B0``
-     - 23.98
-     - 42.24
+     - 24.20
+     - 42.47
 
 Energy in fJ of an input edge that leaves every output unchanged, at an input slew of 120 ps. A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. From ``lib/wisp_rail__ss_100C_1v60.lib``, written by ``python -m wisp_rail liberty``.
 

@@ -172,9 +172,9 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - fall
      - ``A0``
      - Y0 rise
-     - 212.2
-     - 308.5
-     - 1054.5
+     - 213.1
+     - 309.4
+     - 1055.1
    * - ISO
      - rise
      - ``A0``
@@ -195,14 +195,14 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - Y1 fall
      - 117.4
      - 146.4
-     - 303.8
+     - 303.9
    * - ISO
      - fall
      - ``A1``
      - Y1 rise
-     - 212.7
-     - 309.0
-     - 1055.0
+     - 213.5
+     - 309.8
+     - 1055.7
    * - ISO
      - rise
      - ``A1``
@@ -246,7 +246,7 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - ``A0``
      - Y0 rise
      - 50.5
-     - 182.8
+     - 182.7
      - 1246.0
    * - ISO
      - rise
@@ -310,7 +310,7 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - ISO
      - Y0
      - ``A0``
-     - 16.85
+     - 16.84
      - ``A0``
      - 10.52
      - 27.36
@@ -324,10 +324,10 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - ISO
      - Y1
      - ``A1``
-     - 16.85
+     - 16.84
      - ``A1``
      - 10.71
-     - 27.56
+     - 27.55
 
 Energy in fJ of an input edge that leaves every output unchanged, at an input slew of 120 ps. A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. From ``lib/wisp_rail__tt_025C_1v80.lib``, written by ``python -m wisp_rail liberty``.
 
@@ -433,9 +433,9 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - fall
      - ``A0``
      - Y0 rise
-     - 299.8
-     - 430.6
-     - 1439.8
+     - 301.4
+     - 432.1
+     - 1441.0
    * - ISO
      - rise
      - ``A0``
@@ -456,21 +456,21 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - Y1 fall
      - 156.2
      - 199.2
-     - 440.7
+     - 441.9
    * - ISO
      - fall
      - ``A1``
      - Y1 rise
-     - 300.5
-     - 431.3
-     - 1440.7
+     - 302.1
+     - 432.8
+     - 1441.9
    * - ISO
      - rise
      - ``A1``
      - Y1 fall
      - 56.7
      - 97.2
-     - 285.0
+     - 285.7
 
 Output slew
 ~~~~~~~~~~~
@@ -543,7 +543,7 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - Y1 fall
      - 36.0
      - 67.6
-     - 228.2
+     - 227.5
 
 Energy
 ~~~~~~

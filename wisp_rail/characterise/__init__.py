@@ -41,6 +41,12 @@ def characterise(names, corners, netlist, folder, jobs=None):
         per_run = f"{session.per_run:.3f} s a run" if session.per_run else "no run timed"
         print(f"{session.cell.name} {session.corner.name}: {len(session.runs)} runs in {session.seconds:.1f} s, "
               f"{per_run}", flush=True)
+    for item in figures:
+        if item.spreads is None:
+            raise CharacteriseError(f"{item.cell.name} {item.corner.name}: no point with a positive delay in both runs")
+        (most, where_most), (least, where_least) = item.spreads
+        print(f"{item.cell.name} {item.corner.name}: settled over walked delay, where both are positive, {most:+.1%} ({where_most}) "
+              f"to {least:+.1%} ({where_least})", flush=True)
     print(f"characterised {len(names)} cells at {len(corners)} corners in {time.monotonic() - began:.1f} s", flush=True)
     return figures
 

@@ -46,6 +46,11 @@ FINE_LOAD_PF = 0.01
 WALK_SLEW_NS = 0.05
 WALK_QUIET_NS = 0.5
 LEAD_NS = 0.2
+# a settled run starts from the side state's operating point, outputs pulled to their levels until
+# the release, which is the state after an unbounded wait; its measured edge follows at SETTLED_EDGE_NS
+PULL_SIEMENS = 0.01
+PULL_RELEASE_NS = 0.2
+SETTLED_EDGE_NS = 0.5
 SETTLE_NS = 1.0
 SETTLE_NS_PER_PF = 80.0
 # leakage: floating stack nodes take milliseconds to reach their DC levels

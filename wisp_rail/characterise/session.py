@@ -34,6 +34,7 @@ class Run:
     edge: float = 0.0
     stop: float = 0.0
     step: float = 0.0
+    pull: dict = field(default_factory=dict)
 
 
 def ports(netlist, cell):
@@ -93,6 +94,22 @@ class Session:
         run.loads = {output: load_pf * 1e-12 for output in self.machine.outputs}
         return run
 
+    # timeline of a settled run: the side state from the start, outputs pulled until the release, then the edge
+    def settled(self, run, event, slew_ns, load_pf):
+        vdd = self.corner.vdd
+        levels = dict(zip(self.machine.inputs, event.before.inputs))
+        points = {pin: [(0.0, levels[pin] * vdd)] for pin in self.machine.inputs}
+        moment, length = cond.SETTLED_EDGE_NS, cond.ramp(slew_ns)
+        points[event.pin].append((moment * 1e-9, (not event.rising) * vdd))
+        points[event.pin].append(((moment + length) * 1e-9, event.rising * vdd))
+        run.edge = moment * 1e-9
+        run.stop = (moment + length + cond.SETTLE_NS + cond.SETTLE_NS_PER_PF * load_pf) * 1e-9
+        run.step = cond.max_step_ps(load_pf) * 1e-12
+        run.drive = points
+        run.loads = {output: load_pf * 1e-12 for output in self.machine.outputs}
+        run.pull = {output: value * vdd for output, value in zip(self.machine.outputs, event.before.outputs)}
+        return run
+
     def plan(self):
         runs = []
 
@@ -103,7 +120,8 @@ class Session:
             runs.append(self.timed(run, walk, event, slew_ns, load_pf, hold))
             return run
 
-        # an edge that moves several outputs is simulated once for all their arcs
+        # an edge that moves several outputs is simulated once for all their arcs, right after the walk
+        # and from the settled side state; the table takes the mean of the two
         self.switching = {}
         planned = set()
         for number, arc in enumerate(self.arcs):
@@ -113,7 +131,10 @@ class Session:
                 planned.add(event)
                 for i in range(len(self.table.slews)):
                     for j in range(len(self.table.loads)):
-                        self.switching[event, i, j] = add("arc", self.walks[event.before], event, number, i, j)
+                        walked = add("arc", self.walks[event.before], event, number, i, j)
+                        run = Run(f"r{len(runs) + 1:04d}", "settled", (), event, number, i, j)
+                        runs.append(self.settled(run, event, self.table.slews[i], self.table.loads[j]))
+                        self.switching[event, i, j] = (walked, run)
         middle = self.table.middle[1]
         for number, group in enumerate(self.quiet):
             for event in group.events:
@@ -139,6 +160,10 @@ class Session:
         lines += [f"v_{name.lower()} {name} 0 {volts}" for name, volts in supplies.items()]
         lines += [f"v_{pin.lower()} {pin} 0 pwl(0 0)" for pin in self.machine.inputs]
         lines += [f"c_{pin.lower()} {pin} 0 1f" for pin in self.machine.outputs]
+        lines.append("v_pull pull 0 pwl(0 0)")
+        for pin in self.machine.outputs:
+            lines.append(f"v_level_{pin.lower()} level_{pin.lower()} 0 0")
+            lines.append(f"b_pull_{pin.lower()} {pin} 0 i={cond.PULL_SIEMENS:g}*v(pull)*(v({pin})-v(level_{pin.lower()}))")
         lines.append(f"xdut {' '.join(names)} {self.cell.name}")
         vectors = ["v(" + pin.lower() + ")" for pin in self.machine.inputs + self.machine.outputs]
         vectors += ["i(v_vpwr)", "i(v_vpb)"] + [f"i(v_{pin.lower()})" for pin in self.machine.inputs]
@@ -149,6 +174,11 @@ class Session:
                 lines.append(f"alter @v_{pin.lower()}[pwl] = [ {pwl(points)} ]")
             for pin, farads in run.loads.items():
                 lines.append(f"alter c_{pin.lower()} = {farads:.6e}")
+            release = cond.PULL_RELEASE_NS * 1e-9
+            pulled = [(0.0, 1), (release / 2, 1), (release, 0)] if run.pull else [(0.0, 0)]
+            lines.append(f"alter @v_pull[pwl] = [ {pwl(pulled)} ]")
+            for pin, volts in run.pull.items():
+                lines.append(f"alter v_level_{pin.lower()} = {volts:.6g}")
             lines.append(f"tran {min(run.step, cond.MAX_STEP_PS * 1e-12):.3e} {run.stop:.6e} 0 {run.step:.3e}")
             lines.append(f"wrdata {run.name}.txt {' '.join(vectors)}")
             lines.append("destroy all")
@@ -187,11 +217,19 @@ class Session:
 
     def arcs_done(self, count):
         return sum(1 for arc in self.arcs
-                   if all(int(self.switching[event, i, j].name[1:]) <= count for event in arc.events
-                          for i in range(len(self.table.slews)) for j in range(len(self.table.loads))))
+                   if all(int(run.name[1:]) <= count for event in arc.events
+                          for i in range(len(self.table.slews)) for j in range(len(self.table.loads))
+                          for run in self.switching[event, i, j]))
 
     def measure(self):
         return Figures(self).read()
+
+
+def midway(figures):
+    """Delay, slew and energy midway between the walked run's and the settled run's of one side state."""
+    if len(figures) != 2:
+        raise MeasureError(f"{len(figures)} runs of a side state, not the walked and the settled one")
+    return tuple((first + second) / 2 for first, second in zip(*figures))
 
 
 @dataclass
@@ -216,6 +254,8 @@ class Figures:
         self.arcs = []
         self.quiet = []
         self.capacitance = {pin: {"rise": 0.0, "fall": 0.0} for pin in session.machine.inputs}
+        # settled over walked delay, the greatest and the least, each with where it was found
+        self.spreads = None
 
     def waveform(self, run):
         if run.name not in self.waveforms:
@@ -256,17 +296,20 @@ class Figures:
             points = [(event, i, j) for event in arc.events
                       for i in range(shape[0]) for j in range(shape[1])]
             for event, i, j in points:
-                run = session.switching[event, i, j]
-                waveform = self.waveform(run)
-                self.check_state(waveform, event.before, run.edge)
-                output_rising = arc.output_rising
-                settled(waveform, arc.output, output_rising, vdd)
-                seconds = delay(waveform, event.pin, arc.output, event.rising, output_rising, vdd, after=run.edge)
-                transition = slew(waveform, arc.output, output_rising, vdd, after=run.edge)
-                energy = self.switching_energy(waveform, run, event)
-                by_point.setdefault((run.slew, run.load), []).append((event, seconds, transition, energy))
-                if run.slew == middle_slew and run.load == middle_load:
-                    self.charge(waveform, run, event)
+                figures = []
+                for run in session.switching[event, i, j]:
+                    waveform = self.waveform(run)
+                    self.check_state(waveform, event.before, run.edge)
+                    output_rising = arc.output_rising
+                    settled(waveform, arc.output, output_rising, vdd)
+                    figures.append((delay(waveform, event.pin, arc.output, event.rising, output_rising, vdd, after=run.edge),
+                                    slew(waveform, arc.output, output_rising, vdd, after=run.edge),
+                                    self.switching_energy(waveform, run, event)))
+                    if run.kind == "arc" and i == middle_slew and j == middle_load:
+                        self.charge(waveform, run, event)
+                self.spread(figures, arc, event, i, j)
+                seconds, transition, energy = midway(figures)
+                by_point.setdefault((i, j), []).append((event, seconds, transition, energy))
             tables = {key: [[None] * shape[1] for _ in range(shape[0])] for key in ("delay", "slew", "energy", "states")}
             for (i, j), found in by_point.items():
                 event, seconds, transition, energy = slowest([(item, item[1]) for item in found])[0]
@@ -295,6 +338,20 @@ class Figures:
                 if value <= 0:
                     raise MeasureError(f"{self.cell.name} {self.corner.name}: no {edge} capacitance measured on {pin}")
         return self
+
+    def spread(self, figures, arc, event, i, j):
+        """Keep the greatest and the least settled delay over walked delay of the session, over the points
+        where both are positive (an output may lead a slow input ramp, and then a share means nothing)."""
+        walked, settled_delay = figures[0][0], figures[1][0]
+        if walked <= 0 or settled_delay <= 0:
+            return
+        share = settled_delay / walked - 1
+        edge = "rise" if arc.output_rising else "fall"
+        where = (f"{event.pin} to {arc.output} {edge} at {self.table.slews[i]} ns, {self.table.loads[j] * 1e3:g} fF, "
+                 f"{walked * 1e12:.1f} and {settled_delay * 1e12:.1f} ps")
+        if self.spreads is None:
+            self.spreads = [(share, where), (share, where)]
+        self.spreads = [max(self.spreads[0], (share, where)), min(self.spreads[1], (share, where))]
 
     def switching_energy(self, waveform, run, event):
         """Internal energy of an edge, shared evenly by the outputs that it moves."""

@@ -76,7 +76,7 @@ def main(argv=None):
 
     grid = cond.TABLES[1]
     session = Session(FULL_ADDER, CORNERS[args.corner], Path(args.netlist), Path(args.runs) / args.corner, grid)
-    switching = sum(1 for run in session.runs if run.kind == "arc")
+    switching = sum(1 for run in session.runs if run.kind in ("arc", "settled"))
     print(f"fa_study {args.corner}: {len(session.arcs)} arcs, {len(session.runs)} runs ({switching} switching)", flush=True)
     began = time.monotonic()
     try:

@@ -79,7 +79,7 @@ item that failed is listed in `signoff/pending`, the one list of what is not met
 | `wisp_rail/pcells/` | the `fet` and `via` PCells |
 | `wisp_rail/cells/` | one layout generator per cell |
 | `wisp_rail/characterise/` | the Liberty characteriser: states and walks, its sessions, delays and energies, Liberty |
-| `wisp_rail/benches/` | bench decks and their post-processing |
+| `wisp_rail/benches/` | bench decks and their post-processing; `waited`, the Direct-logic return delays after a wait against the Liberty |
 | `wisp_rail/studies/` | the writability study, the switch-level check, the hold study, the Direct-logic speed study and its variants, the table grid study |
 | `wisp_rail/views/` | LEF, Verilog, datasheets and the pages, which read signoff runs through `views/run.py` |
 | `benches/` | bench decks, written by `wisp_rail.benches` |
