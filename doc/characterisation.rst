@@ -80,7 +80,7 @@ after the walk, where the spread is greatest, the table is slower than ngspice b
 the spread over the walked delay: 5.3 % for B1 falling to Y0 falling in dl_and2_x1 at ss,
 the least slew and load.
 
-.. list-table:: Settled over walked delay, greatest and least over the arcs and points whose delays are positive, as the ``characterise`` stage prints them
+.. list-table:: Settled over walked delay, greatest and least over the arcs and points whose delays are positive, as the ``characterise`` stage of the run under Time prints them
    :header-rows: 1
 
    * - Cell
@@ -215,7 +215,9 @@ the edge at 0.5 ns, which is the state after an unbounded wait, at the least, mi
 greatest slew and load. The maximum step is 10 ps. Each table entry is held to the slowest
 side state that its ``when`` allows, and the rows ``dl_and2_x1_return_waited`` and
 ``dl_xor2_x1_return_waited`` bound the largest error at 5 % of ngspice's delay, an error
-within 2 ps counting as none.
+within 2 ps counting as none. In the signoff run of the ``check`` stage of the run under
+Time the largest errors were 3.94 % (tt) and 4.68 % (ss) for dl_and2_x1, and 3.76 % and
+4.41 % for dl_xor2_x1.
 
 Time
 ----
@@ -231,44 +233,43 @@ under ``taskset -c 0,1`` (2 cores):
      - Session time (s)
      - Time a run after the models load (s)
    * - dl_xor2_x1 tt
-     - 925
-     - 296.9
-     - 0.307
+     - 1,625
+     - 342.4
+     - 0.207
    * - dl_xor2_x1 ss
-     - 925
-     - 334.8
-     - 0.354
+     - 1,625
+     - 352.1
+     - 0.213
    * - dl_and2_x1 tt
-     - 773
-     - 217.0
-     - 0.268
+     - 1,323
+     - 259.0
+     - 0.188
    * - dl_and2_x1 ss
-     - 773
-     - 232.2
-     - 0.288
+     - 1,323
+     - 259.8
+     - 0.190
    * - iso_spc_x1 tt
-     - 408
-     - 78.8
-     - 0.173
+     - 758
+     - 122.1
+     - 0.151
    * - iso_spc_x1 ss
-     - 408
-     - 77.2
-     - 0.173
+     - 758
+     - 126.6
+     - 0.157
    * - c2_x1 tt
-     - 146
-     - 19.0
-     - 0.079
+     - 246
+     - 30.1
+     - 0.082
    * - c2_x1 ss
-     - 146
-     - 22.5
-     - 0.100
+     - 246
+     - 33.6
+     - 0.098
 
-Two sessions ran at a time, largest first, and the stage took 689 s (672.9 s of
-characterisation). The 5 ps step into loads under 10 fF made the Direct-logic sessions 1.1
-to 1.8 times as long as in the previous 2-core run, which took a 10 ps step throughout
-(189 to 191 s a session). Model loading takes about 10 s of each session. Each run is one
-transient: a table point of an arc, an input edge that moves no output at one slew, or a
-leakage state. The Direct-logic gates are walked through every legal input, not the
+Two sessions ran at a time, largest first, and the stage took 848 s (836.1 s of
+characterisation). Model loading takes about 10 s of each session. Each run is one
+transient: a walked or a settled run of a table point of an arc, an input edge that moves
+no output at one slew, or a leakage state. A settled run has no walk, so it is the shorter
+of the two. The Direct-logic gates are walked through every legal input, not the
 four-phase order alone, so they have 14 (AND) and 16 (XOR) arcs and 20 quiet side states.
 iso_spc_x1 has 8 arcs over all eight input states, since its function holds for any input.
 
