@@ -149,6 +149,12 @@ Findings while drawing
      - low
      - Tables take the mean of a walked and a settled run.
      - benches ``waited_and2``, ``waited_xor2``.
+   * - R12
+     - Port buffers on VPWR ahead of iso_spc_x1 conduct while a port from a switched-off
+       domain floats, so the block loses the cell's floating-input protection.
+     - low
+     - Stated in ``doc/usage.rst``.
+     - none; no row bounds the block's current.
 
 Cases of the second review
 --------------------------

@@ -47,9 +47,11 @@ Add these lines to the design's ``config.mk``, with ``WISP_RAIL`` set to the clo
    export ADDITIONAL_GDS  += $(wildcard $(WISP_RAIL)/build/gds/*.gds)
    export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
-The last line is needed only where the ports are buffered. Without it the resizer chose
-``sky130_fd_sc_hd__clkdlybuf4s50_1``, a delay cell, for the 33 port buffers of the routed
-block below (``make block`` before the line was added).
+The last line is needed only where the ports are buffered. A port buffer is powered by
+VPWR, so an input port from a switchable domain that is buffered ahead of ``iso_spc_x1``
+draws crowbar current while the sender leaves it floating. Without the last line the
+resizer chose ``sky130_fd_sc_hd__clkdlybuf4s50_1``, a delay cell, for the 33 port buffers
+of the routed block below (``make block`` before the line was added).
 
 The cells are instantiated by name in structural Verilog, as in ``blocks/core/core.v``.
 The Liberty of a corner is one file that holds every cell, so the design takes one
@@ -77,13 +79,14 @@ library is placed in it as now drawn.
 
 The block is an 8-bit dual-rail half adder with completion detection. Both input words
 enter through ``iso_spc_x1``, which holds every pair at the spacer while ``iso`` is high, so
-the block survives the power-down of the domain that sends them. Each bit takes a
-pair of each input word through a ``dl_xor2_x1`` for the sum and a ``dl_and2_x1`` for the
-carry. Each of the 16 result pairs is valid once one of its rails is high, and a tree of
-C-elements joins the 16 valid signals, so ``done`` rises once every result pair holds a
-codeword and falls once every one has returned to the spacer. Because the Direct-logic
-gates keep the strong constraint, ``done`` also tells that every input pair has arrived
-or returned.
+the block survives the power-down of the domain that sends them. Its input ports are
+buffered ahead of ``iso_spc_x1``, so the block draws crowbar current while a port floats.
+Each bit takes a pair of each input word through a ``dl_xor2_x1`` for the sum and a
+``dl_and2_x1`` for the carry. Each of the 16 result pairs is valid once one of its rails
+is high, and a tree of C-elements joins the 16 valid signals, so ``done`` rises once every
+result pair holds a codeword and falls once every one has returned to the spacer. Because
+the Direct-logic gates keep the strong constraint, ``done`` also tells that every input
+pair has arrived or returned.
 
 .. list-table::
    :header-rows: 1
