@@ -208,16 +208,36 @@ with a separate ngspice run, and fails beyond the bound given.
 The benches ``waited_and2`` and ``waited_xor2`` of the signoff run (``python -m
 wisp_rail.benches.waited CELL``) simulate the B0 and B1 return arcs of dl_and2_x1 and
 dl_xor2_x1 again at each corner, on the netlist that signoff extracts, and compare them with
-the committed Liberty. Each side state is reached twice: by the characteriser's walk and then
-a wait of 300 ns before the measured edge, at the least slew and load of the grid; and from the
-side state's operating point, the outputs pulled to their levels by 0.01 S until 0.2 ns and
-the edge at 0.5 ns, which is the state after an unbounded wait, at the least, middle and
-greatest slew and load. The maximum step is 10 ps. Each table entry is held to the slowest
-side state that its ``when`` allows, and the rows ``dl_and2_x1_return_waited`` and
-``dl_xor2_x1_return_waited`` bound the largest error at 5 % of ngspice's delay, an error
-within 2 ps counting as none. In the signoff run of the ``check`` stage of the run under
-Time the largest errors were 3.94 % (tt) and 4.68 % (ss) for dl_and2_x1, and 3.76 % and
-4.41 % for dl_xor2_x1.
+the committed Liberty. Each side state is reached three times:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Side state
+     - Points
+     - Maximum step
+   * - walked
+     - the characteriser's walk, the measured edge 0.5 ns after its last edge
+     - least, middle and greatest slew and load
+     - the characteriser's, 5 ps below 10 fF
+   * - held
+     - the characteriser's walk, then a wait of 300 ns before the measured edge
+     - least slew and load
+     - 10 ps
+   * - settled
+     - the side state's operating point, the outputs pulled to their levels by 0.01 S until
+       0.2 ns, the edge at 0.5 ns: the state after an unbounded wait
+     - least, middle and greatest slew and load
+     - 10 ps
+
+Each table entry is held to the slowest side state that its ``when`` allows. The rows
+``dl_and2_x1_return_walked`` and ``dl_xor2_x1_return_walked`` bound the largest error of the
+walked runs, and ``dl_and2_x1_return_waited`` and ``dl_xor2_x1_return_waited`` that of the
+held and settled runs, each at 5 % of ngspice's delay, an error within 2 ps counting as none.
+In the signoff run of the ``check`` stage of the run under Time the largest errors of the held
+and settled runs were 3.94 % (tt) and 4.68 % (ss) for dl_and2_x1, and 3.76 % and 4.41 % for
+dl_xor2_x1.
 
 Time
 ----

@@ -7,6 +7,7 @@ from wisp_rail import library
 from wisp_rail.benches import waited
 from wisp_rail.characterise import conditions as cond
 from wisp_rail.characterise.logic import Machine
+from wisp_rail.characterise.session import Run, Session
 from wisp_rail.spice.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -91,6 +92,30 @@ def test_held_edge_follows_the_walk_by_the_hold():
     assert edge - max(walked) == pytest.approx(waited.HOLD_NS * 1e-9)
 
 
+@pytest.mark.parametrize("name", waited.CELLS)
+def test_walked_run_is_the_characterisers(name):
+    # the same corners of every input as the characteriser's walked run of that side state and point
+    machine = Machine(library.CELLS[name])
+    session = Session(machine.cell, cond.CORNERS["tt"], "unused.spice", "unused")
+    for case in (case for case in waited.cases(machine) if case.kind == "walked"):
+        points, edge = waited.timeline(machine, case)
+        run = session.timed(Run("r", "arc", ()), machine.walks()[case.event.before], case.event,
+                            case.slew_ns, case.load_pf)
+        assert edge == pytest.approx(run.edge)
+        for pin in machine.inputs:
+            assert [(pytest.approx(moment), level * VDD) for moment, level in points[pin]] == run.drive[pin]
+        assert waited.step_ps(case) * 1e-12 == pytest.approx(run.step)
+
+
+@pytest.mark.parametrize("name", waited.CELLS)
+def test_walked_edge_half_a_ns_after_the_walk(name):
+    machine = Machine(library.CELLS[name])
+    for case in (case for case in waited.cases(machine) if case.kind == "walked"):
+        points, edge = waited.timeline(machine, case)
+        last = max(moment for values in points.values() for moment, _ in values if moment < edge)
+        assert edge - last == pytest.approx(cond.WALK_QUIET_NS * 1e-9)
+
+
 def test_settled_edge_from_the_side_state():
     case = next(case for case in waited.cases(AND2) if case.kind == "settled")
     points, edge = waited.timeline(AND2, case)
@@ -104,15 +129,18 @@ def test_deck_runs_every_case_from_signoffs_files():
     assert '.include "/h/header.spice"' in text and '.include "/n/cells.spice"' in text
     trans = [line for line in text.splitlines() if line.startswith("tran ")]
     assert len(trans) == len(waited.cases(AND2))
-    assert all(line.split()[4] == "1.000e-11" for line in trans)
+    steps = [waited.step_ps(case) for case in waited.cases(AND2)]
+    assert [line.split()[4] for line in trans] == [f"{step * 1e-12:.3e}" for step in steps]
+    assert {step for case, step in zip(waited.cases(AND2), steps) if case.kind != "walked"} == {10}
+    assert {step for case, step in zip(waited.cases(AND2), steps) if case.kind == "walked"} == {5, 10}
 
 
 # figures of a run
 
 def test_exact_run_gives_nothing(tmp_path):
     found = waited.measure(run(tmp_path / "r"), "dl_and2_x1", VDD, "tt")
-    assert found == {"dl_and2_x1_return_held_pct": 0.0, "dl_and2_x1_return_settled_pct": 0.0,
-                     "dl_and2_x1_return_waited_pct": 0.0}
+    assert found == {"dl_and2_x1_return_walked_pct": 0.0, "dl_and2_x1_return_held_pct": 0.0,
+                     "dl_and2_x1_return_settled_pct": 0.0, "dl_and2_x1_return_waited_pct": 0.0}
 
 
 def test_held_run_just_past_the_allowance(tmp_path):
@@ -122,6 +150,19 @@ def test_held_run_just_past_the_allowance(tmp_path):
     assert found["dl_and2_x1_return_held_pct"] == pytest.approx(0.06 / 1.06 * 100, abs=0.02)
     assert found["dl_and2_x1_return_settled_pct"] == 0.0
     assert found["dl_and2_x1_return_waited_pct"] == found["dl_and2_x1_return_held_pct"]
+
+
+@pytest.mark.parametrize("sense", [1.06, 1 / 1.06])
+def test_walked_run_just_past_the_allowance(tmp_path, sense):
+    # the walked runs of one entry 6 % slower or faster than the table at the least slew and load;
+    # the waited figure stays
+    first = next(case for case in waited.cases(AND2) if case.kind == "walked")
+    assert (first.slew, first.load) == (0, 0)
+    found = waited.measure(run(tmp_path / "r", factor=lambda case: sense if case.entry == first.entry else 1.0),
+                           "dl_and2_x1", VDD, "tt")
+    assert found["dl_and2_x1_return_walked_pct"] > waited.ALLOWED_PCT
+    assert found["dl_and2_x1_return_walked_pct"] == pytest.approx(abs(1 - 1 / sense) * 100, rel=0.02)
+    assert found["dl_and2_x1_return_waited_pct"] == 0.0
 
 
 @pytest.mark.parametrize("slow", [0, 1])

@@ -1,9 +1,10 @@
 """python -m wisp_rail.benches.waited CELL
 
-The B0 and B1 return delays of a Direct-logic gate after its side state has waited, against the
-committed Liberty of the corner: HOLD_NS after the characteriser's walk, and from the side state's
-operating point with the outputs pulled to their levels until the release, which is the state after an
-unbounded wait. signoff runs it once a corner, with the header and the extracted netlist of the cell."""
+The B0 and B1 return delays of a Direct-logic gate against the committed Liberty of the corner, from
+three side states: right after the characteriser's walk, which leaves the measured edge 0.5 ns after
+its last edge (walked), HOLD_NS after the walk (held), and from the side state's operating point with
+the outputs pulled to their levels until the release, which is the state after an unbounded wait
+(settled). signoff runs it once a corner, with the header and the extracted netlist of the cell."""
 
 import os
 import re
@@ -24,9 +25,10 @@ CELLS = ("dl_and2_x1", "dl_xor2_x1")
 RELATED = ("B0", "B1")
 HOLD_NS = 300.0
 # table points by index: the held runs at the least slew and load, where the internal delay weighs most;
-# the settled runs there, at the middle and at the greatest
+# the walked and settled runs there, at the middle and at the greatest
 HELD_POINTS = ((0, 0),)
-SETTLED_POINTS = ((0, 0), (2, 2), (4, 4))
+WALKED_POINTS = SETTLED_POINTS = ((0, 0), (2, 2), (4, 4))
+# the held and settled runs; a walked run takes the characteriser's step for its load
 MAX_STEP_PS = 10
 # the settled runs: outputs pulled to their levels through the operating point, released, then the edge
 PULL_SIEMENS = 0.01
@@ -73,6 +75,7 @@ def cases(machine):
     found = []
     for arc in returns(machine):
         for event in arc.events:
+            found += [Case(arc, event, slew, load, "walked") for slew, load in WALKED_POINTS]
             found += [Case(arc, event, slew, load, "held") for slew, load in HELD_POINTS]
             found += [Case(arc, event, slew, load, "settled") for slew, load in SETTLED_POINTS]
     return found
@@ -97,7 +100,8 @@ def timeline(machine, case):
             length = cond.ramp(cond.WALK_SLEW_NS)
             points[step.pin] += [(moment * 1e-9, int(not step.rising)), ((moment + length) * 1e-9, int(step.rising))]
             moved = step.before.outputs != step.after.outputs
-            moment += length + (HOLD_NS if index == len(walk) - 1 else settle if moved else cond.WALK_QUIET_NS)
+            held = case.kind == "held" and index == len(walk) - 1
+            moment += length + (HOLD_NS if held else settle if moved else cond.WALK_QUIET_NS)
     length = cond.ramp(case.slew_ns)
     points[event.pin] += [(moment * 1e-9, int(not event.rising)), ((moment + length) * 1e-9, int(event.rising))]
     return points, moment * 1e-9
@@ -106,6 +110,10 @@ def timeline(machine, case):
 def stop(machine, case):
     _, edge = timeline(machine, case)
     return edge + (cond.ramp(case.slew_ns) + cond.SETTLE_NS + cond.SETTLE_NS_PER_PF * case.load_pf) * 1e-9
+
+
+def step_ps(case):
+    return cond.max_step_ps(case.load_pf) if case.kind == "walked" else MAX_STEP_PS
 
 
 def pwl(points, vdd):
@@ -117,8 +125,8 @@ def deck(machine, header, netlist, vdd):
     every = cases(machine)
     release = PULL_RELEASE_NS * 1e-9
     lines = [
-        f"* waited: {cell.name}, the {' and '.join(RELATED)} return edges after a wait of {HOLD_NS:g} ns and from "
-        f"the settled side state, time step at most {MAX_STEP_PS} ps",
+        f"* waited: {cell.name}, the {' and '.join(RELATED)} return edges right after the walk, after a wait of "
+        f"{HOLD_NS:g} ns and from the settled side state",
         f".include \"{header}\"",
         f".include \"{netlist}\"",
     ]
@@ -143,7 +151,7 @@ def deck(machine, header, netlist, vdd):
         lines.append(f"alter @v_pull[pwl] = [ {pwl(pulled, 1)} ]")
         for pin, value in zip(cell.outputs, case.event.before.outputs):
             lines.append(f"alter v_level_{pin.lower()} = {value * vdd:.6g}")
-        step = MAX_STEP_PS * 1e-12
+        step = step_ps(case) * 1e-12
         lines.append(f"tran {step:.3e} {stop(machine, case):.6e} 0 {step:.3e}")
         lines.append(f"wrdata w{number:03d}.txt {vectors}")
         lines.append("destroy all")
@@ -229,11 +237,11 @@ def measure(folder, name, vdd, corner):
     found_library = liberty(corner)
     if abs(found_library.voltage - vdd) > 1e-6:
         raise MeasureError(f"{found_library.path} is at {found_library.voltage:g} V, the run at {vdd:g} V")
-    errors = {"held": [], "settled": []}
+    errors = {"walked": [], "held": [], "settled": []}
     for case, table_ps, simulated_ps in compared(machine, found_library, folder, vdd):
         errors[case.kind].append(error_pct(table_ps, simulated_ps))
     result = {f"{name}_return_{kind}_pct": worst(values, f"{kind} return delay of {name}") for kind, values in errors.items()}
-    result[f"{name}_return_waited_pct"] = max(result.values())
+    result[f"{name}_return_waited_pct"] = max(result[f"{name}_return_held_pct"], result[f"{name}_return_settled_pct"])
     return result
 
 
