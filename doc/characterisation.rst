@@ -77,7 +77,7 @@ figure of a side state at a point is the mean of its two runs, so a delay after 
 lies within about half the spread of the table; each table point holds the mean delay of
 the slowest side state at that point, with that state's mean slew and energy. Right
 after the walk, where the spread is greatest, the table is slower than ngspice by half
-the spread over the walked delay: 5.3 % for B1 falling to Y0 falling in dl_and2_x1 at ss,
+the spread over the walked delay: 4.2 % for B1 falling to Y0 falling in dl_and2_x1 at ss,
 the least slew and load.
 
 .. list-table:: Settled over walked delay, greatest and least over the arcs and points whose delays are positive, as the ``characterise`` stage of the run under Time prints them
@@ -97,20 +97,20 @@ the least slew and load.
      - -0.0 %, B to Y rise, 0.01 ns, 0.5 fF
    * - dl_and2_x1
      - tt
-     - +8.9 %, B1 to Y0 fall, 0.01 ns, 0.5 fF
+     - +7.2 %, B1 to Y0 fall, 0.01 ns, 0.5 fF
      - -8.9 %, A0 to Y0 rise, 0.01 ns, 0.5 fF
    * - dl_and2_x1
      - ss
-     - +10.6 %, B1 to Y0 fall, 0.01 ns, 0.5 fF
+     - +8.4 %, B1 to Y0 fall, 0.01 ns, 0.5 fF
      - -8.9 %, A0 to Y0 rise, 0.04 ns, 0.5 fF
    * - dl_xor2_x1
      - tt
-     - +8.5 %, B1 to Y0 fall, 0.01 ns, 0.5 fF
+     - +7.3 %, B1 to Y0 fall, 0.01 ns, 0.5 fF
      - -0.1 %, B1 to Y0 rise, 1.2 ns, 6 fF
    * - dl_xor2_x1
      - ss
-     - +10.0 %, B1 to Y0 fall, 0.01 ns, 0.5 fF
-     - -0.1 %, A1 to Y0 rise, 0.01 ns, 0.5 fF
+     - +8.8 %, B1 to Y0 fall, 0.01 ns, 0.5 fF
+     - -0.0 %, B1 to Y0 rise, 1.2 ns, 18 fF
    * - iso_spc_x1
      - tt
      - +1.1 %, ISO to Y0 rise, 0.01 ns, 0.5 fF
@@ -235,9 +235,26 @@ Each table entry is held to the slowest side state that its ``when`` allows. The
 ``dl_and2_x1_return_walked`` and ``dl_xor2_x1_return_walked`` bound the largest error of the
 walked runs, and ``dl_and2_x1_return_waited`` and ``dl_xor2_x1_return_waited`` that of the
 held and settled runs, each at 5 % of ngspice's delay, an error within 2 ps counting as none.
-In the signoff run of the ``check`` stage of the run under Time the largest errors of the held
-and settled runs were 3.94 % (tt) and 4.68 % (ss) for dl_and2_x1, and 3.76 % and 4.41 % for
-dl_xor2_x1.
+In the signoff run of the ``check`` stage of the run under Time the largest errors were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Walked, tt
+     - Walked, ss
+     - Held and settled, tt
+     - Held and settled, ss
+   * - dl_and2_x1
+     - 3.59 %
+     - 4.22 %
+     - 3.21 %
+     - 3.78 %
+   * - dl_xor2_x1
+     - 3.45 %
+     - 4.00 %
+     - 3.07 %
+     - 3.60 %
 
 Time
 ----

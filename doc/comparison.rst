@@ -103,9 +103,9 @@ From the ``signoff run`` in ``build/signoff/wisp_rail``: the rows early, late an
      -
    * - dl_and2_x1
      - extracted
-     - 245.8
-     - 475.0
-     - 720.9
+     - 245.7
+     - 467.7
+     - 713.4
      - 16
      - 0
      - 0
@@ -113,8 +113,8 @@ From the ``signoff run`` in ``build/signoff/wisp_rail``: the rows early, late an
    * - dl_xor2_x1
      - extracted
      - 253.1
-     - 491.4
-     - 744.5
+     - 486.4
+     - 739.5
      - 16
      - 0
      - 0
@@ -167,18 +167,18 @@ From the ``signoff run`` in ``build/signoff/wisp_rail``: the rows early, late an
      -
    * - dl_and2_x1
      - extracted
-     - 392.8
-     - 708.1
-     - 1100.9
+     - 392.6
+     - 698.1
+     - 1090.7
      - 16
      - 0
      - 0
      - 0
    * - dl_xor2_x1
      - extracted
-     - 405.7
-     - 732.2
-     - 1137.8
+     - 405.6
+     - 729.5
+     - 1135.1
      - 16
      - 0
      - 0
@@ -224,11 +224,11 @@ dl_and2_x1 beside the two dual-rail ANDs that a designer would build from the ki
    * - dl_and2_x1
      - tt (1.80 V, 25 C)
      - extracted
-     - 245.8
-     - 475.0
-     - 720.9
-     - 88.1
-     - 152.2
+     - 245.7
+     - 467.7
+     - 713.4
+     - 87.7
+     - 151.8
      - 30.03
      - 26
    * - and2_1 plus or2_1
@@ -254,11 +254,11 @@ dl_and2_x1 beside the two dual-rail ANDs that a designer would build from the ki
    * - dl_and2_x1
      - ss (1.60 V, 100 C)
      - extracted
-     - 392.8
-     - 708.1
-     - 1100.9
-     - 71.2
-     - 122.8
+     - 392.6
+     - 698.1
+     - 1090.7
+     - 70.9
+     - 122.5
      - 30.03
      - 26
    * - and2_1 plus or2_1

@@ -144,10 +144,10 @@ Findings while drawing
        netlist in the same state, within 5 %.
      - ``tests/test_powerdown.py``, which also runs the two single devices.
    * - R11
-     - Direct-logic return delays tabled 0.5 ns after the walk read up to 9.5 % short once
-       the side state waited.
+     - Reset-stack nodes drift while a Direct-logic side state waits, so B return delays
+       run slower settled than walked.
      - low
-     - Tables take the mean of a walked and a settled run.
+     - p0b drawn as stubs and a neck; tables hold the walked and settled runs' mean.
      - benches ``waited_and2``, ``waited_xor2``.
    * - R12
      - Port buffers on VPWR ahead of iso_spc_x1 conduct while a port from a switched-off

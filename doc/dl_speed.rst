@@ -52,7 +52,7 @@ gated_shared          218          384        347          560        239       
 dual_one              167          316        250          472        204                     331                   301                     497
 dual_two              189          230        286          344        277                     264                   406                     398
 dual_shared           192          384        290          560        227                     401                   341                     587
-gated_one, extracted  246          475        393          708        366                     548                   570                     818
+gated_one, extracted  246          468        393          698        366                     541                   570                     807
 ====================  ===========  =========  ===========  =========  ======================  ====================  ======================  ====================
 
 ====================  =========  ===============  =========  ===============  ====  ====  ====  ====  ===========  =============
@@ -64,7 +64,7 @@ gated_shared          76.9       129.9            61.6       104.4            2.
 dual_one              58.3       116.6            45.8       92.8             3.06  3.51  3.46  3.46  33           33 (estimate)
 dual_two              62.8       131.1            49.5       104.3            4.54  4.98  4.94  4.94  41           47 (estimate)
 dual_shared           65.7       124.0            51.5       98.4             3.06  3.51  3.46  3.46  35           36 (estimate)
-gated_one, extracted  88.1       152.2            71.2       122.8            5.24  4.70  3.62  3.14  26           24
+gated_one, extracted  87.7       151.8            70.9       122.5            5.23  4.69  3.62  3.14  26           24
 ====================  =========  ===============  =========  ===============  ====  ====  ====  ====  ===========  =============
 
 ====================  ============  =======  =======  =======  =======  ==============  ==============  ==============  =============================================================
@@ -84,8 +84,8 @@ The drawn gate's extracted netlist beside the schematic of gated_one with juncti
 ======  ==================  ==================  =====  ================  ================  =====
 Corner  Codeword extracted  Codeword schematic  Ratio  Return extracted  Return schematic  Ratio
 ======  ==================  ==================  =====  ================  ================  =====
-tt      246                 192                 1.28   475               314               1.51
-ss      393                 299                 1.31   708               469               1.51
+tt      246                 192                 1.28   468               314               1.49
+ss      393                 299                 1.31   698               469               1.49
 ======  ==================  ==================  =====  ================  ================  =====
 
 The input capacitance of the drawn gate's extracted netlist beside the characteriser's in ``lib/wisp_rail__tt_025C_1v80.lib``, in fF, as a second method for the study's figure.
@@ -93,9 +93,9 @@ The input capacitance of the drawn gate's extracted netlist beside the character
 ===  =====  =======  =====
 Pin  Study  Liberty  Ratio
 ===  =====  =======  =====
-A0   5.24   6.32     0.83
-A1   4.70   5.76     0.82
-B0   3.62   3.88     0.93
+A0   5.23   6.31     0.83
+A1   4.69   5.74     0.82
+B0   3.62   3.87     0.93
 B1   3.14   3.26     0.96
 ===  =====  =======  =====
 
@@ -105,15 +105,15 @@ Internal nodes of the drawn gate, read from its extracted netlist beside the jun
 Node  Supplies fF  Coupled fF  Total fF  Largest coupling  Area drawn um2  Area schematic um2
 ====  ===========  ==========  ========  ================  ==============  ==================
 n1    0.50         1.35        1.85      h 0.54            0.724           0.285
-q     0.34         0.72        1.06      A0 0.17           0.424           0.218
+q     0.36         0.69        1.05      A0 0.17           0.424           0.218
 n0    0.38         0.89        1.27      h 0.29            0.811           0.430
-r     0.11         0.83        0.94      A1 0.23           0.489           0.218
+r     0.12         0.82        0.94      A1 0.23           0.489           0.218
 h     1.07         1.04        2.11      n1 0.54           0.685           0.353
 p1a   0.01         0.02        0.03      A0 0.01           0.236           0.142
 p1b   0.01         0.03        0.04      A1 0.02           0.358           0.142
 p1c   0.01         0.02        0.02      B0 0.01           0.236           0.142
 p0a   0.01         0.03        0.04      A0 0.02           0.358           0.142
-p0b   0.01         0.16        0.18      A1 0.06           1.667           0.142
+p0b   0.01         0.06        0.07      q 0.02            0.633           0.142
 p0c   0.00         0.03        0.03      q 0.01            0.236           0.142
 ====  ===========  ==========  ========  ================  ==============  ==================
 
@@ -131,7 +131,7 @@ gated_shared          205          356        323          520        228       
 dual_one              168          305        249          455        218                     328                   319                     490
 dual_two              189          225        286          335        296                     264                   430                     397
 dual_shared           181          357        272          522        237                     381                   348                     558
-gated_one, extracted  253          491        406          732        374                     567                   584                     845
+gated_one, extracted  253          486        406          730        374                     562                   584                     842
 ====================  ===========  =========  ===========  =========  ======================  ====================  ======================  ====================
 
 ====================  =========  ===============  =========  ===============  ====  ====  ====  ====  ===========  =============
@@ -143,7 +143,7 @@ gated_shared          75.4       127.8            60.3       102.6            2.
 dual_one              57.2       115.6            44.9       92.0             3.51  3.51  3.46  3.46  34           35 (estimate)
 dual_two              61.7       130.1            48.6       103.6            4.98  4.98  4.94  4.94  42           48 (estimate)
 dual_shared           64.7       123.1            50.6       97.7             3.51  3.51  3.46  3.46  36           38 (estimate)
-gated_one, extracted  88.2       152.4            71.3       123.1            5.28  4.89  3.63  3.14  26           24
+gated_one, extracted  87.9       152.1            71.1       122.9            5.28  4.87  3.63  3.14  26           24
 ====================  =========  ===============  =========  ===============  ====  ====  ====  ====  ===========  =============
 
 ====================  ============  =======  =======  =======  =======  ==============  ==============  ==============  =============================================================
@@ -163,8 +163,8 @@ The drawn gate's extracted netlist beside the schematic of gated_one with juncti
 ======  ==================  ==================  =====  ================  ================  =====
 Corner  Codeword extracted  Codeword schematic  Ratio  Return extracted  Return schematic  Ratio
 ======  ==================  ==================  =====  ================  ================  =====
-tt      253                 189                 1.34   491               303               1.62
-ss      406                 293                 1.38   732               452               1.62
+tt      253                 189                 1.34   486               303               1.60
+ss      406                 293                 1.38   730               452               1.61
 ======  ==================  ==================  =====  ================  ================  =====
 
 The input capacitance of the drawn gate's extracted netlist beside the characteriser's in ``lib/wisp_rail__tt_025C_1v80.lib``, in fF, as a second method for the study's figure.
@@ -173,7 +173,7 @@ The input capacitance of the drawn gate's extracted netlist beside the character
 Pin  Study  Liberty  Ratio
 ===  =====  =======  =====
 A0   5.28   6.44     0.82
-A1   4.89   6.24     0.78
+A1   4.87   6.22     0.78
 B0   3.63   3.93     0.92
 B1   3.14   3.26     0.96
 ===  =====  =======  =====
@@ -185,17 +185,17 @@ Node  Supplies fF  Coupled fF  Total fF  Largest coupling  Area drawn um2  Area 
 ====  ===========  ==========  ========  ================  ==============  ==================
 n1    0.51         1.66        2.17      h 0.67            0.786           0.358
 q     0.11         0.93        1.03      n0 0.35           0.489           0.218
-n0    0.41         1.38        1.79      q 0.35            0.748           0.358
-r     0.33         0.74        1.07      A0 0.17           0.424           0.218
+n0    0.42         1.36        1.78      q 0.35            0.748           0.358
+r     0.35         0.71        1.07      A0 0.17           0.424           0.218
 h     1.07         1.04        2.11      n1 0.67           0.685           0.353
 p1a   0.01         0.02        0.03      A0 0.01           0.236           0.142
 p1b   0.01         0.03        0.04      A1 0.02           0.358           0.142
 p1c   0.01         0.02        0.02      B0 0.01           0.236           0.142
 p0a   0.01         0.04        0.04      A0 0.02           0.358           0.142
-p0b   0.01         0.16        0.18      A1 0.05           1.667           0.142
+p0b   0.01         0.06        0.07      r 0.02            0.633           0.142
 p0c   0.00         0.03        0.03      r 0.01            0.236           0.142
 ====  ===========  ==========  ========  ================  ==============  ==================
 
 Chosen: gated_one, the least cycle at tt with the bench's loads among the variants that pass every check within 28 columns.
 
-Run with ngspice-45 on 2026-12-21.
+Run with ngspice-45 on 2026-12-22.

@@ -22,17 +22,17 @@ Input capacitance in fF. From ``lib/wisp_rail__tt_025C_1v80.lib`` and ``lib/wisp
    * - A0
      - input
      - Input of Y0, Y1
-     - 6.32
+     - 6.31
      - 6.21
    * - A1
      - input
      - Input of Y0, Y1
-     - 5.76
-     - 5.66
+     - 5.74
+     - 5.64
    * - B0
      - input
      - Input of Y0, Y1
-     - 3.88
+     - 3.87
      - 3.81
    * - B1
      - input
@@ -179,93 +179,93 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 369.8
-     - 423.4
-     - 650.1
+     - 373.5
+     - 427.0
+     - 652.5
    * - A1
      - rise
      - ``B0 & !A0 & !B1``
      - Y0 rise
-     - 154.4
-     - 212.5
+     - 154.5
+     - 212.6
      - 630.2
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 398.7
-     - 452.4
-     - 679.7
+     - 401.6
+     - 455.2
+     - 681.3
    * - B0
      - rise
      - ``(A0 & !A1 & !B1) | (A1 & !A0 & !B1)``
      - Y0 rise
-     - 154.7
-     - 217.3
-     - 637.8
+     - 154.6
+     - 217.2
+     - 637.7
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 434.6
-     - 488.2
-     - 714.7
+     - 423.2
+     - 476.7
+     - 702.2
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y0 rise
-     - 153.3
-     - 215.2
-     - 635.2
+     - 153.2
+     - 215.1
+     - 635.1
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 440.0
-     - 493.6
-     - 720.2
+     - 430.0
+     - 483.5
+     - 709.1
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y1 fall
-     - 297.7
-     - 347.2
-     - 563.9
+     - 299.4
+     - 349.0
+     - 565.6
    * - A1
      - rise
      - ``B1 & !A0 & !B0``
      - Y1 rise
      - 159.2
-     - 217.6
+     - 217.5
      - 635.7
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y1 fall
-     - 396.0
-     - 448.5
-     - 672.4
+     - 395.9
+     - 448.4
+     - 672.3
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y1 fall
-     - 364.3
-     - 413.9
-     - 630.7
+     - 358.7
+     - 408.3
+     - 625.1
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y1 rise
-     - 156.0
-     - 214.5
+     - 155.9
+     - 214.4
      - 632.7
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
-     - 411.8
-     - 464.2
-     - 687.6
+     - 411.7
+     - 464.1
+     - 687.5
 
 Output slew
 ~~~~~~~~~~~
@@ -289,14 +289,14 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - Y0 rise
      - 53.1
      - 117.1
-     - 655.0
+     - 654.9
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 58.4
-     - 93.4
-     - 291.4
+     - 58.3
+     - 93.2
+     - 290.1
    * - A1
      - rise
      - ``B0 & !A0 & !B1``
@@ -309,48 +309,48 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - ``!A0 & !B0 & !B1``
      - Y0 fall
      - 58.3
-     - 93.4
-     - 291.4
+     - 93.2
+     - 290.1
    * - B0
      - rise
      - ``(A0 & !A1 & !B1) | (A1 & !A0 & !B1)``
      - Y0 rise
-     - 55.0
-     - 117.9
+     - 54.9
+     - 117.8
      - 655.1
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 58.4
-     - 93.4
-     - 291.4
+     - 58.3
+     - 93.2
+     - 290.1
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y0 rise
-     - 53.8
+     - 53.7
      - 117.3
      - 654.9
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 58.4
-     - 93.4
-     - 291.4
+     - 58.2
+     - 93.2
+     - 290.1
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y1 fall
-     - 60.0
+     - 59.9
      - 93.6
-     - 289.6
+     - 289.7
    * - A1
      - rise
      - ``B1 & !A0 & !B0``
      - Y1 rise
-     - 51.0
+     - 50.9
      - 115.6
      - 655.4
    * - A1
@@ -380,7 +380,7 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - Y1 fall
      - 61.0
      - 95.3
-     - 291.3
+     - 291.2
 
 Energy
 ~~~~~~
@@ -401,51 +401,51 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - A0
      - Y0
      - ``(B0 & !A1 & !B1) | (B1 & !A1 & !B0)``
-     - 19.43
+     - 19.44
      - ``!A1 & !B0 & !B1``
-     - 30.28
-     - 49.71
+     - 30.25
+     - 49.70
    * - A1
      - Y0
      - ``B0 & !A0 & !B1``
-     - 24.29
+     - 24.34
      - ``!A0 & !B0 & !B1``
-     - 28.73
-     - 53.01
+     - 28.67
+     - 53.00
    * - B0
      - Y0
      - ``(A0 & !A1 & !B1) | (A1 & !A0 & !B1)``
-     - 21.66
+     - 21.64
      - ``!A0 & !A1 & !B1``
-     - 28.63
-     - 50.28
+     - 28.41
+     - 50.05
    * - B1
      - Y0
      - ``A0 & !A1 & !B0``
      - 21.70
      - ``!A0 & !A1 & !B0``
-     - 29.45
-     - 51.15
+     - 29.24
+     - 50.94
    * - A0
      - Y1
      -
      -
      - ``!A1 & !B0 & !B1``
-     - 22.84
+     - 22.83
      -
    * - A1
      - Y1
      - ``B1 & !A0 & !B0``
-     - 26.05
+     - 26.08
      - ``!A0 & !B0 & !B1``
-     - 28.49
-     - 54.55
+     - 28.44
+     - 54.52
    * - B0
      - Y1
      -
      -
      - ``!A0 & !A1 & !B1``
-     - 23.17
+     - 23.07
      -
    * - B1
      - Y1
@@ -453,7 +453,7 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
      - 22.91
      - ``!A0 & !A1 & !B0``
      - 29.07
-     - 51.98
+     - 51.97
 
 Energy in fJ of an input edge that leaves every output unchanged, at an input slew of 120 ps. A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. From ``lib/wisp_rail__tt_025C_1v80.lib``, written by ``python -m wisp_rail liberty``.
 
@@ -468,79 +468,79 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - Rise plus fall
    * - A0
      - ``!A1 & !B0 & !B1 & !Y0 & !Y1``
-     - -4.44
-     - 9.98
-     - 5.54
+     - -4.42
+     - 9.96
+     - 5.53
    * - A0
      - ``B1 & Y0 & !A1 & !B0 & !Y1``
-     - -6.49
-     - 12.86
-     - 6.37
+     - -6.52
+     - 11.98
+     - 5.45
    * - A0
      - ``B1 & Y0 & Y1 & !A1 & !B0``
-     - -5.38
-     - 12.27
-     - 6.88
+     - -5.39
+     - 11.31
+     - 5.92
    * - A0
      - ``B0 & Y0 & !A1 & !B1 & !Y1``
-     - -6.74
-     - 11.91
-     - 5.17
+     - -6.76
+     - 10.96
+     - 4.20
    * - A0
      - ``B0 & Y0 & Y1 & !A1 & !B1``
-     - -5.48
-     - 13.77
-     - 8.28
+     - -5.50
+     - 12.76
+     - 7.26
    * - A1
      - ``!A0 & !B0 & !B1 & !Y0 & !Y1``
-     - -2.16
-     - 7.34
-     - 5.19
+     - -2.10
+     - 7.29
+     - 5.18
    * - A1
      - ``B1 & Y1 & !A0 & !B0 & !Y0``
-     - -4.23
-     - 7.31
-     - 3.08
+     - -4.21
+     - 7.23
+     - 3.02
    * - A1
      - ``B1 & Y0 & Y1 & !A0 & !B0``
-     - -2.51
-     - 6.08
-     - 3.57
+     - -2.54
+     - 5.95
+     - 3.41
    * - A1
      - ``B0 & Y0 & !A0 & !B1 & !Y1``
-     - -0.99
-     - 8.46
-     - 7.46
+     - -1.06
+     - 7.47
+     - 6.41
    * - A1
      - ``B0 & Y0 & Y1 & !A0 & !B1``
-     - -2.69
-     - 7.71
-     - 5.02
+     - -2.70
+     - 6.73
+     - 4.03
    * - B0
      - ``!A0 & !A1 & !B1 & !Y0 & !Y1``
      - -5.66
      - 5.86
-     - 0.20
+     - 0.21
    * - B0
      - ``A1 & Y0 & !A0 & !B1 & !Y1``
-     - -5.51
-     - 5.81
-     - 0.29
+     - -5.52
+     - 5.82
+     - 0.30
    * - B0
      - ``A1 & Y0 & Y1 & !A0 & !B1``
-     - -5.08
-     - 5.17
+     - -5.09
+     - 5.18
      - 0.09
    * - B0
      - ``A0 & Y0 & !A1 & !B1 & !Y1``
-     - -5.29
-     - 5.19
-     - -0.10
+     - -5.28
+     - 5.16
+     - -0.12
    * - B0
      - ``A0 & Y0 & Y1 & !A1 & !B1``
      - -4.87
-     - 4.75
-     - -0.12
+     - 4.74
+     - -0.13
    * - B1
      - ``!A0 & !A1 & !B0 & !Y0 & !Y1``
      - -5.13
@@ -549,23 +549,23 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
    * - B1
      - ``A1 & Y1 & !A0 & !B0 & !Y0``
      - -4.75
-     - 4.96
-     - 0.20
+     - 4.93
+     - 0.18
    * - B1
      - ``A1 & Y0 & Y1 & !A0 & !B0``
-     - -4.80
-     - 6.36
-     - 1.56
+     - -4.79
+     - 6.25
+     - 1.45
    * - B1
      - ``A0 & Y0 & !A1 & !B0 & !Y1``
      - -4.83
-     - 4.80
-     - -0.04
+     - 4.76
+     - -0.07
    * - B1
      - ``A0 & Y0 & Y1 & !A1 & !B0``
      - -4.77
-     - 7.37
-     - 2.60
+     - 7.35
+     - 2.59
 
 Leakage
 ~~~~~~~
@@ -650,100 +650,100 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - rise
      - ``(B0 & !A1 & !B1) | (B1 & !A1 & !B0)``
      - Y0 rise
-     - 221.7
+     - 221.8
      - 317.1
      - 917.9
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 548.1
-     - 627.1
-     - 962.1
+     - 553.7
+     - 632.4
+     - 965.3
    * - A1
      - rise
      - ``B0 & !A0 & !B1``
      - Y0 rise
-     - 238.8
-     - 327.1
-     - 921.7
+     - 239.0
+     - 327.3
+     - 921.9
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 592.6
-     - 671.7
-     - 1007.8
+     - 596.8
+     - 675.6
+     - 1009.6
    * - B0
      - rise
      - ``(A0 & !A1 & !B1) | (A1 & !A0 & !B1)``
      - Y0 rise
-     - 243.4
-     - 343.4
-     - 946.9
+     - 243.2
+     - 343.2
+     - 946.6
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 636.8
-     - 715.7
-     - 1050.4
+     - 621.4
+     - 700.0
+     - 1032.7
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y0 rise
-     - 241.8
-     - 339.6
-     - 941.4
+     - 241.7
+     - 339.4
+     - 941.2
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 644.5
-     - 723.4
-     - 1058.2
+     - 630.9
+     - 709.4
+     - 1042.2
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y1 fall
-     - 440.1
-     - 514.4
-     - 837.8
+     - 442.9
+     - 517.2
+     - 840.5
    * - A1
      - rise
      - ``B1 & !A0 & !B0``
      - Y1 rise
-     - 246.7
+     - 246.6
      - 335.3
      - 930.6
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y1 fall
-     - 587.4
-     - 664.8
-     - 995.3
+     - 587.3
+     - 664.7
+     - 995.1
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y1 fall
-     - 534.3
-     - 608.6
-     - 932.2
+     - 526.9
+     - 601.2
+     - 924.8
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y1 rise
-     - 251.5
-     - 340.3
-     - 935.6
+     - 251.4
+     - 340.2
+     - 935.5
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
-     - 604.8
-     - 681.9
-     - 1011.4
+     - 604.7
+     - 681.8
+     - 1011.2
 
 Output slew
 ~~~~~~~~~~~
@@ -772,9 +772,9 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 84.6
-     - 138.0
-     - 448.5
+     - 84.4
+     - 137.5
+     - 446.4
    * - A1
      - rise
      - ``B0 & !A0 & !B1``
@@ -786,37 +786,37 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 84.7
-     - 138.0
-     - 448.5
+     - 84.4
+     - 137.5
+     - 446.3
    * - B0
      - rise
      - ``(A0 & !A1 & !B1) | (A1 & !A0 & !B1)``
      - Y0 rise
-     - 87.3
+     - 87.2
      - 170.1
      - 882.3
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 84.6
-     - 138.0
-     - 448.5
+     - 84.4
+     - 137.5
+     - 446.4
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y0 rise
-     - 84.1
+     - 84.0
      - 168.6
      - 882.0
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 84.6
-     - 138.0
-     - 448.5
+     - 84.4
+     - 137.5
+     - 446.4
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
@@ -836,14 +836,14 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - ``!A0 & !B0 & !B1``
      - Y1 fall
      - 88.1
-     - 140.3
+     - 140.2
      - 447.5
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y1 fall
      - 87.2
-     - 138.8
+     - 138.7
      - 446.1
    * - B1
      - rise
@@ -879,59 +879,59 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - A0
      - Y0
      - ``(B0 & !A1 & !B1) | (B1 & !A1 & !B0)``
-     - 16.04
+     - 16.06
      - ``!A1 & !B0 & !B1``
-     - 24.34
+     - 24.32
      - 40.38
    * - A1
      - Y0
      - ``B0 & !A0 & !B1``
-     - 20.35
+     - 20.41
      - ``!A0 & !B0 & !B1``
-     - 23.15
-     - 43.50
+     - 23.10
+     - 43.51
    * - B0
      - Y0
      - ``(A0 & !A1 & !B1) | (A1 & !A0 & !B1)``
-     - 18.44
+     - 18.43
      - ``!A0 & !A1 & !B1``
-     - 22.94
-     - 41.38
+     - 22.77
+     - 41.20
    * - B1
      - Y0
      - ``A0 & !A1 & !B0``
      - 18.47
      - ``!A0 & !A1 & !B0``
-     - 23.58
-     - 42.05
+     - 23.42
+     - 41.89
    * - A0
      - Y1
      -
      -
      - ``!A1 & !B0 & !B1``
-     - 18.27
+     - 18.26
      -
    * - A1
      - Y1
      - ``B1 & !A0 & !B0``
-     - 21.85
+     - 21.87
      - ``!A0 & !B0 & !B1``
-     - 22.87
-     - 44.72
+     - 22.83
+     - 44.70
    * - B0
      - Y1
      -
      -
      - ``!A0 & !A1 & !B1``
-     - 18.52
+     - 18.44
      -
    * - B1
      - Y1
      - ``A1 & !A0 & !B0``
      - 19.76
      - ``!A0 & !A1 & !B0``
-     - 23.21
-     - 42.97
+     - 23.20
+     - 42.96
 
 Energy in fJ of an input edge that leaves every output unchanged, at an input slew of 120 ps. A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. From ``lib/wisp_rail__ss_100C_1v60.lib``, written by ``python -m wisp_rail liberty``.
 
@@ -946,104 +946,104 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - Rise plus fall
    * - A0
      - ``!A1 & !B0 & !B1 & !Y0 & !Y1``
-     - -3.44
-     - 7.91
+     - -3.43
+     - 7.89
      - 4.46
    * - A0
      - ``B1 & Y0 & !A1 & !B0 & !Y1``
-     - -4.95
-     - 10.50
-     - 5.55
+     - -5.01
+     - 9.72
+     - 4.72
    * - A0
      - ``B1 & Y0 & Y1 & !A1 & !B0``
-     - -4.11
-     - 10.11
-     - 5.99
+     - -4.13
+     - 9.28
+     - 5.16
    * - A0
      - ``B0 & Y0 & !A1 & !B1 & !Y1``
-     - -5.20
-     - 9.76
-     - 4.55
+     - -5.24
+     - 8.91
+     - 3.67
    * - A0
      - ``B0 & Y0 & Y1 & !A1 & !B1``
-     - -4.20
-     - 11.42
-     - 7.22
+     - -4.23
+     - 10.53
+     - 6.30
    * - A1
      - ``!A0 & !B0 & !B1 & !Y0 & !Y1``
-     - -1.64
-     - 5.84
-     - 4.20
+     - -1.60
+     - 5.79
+     - 4.19
    * - A1
      - ``B1 & Y1 & !A0 & !B0 & !Y0``
-     - -3.11
-     - 5.87
-     - 2.76
+     - -3.10
+     - 5.80
+     - 2.71
    * - A1
      - ``B1 & Y0 & Y1 & !A0 & !B0``
-     - -1.73
-     - 5.08
-     - 3.34
+     - -1.76
+     - 4.92
+     - 3.16
    * - A1
      - ``B0 & Y0 & !A0 & !B1 & !Y1``
-     - -0.40
-     - 6.92
-     - 6.52
+     - -0.48
+     - 6.03
+     - 5.55
    * - A1
      - ``B0 & Y0 & Y1 & !A0 & !B1``
-     - -1.90
-     - 6.42
-     - 4.52
+     - -1.94
+     - 5.53
+     - 3.59
    * - B0
      - ``!A0 & !A1 & !B1 & !Y0 & !Y1``
-     - -4.46
+     - -4.45
      - 4.60
-     - 0.14
+     - 0.15
    * - B0
      - ``A1 & Y0 & !A0 & !B1 & !Y1``
      - -4.26
-     - 4.59
-     - 0.33
+     - 4.60
+     - 0.34
    * - B0
      - ``A1 & Y0 & Y1 & !A0 & !B1``
-     - -3.93
-     - 4.10
-     - 0.17
+     - -3.94
+     - 4.11
+     - 0.18
    * - B0
      - ``A0 & Y0 & !A1 & !B1 & !Y1``
-     - -4.12
-     - 4.07
-     - -0.05
+     - -4.11
+     - 4.05
+     - -0.07
    * - B0
      - ``A0 & Y0 & Y1 & !A1 & !B1``
-     - -3.78
-     - 3.72
-     - -0.05
+     - -3.77
+     - 3.71
+     - -0.06
    * - B1
      - ``!A0 & !A1 & !B0 & !Y0 & !Y1``
      - -4.04
-     - 4.17
+     - 4.18
      - 0.14
    * - B1
      - ``A1 & Y1 & !A0 & !B0 & !Y0``
-     - -3.67
-     - 3.94
-     - 0.27
+     - -3.66
+     - 3.91
+     - 0.25
    * - B1
      - ``A1 & Y0 & Y1 & !A0 & !B0``
      - -3.72
-     - 4.97
-     - 1.25
+     - 4.89
+     - 1.18
    * - B1
      - ``A0 & Y0 & !A1 & !B0 & !Y1``
-     - -3.78
-     - 3.75
-     - -0.02
+     - -3.77
+     - 3.72
+     - -0.04
    * - B1
      - ``A0 & Y0 & Y1 & !A1 & !B0``
-     - -3.73
-     - 5.76
-     - 2.04
+     - -3.72
+     - 5.74
+     - 2.03
 
 Leakage
 ~~~~~~~
@@ -1067,19 +1067,19 @@ Leakage in nW for each state of the inputs and the output. From ``lib/wisp_rail_
    * - ``!A0 & !A1 & !B0 & B1 & !Y0 & !Y1``
      - 3.239
    * - ``A0 & !A1 & B0 & !B1 & Y0 & !Y1``
-     - 2.028
-   * - ``A0 & !A1 & !B0 & B1 & Y0 & !Y1``
      - 2.029
+   * - ``A0 & !A1 & !B0 & B1 & Y0 & !Y1``
+     - 2.031
    * - ``!A0 & A1 & B0 & !B1 & Y0 & !Y1``
-     - 2.044
+     - 2.045
    * - ``!A0 & A1 & !B0 & B1 & !Y0 & Y1``
      - 2.049
    * - ``!A0 & !A1 & B0 & !B1 & Y0 & !Y1``
-     - 2.857
+     - 2.858
    * - ``A0 & !A1 & !B0 & !B1 & Y0 & !Y1``
      - 3.408
    * - ``!A0 & !A1 & !B0 & B1 & Y0 & !Y1``
-     - 2.842
+     - 2.844
    * - ``!A0 & A1 & !B0 & !B1 & Y0 & !Y1``
      - 2.921
    * - ``!A0 & !A1 & !B0 & B1 & !Y0 & Y1``
@@ -1087,20 +1087,20 @@ Leakage in nW for each state of the inputs and the output. From ``lib/wisp_rail_
    * - ``!A0 & A1 & !B0 & !B1 & !Y0 & Y1``
      - 2.930
    * - ``!A0 & A1 & !B0 & B1 & Y0 & Y1``
-     - 0.819
+     - 0.820
    * - ``A0 & !A1 & !B0 & B1 & Y0 & Y1``
-     - 0.826
+     - 0.827
    * - ``!A0 & A1 & B0 & !B1 & Y0 & Y1``
-     - 0.817
+     - 0.818
    * - ``!A0 & !A1 & !B0 & B1 & Y0 & Y1``
-     - 2.450
+     - 2.452
    * - ``!A0 & A1 & !B0 & !B1 & Y0 & Y1``
      - 2.577
    * - ``A0 & !A1 & !B0 & !B1 & Y0 & Y1``
      - 3.588
    * - ``!A0 & !A1 & B0 & !B1 & Y0 & Y1``
-     - 2.494
+     - 2.496
    * - ``A0 & !A1 & B0 & !B1 & Y0 & Y1``
-     - 0.823
+     - 0.825
    * - Mean of the 23 states
-     - 2.458
+     - 2.459

@@ -23,12 +23,12 @@ Input capacitance in fF. From ``lib/wisp_rail__tt_025C_1v80.lib`` and ``lib/wisp
      - input
      - Input of Y0, Y1
      - 6.44
-     - 6.34
+     - 6.33
    * - A1
      - input
      - Input of Y0, Y1
-     - 6.24
-     - 6.14
+     - 6.22
+     - 6.13
    * - B0
      - input
      - Input of Y0, Y1
@@ -173,15 +173,15 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - ``B0 & !A1 & !B1``
      - Y0 rise
      - 147.0
-     - 204.9
+     - 204.8
      - 621.7
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 370.0
-     - 424.9
-     - 655.6
+     - 373.6
+     - 428.4
+     - 658.2
    * - A1
      - rise
      - ``B1 & !A0 & !B0``
@@ -193,37 +193,37 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 425.1
-     - 480.2
-     - 711.6
+     - 428.1
+     - 483.1
+     - 713.6
    * - B0
      - rise
      - ``A0 & !A1 & !B1``
      - Y0 rise
-     - 141.2
-     - 199.4
-     - 616.5
+     - 141.1
+     - 199.3
+     - 616.4
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 450.6
-     - 505.5
-     - 736.2
+     - 440.0
+     - 494.8
+     - 724.6
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y0 rise
-     - 155.7
-     - 214.4
-     - 632.7
+     - 155.5
+     - 214.3
+     - 632.6
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 454.6
-     - 509.5
-     - 740.2
+     - 445.2
+     - 500.1
+     - 729.9
    * - A0
      - rise
      - ``B1 & !A1 & !B0``
@@ -256,30 +256,30 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - rise
      - ``A1 & !A0 & !B1``
      - Y1 rise
-     - 159.6
+     - 159.5
      - 218.5
-     - 637.3
+     - 637.2
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y1 fall
      - 418.5
      - 472.2
-     - 699.9
+     - 699.8
    * - B1
      - rise
      - ``A0 & !A1 & !B0``
      - Y1 rise
-     - 151.2
+     - 151.1
      - 210.1
-     - 628.3
+     - 628.2
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
      - 421.7
-     - 475.4
-     - 703.0
+     - 475.3
+     - 702.9
 
 Output slew
 ~~~~~~~~~~~
@@ -301,16 +301,16 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - rise
      - ``B0 & !A1 & !B1``
      - Y0 rise
-     - 48.7
+     - 48.6
      - 113.5
      - 653.5
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 60.1
-     - 95.6
-     - 294.4
+     - 60.0
+     - 95.5
+     - 293.3
    * - A1
      - rise
      - ``B1 & !A0 & !B0``
@@ -322,9 +322,9 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 60.1
-     - 95.6
-     - 294.3
+     - 59.9
+     - 95.4
+     - 293.1
    * - B0
      - rise
      - ``A0 & !A1 & !B1``
@@ -336,23 +336,23 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 60.1
-     - 95.7
-     - 294.4
+     - 60.0
+     - 95.5
+     - 293.2
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y0 rise
      - 49.6
-     - 114.3
+     - 114.2
      - 653.9
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
      - 60.0
-     - 95.7
-     - 294.3
+     - 95.4
+     - 293.2
    * - A0
      - rise
      - ``B1 & !A1 & !B0``
@@ -379,7 +379,7 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - ``!A0 & !B0 & !B1``
      - Y1 fall
      - 63.2
-     - 98.4
+     - 98.3
      - 295.4
    * - B0
      - rise
@@ -429,52 +429,52 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - A0
      - Y0
      - ``B0 & !A1 & !B1``
-     - 20.02
+     - 20.03
      - ``!A1 & !B0 & !B1``
-     - 30.83
-     - 50.85
+     - 30.81
+     - 50.84
    * - A1
      - Y0
      - ``B1 & !A0 & !B0``
-     - 26.27
+     - 26.31
      - ``!A0 & !B0 & !B1``
-     - 29.98
+     - 29.93
      - 56.25
    * - B0
      - Y0
      - ``A0 & !A1 & !B1``
-     - 19.39
+     - 19.38
      - ``!A0 & !A1 & !B1``
-     - 29.46
-     - 48.85
+     - 29.28
+     - 48.66
    * - B1
      - Y0
      - ``A1 & !A0 & !B0``
-     - 22.39
+     - 22.38
      - ``!A0 & !A1 & !B0``
-     - 30.18
-     - 52.57
+     - 30.01
+     - 52.39
    * - A0
      - Y1
      - ``B1 & !A1 & !B0``
-     - 22.47
+     - 22.49
      - ``!A1 & !B0 & !B1``
-     - 31.34
-     - 53.81
+     - 31.33
+     - 53.82
    * - A1
      - Y1
      - ``B0 & !A0 & !B1``
-     - 24.99
+     - 25.02
      - ``!A0 & !B0 & !B1``
-     - 30.67
-     - 55.66
+     - 30.62
+     - 55.64
    * - B0
      - Y1
      - ``A1 & !A0 & !B1``
-     - 22.25
+     - 22.23
      - ``!A0 & !A1 & !B1``
      - 29.46
-     - 51.71
+     - 51.69
    * - B1
      - Y1
      - ``A0 & !A1 & !B0``
@@ -496,79 +496,79 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - Rise plus fall
    * - A0
      - ``!A1 & !B0 & !B1 & !Y0 & !Y1``
-     - -4.95
-     - 10.23
-     - 5.29
+     - -4.93
+     - 10.21
+     - 5.28
    * - A0
      - ``B1 & Y1 & !A1 & !B0 & !Y0``
-     - -7.32
-     - 11.78
-     - 4.46
+     - -7.31
+     - 11.73
+     - 4.43
    * - A0
      - ``B1 & Y0 & Y1 & !A1 & !B0``
-     - -5.19
-     - 15.70
-     - 10.51
+     - -5.23
+     - 14.81
+     - 9.58
    * - A0
      - ``B0 & Y0 & !A1 & !B1 & !Y1``
-     - -7.11
-     - 12.46
-     - 5.35
+     - -7.15
+     - 11.50
+     - 4.35
    * - A0
      - ``B0 & Y0 & Y1 & !A1 & !B1``
      - -5.56
-     - 13.66
-     - 8.10
+     - 12.70
+     - 7.14
    * - A1
      - ``!A0 & !B0 & !B1 & !Y0 & !Y1``
-     - -3.05
-     - 8.32
+     - -3.00
+     - 8.27
      - 5.27
    * - A1
      - ``B1 & Y0 & !A0 & !B0 & !Y1``
-     - -4.21
-     - 9.15
-     - 4.94
+     - -4.24
+     - 8.33
+     - 4.09
    * - A1
      - ``B1 & Y0 & Y1 & !A0 & !B0``
-     - -2.20
-     - 7.89
-     - 5.70
+     - -2.23
+     - 6.92
+     - 4.69
    * - A1
      - ``B0 & Y1 & !A0 & !B1 & !Y0``
-     - -5.55
-     - 7.04
-     - 1.49
+     - -5.53
+     - 7.00
+     - 1.47
    * - A1
      - ``B0 & Y0 & Y1 & !A0 & !B1``
      - -2.91
-     - 4.52
-     - 1.62
+     - 4.46
+     - 1.55
    * - B0
      - ``!A0 & !A1 & !B1 & !Y0 & !Y1``
-     - -5.70
+     - -5.69
      - 5.97
-     - 0.27
+     - 0.28
    * - B0
      - ``A1 & Y1 & !A0 & !B1 & !Y0``
-     - -5.16
+     - -5.17
      - 5.52
-     - 0.36
+     - 0.35
    * - B0
      - ``A1 & Y0 & Y1 & !A0 & !B1``
-     - -5.05
-     - 5.67
-     - 0.62
+     - -5.06
+     - 5.51
+     - 0.45
    * - B0
      - ``A0 & Y0 & !A1 & !B1 & !Y1``
-     - -5.26
-     - 5.45
-     - 0.19
+     - -5.25
+     - 5.42
+     - 0.17
    * - B0
      - ``A0 & Y0 & Y1 & !A1 & !B1``
      - -4.85
-     - 4.76
-     - -0.09
+     - 4.74
+     - -0.11
    * - B1
      - ``!A0 & !A1 & !B0 & !Y0 & !Y1``
      - -5.13
@@ -576,24 +576,24 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - 0.21
    * - B1
      - ``A1 & Y0 & !A0 & !B0 & !Y1``
-     - -4.81
-     - 5.04
-     - 0.24
+     - -4.80
+     - 5.00
+     - 0.20
    * - B1
      - ``A1 & Y0 & Y1 & !A0 & !B0``
-     - -4.79
+     - -4.78
      - 6.22
      - 1.43
    * - B1
      - ``A0 & Y1 & !A1 & !B0 & !Y0``
-     - -4.70
-     - 4.85
-     - 0.15
+     - -4.69
+     - 4.82
+     - 0.13
    * - B1
      - ``A0 & Y0 & Y1 & !A1 & !B0``
      - -4.77
-     - 4.73
-     - -0.04
+     - 4.70
+     - -0.06
 
 Leakage
 ~~~~~~~
@@ -682,16 +682,16 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - rise
      - ``B0 & !A1 & !B1``
      - Y0 rise
-     - 222.8
-     - 310.4
-     - 902.7
+     - 222.7
+     - 310.3
+     - 902.6
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 550.1
-     - 630.9
-     - 971.0
+     - 555.6
+     - 636.2
+     - 974.4
    * - A1
      - rise
      - ``B1 & !A0 & !B0``
@@ -703,51 +703,51 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 632.8
-     - 713.8
-     - 1055.2
+     - 637.3
+     - 718.0
+     - 1057.5
    * - B0
      - rise
      - ``A0 & !A1 & !B1``
      - Y0 rise
-     - 225.1
-     - 313.0
-     - 905.8
+     - 225.0
+     - 312.8
+     - 905.6
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 660.4
-     - 741.1
-     - 1081.1
+     - 646.1
+     - 726.6
+     - 1064.8
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y0 rise
-     - 251.6
-     - 341.1
-     - 937.0
+     - 251.5
+     - 340.9
+     - 936.7
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 666.1
-     - 746.8
-     - 1086.8
+     - 653.2
+     - 733.6
+     - 1071.8
    * - A0
      - rise
      - ``B1 & !A1 & !B0``
      - Y1 rise
-     - 237.8
+     - 237.7
      - 327.1
-     - 921.6
+     - 921.5
    * - A0
      - fall
      - ``!A1 & !B0 & !B1``
      - Y1 fall
-     - 542.4
+     - 542.3
      - 621.6
-     - 957.3
+     - 957.2
    * - A1
      - rise
      - ``B0 & !A0 & !B1``
@@ -761,13 +761,13 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - Y1 fall
      - 604.5
      - 684.0
-     - 1021.0
+     - 1020.9
    * - B0
      - rise
      - ``A1 & !A0 & !B1``
      - Y1 rise
      - 258.6
-     - 348.5
+     - 348.4
      - 945.2
    * - B0
      - fall
@@ -780,16 +780,16 @@ Delay in ps at an input slew of 120 ps, for three loads. Delay is taken from 50 
      - rise
      - ``A0 & !A1 & !B0``
      - Y1 rise
-     - 241.7
-     - 331.3
-     - 926.3
+     - 241.6
+     - 331.2
+     - 926.2
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y1 fall
-     - 621.8
-     - 701.0
-     - 1036.8
+     - 621.7
+     - 700.9
+     - 1036.7
 
 Output slew
 ~~~~~~~~~~~
@@ -818,51 +818,51 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - fall
      - ``!A1 & !B0 & !B1``
      - Y0 fall
-     - 86.8
-     - 140.9
-     - 452.1
+     - 86.7
+     - 140.5
+     - 450.2
    * - A1
      - rise
      - ``B1 & !A0 & !B0``
      - Y0 rise
-     - 74.9
+     - 74.8
      - 161.3
      - 879.3
    * - A1
      - fall
      - ``!A0 & !B0 & !B1``
      - Y0 fall
-     - 86.8
-     - 140.8
-     - 452.0
+     - 86.6
+     - 140.3
+     - 450.0
    * - B0
      - rise
      - ``A0 & !A1 & !B1``
      - Y0 rise
-     - 72.8
-     - 159.3
+     - 72.7
+     - 159.2
      - 878.0
    * - B0
      - fall
      - ``!A0 & !A1 & !B1``
      - Y0 fall
-     - 86.8
-     - 140.9
-     - 452.1
+     - 86.7
+     - 140.4
+     - 450.1
    * - B1
      - rise
      - ``A1 & !A0 & !B0``
      - Y0 rise
-     - 74.9
+     - 74.8
      - 161.1
      - 879.1
    * - B1
      - fall
      - ``!A0 & !A1 & !B0``
      - Y0 fall
-     - 86.8
-     - 140.9
-     - 452.1
+     - 86.6
+     - 140.4
+     - 450.1
    * - A0
      - rise
      - ``B1 & !A1 & !B0``
@@ -875,7 +875,7 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - ``!A1 & !B0 & !B1``
      - Y1 fall
      - 91.3
-     - 144.6
+     - 144.5
      - 453.1
    * - A1
      - rise
@@ -889,13 +889,13 @@ Output slew in ps at an input slew of 120 ps, for three loads. Slew is taken bet
      - ``!A0 & !B0 & !B1``
      - Y1 fall
      - 91.4
-     - 144.7
+     - 144.6
      - 453.1
    * - B0
      - rise
      - ``A1 & !A0 & !B1``
      - Y1 rise
-     - 77.9
+     - 77.8
      - 164.0
      - 881.7
    * - B0
@@ -939,58 +939,58 @@ Internal energy per output transition in fJ, at an input slew of 120 ps and a lo
    * - A0
      - Y0
      - ``B0 & !A1 & !B1``
-     - 16.52
+     - 16.54
      - ``!A1 & !B0 & !B1``
-     - 24.73
+     - 24.72
      - 41.26
    * - A1
      - Y0
      - ``B1 & !A0 & !B0``
-     - 22.01
+     - 22.06
      - ``!A0 & !B0 & !B1``
-     - 24.18
+     - 24.14
      - 46.20
    * - B0
      - Y0
      - ``A0 & !A1 & !B1``
-     - 16.57
+     - 16.56
      - ``!A0 & !A1 & !B1``
-     - 23.57
-     - 40.14
+     - 23.43
+     - 40.00
    * - B1
      - Y0
      - ``A1 & !A0 & !B0``
      - 19.38
      - ``!A0 & !A1 & !B0``
-     - 24.12
-     - 43.50
+     - 23.99
+     - 43.37
    * - A0
      - Y1
      - ``B1 & !A1 & !B0``
-     - 18.74
+     - 18.76
      - ``!A1 & !B0 & !B1``
-     - 25.10
-     - 43.83
+     - 25.08
+     - 43.84
    * - A1
      - Y1
      - ``B0 & !A0 & !B1``
-     - 21.14
+     - 21.17
      - ``!A0 & !B0 & !B1``
-     - 24.65
-     - 45.79
+     - 24.61
+     - 45.78
    * - B0
      - Y1
      - ``A1 & !A0 & !B1``
-     - 19.36
+     - 19.35
      - ``!A0 & !A1 & !B1``
-     - 23.62
-     - 42.98
+     - 23.61
+     - 42.96
    * - B1
      - Y1
      - ``A0 & !A1 & !B0``
      - 18.27
      - ``!A0 & !A1 & !B0``
-     - 24.20
+     - 24.19
      - 42.47
 
 Energy in fJ of an input edge that leaves every output unchanged, at an input slew of 120 ps. A rising input returns charge through the gate capacitance to VPWR, so its figure can be negative. From ``lib/wisp_rail__ss_100C_1v60.lib``, written by ``python -m wisp_rail liberty``.
@@ -1006,104 +1006,104 @@ Energy in fJ of an input edge that leaves every output unchanged, at an input sl
      - Rise plus fall
    * - A0
      - ``!A1 & !B0 & !B1 & !Y0 & !Y1``
-     - -3.82
-     - 8.10
+     - -3.81
+     - 8.09
      - 4.28
    * - A0
      - ``B1 & Y1 & !A1 & !B0 & !Y0``
-     - -5.61
-     - 9.49
-     - 3.88
+     - -5.59
+     - 9.45
+     - 3.85
    * - A0
      - ``B1 & Y0 & Y1 & !A1 & !B0``
-     - -3.81
-     - 12.95
-     - 9.14
+     - -3.87
+     - 12.16
+     - 8.29
    * - A0
      - ``B0 & Y0 & !A1 & !B1 & !Y1``
-     - -5.44
-     - 10.17
-     - 4.73
+     - -5.50
+     - 9.32
+     - 3.82
    * - A0
      - ``B0 & Y0 & Y1 & !A1 & !B1``
      - -4.33
-     - 11.31
-     - 6.98
+     - 10.46
+     - 6.14
    * - A1
      - ``!A0 & !B0 & !B1 & !Y0 & !Y1``
-     - -2.32
-     - 6.61
-     - 4.29
+     - -2.29
+     - 6.57
+     - 4.28
    * - A1
      - ``B1 & Y0 & !A0 & !B0 & !Y1``
-     - -3.02
-     - 7.47
-     - 4.45
+     - -3.07
+     - 6.74
+     - 3.66
    * - A1
      - ``B1 & Y0 & Y1 & !A0 & !B0``
-     - -1.31
-     - 6.52
-     - 5.21
+     - -1.38
+     - 5.68
+     - 4.31
    * - A1
      - ``B0 & Y1 & !A0 & !B1 & !Y0``
-     - -4.21
-     - 5.59
-     - 1.38
+     - -4.20
+     - 5.55
+     - 1.36
    * - A1
      - ``B0 & Y0 & Y1 & !A0 & !B1``
-     - -2.13
-     - 3.74
-     - 1.60
+     - -2.15
+     - 3.64
+     - 1.48
    * - B0
      - ``!A0 & !A1 & !B1 & !Y0 & !Y1``
-     - -4.49
+     - -4.48
      - 4.69
-     - 0.20
+     - 0.21
    * - B0
      - ``A1 & Y1 & !A0 & !B1 & !Y0``
      - -3.98
-     - 4.37
-     - 0.39
+     - 4.36
+     - 0.38
    * - B0
      - ``A1 & Y0 & Y1 & !A0 & !B1``
      - -3.91
-     - 4.48
-     - 0.57
+     - 4.36
+     - 0.45
    * - B0
      - ``A0 & Y0 & !A1 & !B1 & !Y1``
-     - -4.07
-     - 4.29
-     - 0.23
+     - -4.06
+     - 4.27
+     - 0.21
    * - B0
      - ``A0 & Y0 & Y1 & !A1 & !B1``
-     - -3.77
-     - 3.75
-     - -0.02
+     - -3.76
+     - 3.72
+     - -0.03
    * - B1
      - ``!A0 & !A1 & !B0 & !Y0 & !Y1``
      - -4.04
      - 4.18
-     - 0.14
+     - 0.15
    * - B1
      - ``A1 & Y0 & !A0 & !B0 & !Y1``
-     - -3.71
-     - 4.01
-     - 0.31
+     - -3.70
+     - 3.98
+     - 0.28
    * - B1
      - ``A1 & Y0 & Y1 & !A0 & !B0``
-     - -3.72
-     - 4.90
+     - -3.71
+     - 4.89
      - 1.18
    * - B1
      - ``A0 & Y1 & !A1 & !B0 & !Y0``
-     - -3.64
-     - 3.84
-     - 0.21
+     - -3.62
+     - 3.82
+     - 0.19
    * - B1
      - ``A0 & Y0 & Y1 & !A1 & !B0``
-     - -3.73
-     - 3.71
-     - -0.02
+     - -3.72
+     - 3.68
+     - -0.03
 
 Leakage
 ~~~~~~~
@@ -1127,15 +1127,15 @@ Leakage in nW for each state of the inputs and the output. From ``lib/wisp_rail_
    * - ``!A0 & !A1 & !B0 & B1 & !Y0 & !Y1``
      - 3.239
    * - ``A0 & !A1 & B0 & !B1 & Y0 & !Y1``
-     - 2.063
+     - 2.064
    * - ``A0 & !A1 & !B0 & B1 & !Y0 & Y1``
      - 2.060
    * - ``!A0 & A1 & B0 & !B1 & !Y0 & Y1``
      - 2.055
    * - ``!A0 & A1 & !B0 & B1 & Y0 & !Y1``
-     - 2.061
+     - 2.062
    * - ``!A0 & !A1 & B0 & !B1 & Y0 & !Y1``
-     - 2.873
+     - 2.874
    * - ``A0 & !A1 & !B0 & !B1 & Y0 & !Y1``
      - 3.442
    * - ``!A0 & !A1 & !B0 & B1 & !Y0 & Y1``
@@ -1147,23 +1147,23 @@ Leakage in nW for each state of the inputs and the output. From ``lib/wisp_rail_
    * - ``!A0 & A1 & !B0 & !B1 & !Y0 & Y1``
      - 2.937
    * - ``!A0 & !A1 & !B0 & B1 & Y0 & !Y1``
-     - 2.851
+     - 2.852
    * - ``!A0 & A1 & !B0 & !B1 & Y0 & !Y1``
      - 2.938
    * - ``!A0 & A1 & B0 & !B1 & Y0 & Y1``
-     - 0.817
+     - 0.818
    * - ``A0 & !A1 & !B0 & B1 & Y0 & Y1``
-     - 0.826
+     - 0.827
    * - ``!A0 & A1 & !B0 & B1 & Y0 & Y1``
-     - 0.819
+     - 0.820
    * - ``A0 & !A1 & B0 & !B1 & Y0 & Y1``
-     - 0.823
+     - 0.825
    * - ``!A0 & !A1 & B0 & !B1 & Y0 & Y1``
-     - 2.494
+     - 2.496
    * - ``!A0 & A1 & !B0 & !B1 & Y0 & Y1``
      - 2.577
    * - ``!A0 & !A1 & !B0 & B1 & Y0 & Y1``
-     - 2.450
+     - 2.452
    * - ``A0 & !A1 & !B0 & !B1 & Y0 & Y1``
      - 3.588
    * - Mean of the 25 states

@@ -7,9 +7,11 @@ Each column is one poly line, its n device below the gate band and its p device 
     p   Y1 [n1] V   V [Y1] n1 [A0] . [A1] . [B0] . [B1] V   V [B1] . [B0] .   . (A1)  . (A0)  . [A1] . [A0] n0 [Y0] V   V [n0] Y0
 
 The p side is one diffusion: both reset stacks meet at a VPWR contact, with each rail's hold
-pFET and inverter at its own end. Under stack 1 the n side holds the hold bank and rail 1's hold,
-under stack 0 the set network and rail 0's hold. The two B1 lines in the middle share one gate
-contact, which is the B1 pin.
+pFET and inverter at its own end. Stack 0's node p0b, which passes under the two A columns
+that have no p device, is the least source and drain beside its gates and a neck of the least
+diffusion width between them: its junction is the charge that drifts while rail 0 holds.
+Under stack 1 the n side holds the hold bank and rail 1's hold, under stack 0 the set network
+and rail 0's hold. The two B1 lines in the middle share one gate contact, which is the B1 pin.
 
 Long nets run on the met1 tracks at 0.51 to 2.21 um, numbered 1 to 6: h on 1, the set drains
 and n0 on 2, Y1 and r on 3 clear of the input pins, B0 on 4, A1 on 5 and A0 on 6. q runs in li1
@@ -131,9 +133,10 @@ def gates(cols, first, gaps):
 def diffusion(drawing, cols, xs, ends, heights, reach=None):
     """Each device as a one-finger fet, sharing regions with its row neighbours of the same net.
 
-    ends maps (row, column, side) to the distance from the gate centre to the end contact;
-    reach maps some of those keys to the diffusion beyond that contact's centre, where it is
-    not the licon's one-way enclosure."""
+    ends maps (row, column, side) to the distance from the gate centre to the end contact, which
+    breaks the diffusion there even beside a neighbour of the same net; reach maps some of those
+    keys to the diffusion beyond that contact's centre, where it is not the licon's one-way
+    enclosure."""
     half = rule("poly.width") / 2
     near = rule("poly.diff_space")
     beyond = snap(rule("licon.size") / 2 + rule("licon.diff_enclosure_one_way"))
@@ -145,7 +148,8 @@ def diffusion(drawing, cols, xs, ends, heights, reach=None):
             for side, toward in (("left", -1), ("right", 1)):
                 other = placed[k + toward] if 0 <= k + toward < len(placed) else None
                 net = device.left if side == "left" else device.right
-                if other and (other[1].right if side == "left" else other[1].left) == net:
+                joined = other and (other[1].right if side == "left" else other[1].left) == net
+                if joined and (row, index, side) not in ends:
                     length = snap(abs(xs[other[0]] - xs[index]) - 2 * half)
                     if device.w > other[1].w:
                         length = snap(length - near)
@@ -233,14 +237,19 @@ def _draw(name, slice_columns, shared, single, x, end, shift):
     step = parts.via_step()
     cols = columns(shared, single)
 
+    # p0b: no contact, the least source and drain beside its two gates, and a neck of the least width
+    # along the top between them, which keeps the charge of its drift small
+    stub = snap(half_gate + rule("poly.sd_extension"))
     ends = {
         (N, 0, "left"): end["outer"], (N, 0, "right"): end["near"], (N, 1, "left"): end["stripe"],
         (N, 5, "right"): end["near"], (N, 6, "left"): end["near"], (N, 7, "right"): end["stripe"],
         (N, 8, "left"): end["stripe"], (N, 12, "right"): end["near"], (N, 13, "left"): end["near"],
         (N, 13, "right"): end["outer"], (P, 0, "left"): end["outer"], (P, 13, "right"): end["outer"],
+        (P, 7, "right"): stub, (P, 10, "left"): stub,
     }
     drawing = frame(slice_columns)
-    diffusion(drawing, cols, x, ends, heights)
+    diffusion(drawing, cols, x, ends, heights, reach={(P, 7, "right"): 0.0, (P, 10, "left"): 0.0})
+    drawing.rect("diff", x[7] + half_gate, snap(p_ceiling() - rule("diff.width")), x[10] - half_gate, p_ceiling())
     plan = Plan(drawing, x, heights)
     li, stripe, contact, wire = plan.li, plan.stripe, plan.contact, plan.wire
     band = heights.band
