@@ -271,39 +271,39 @@ under ``taskset -c 0,1`` (2 cores):
      - Time a run after the models load (s)
    * - dl_xor2_x1 tt
      - 1,625
-     - 342.4
-     - 0.207
+     - 204.9
+     - 0.122
    * - dl_xor2_x1 ss
      - 1,625
-     - 352.1
-     - 0.213
+     - 215.9
+     - 0.128
    * - dl_and2_x1 tt
      - 1,323
-     - 259.0
-     - 0.188
+     - 164.1
+     - 0.120
    * - dl_and2_x1 ss
      - 1,323
-     - 259.8
-     - 0.190
+     - 160.5
+     - 0.118
    * - iso_spc_x1 tt
      - 758
-     - 122.1
-     - 0.151
+     - 51.6
+     - 0.062
    * - iso_spc_x1 ss
      - 758
-     - 126.6
-     - 0.157
+     - 53.6
+     - 0.064
    * - c2_x1 tt
      - 246
-     - 30.1
-     - 0.082
+     - 13.5
+     - 0.037
    * - c2_x1 ss
      - 246
-     - 33.6
-     - 0.098
+     - 14.0
+     - 0.041
 
-Two sessions ran at a time, largest first, and the stage took 848 s (836.1 s of
-characterisation). Model loading takes about 10 s of each session. Each run is one
+Two sessions ran at a time, largest first, and the stage took 472 s (461.6 s of
+characterisation). Model loading takes about 4 to 8 s of each session. Each run is one
 transient: a walked or a settled run of a table point of an arc, an input edge that moves
 no output at one slew, or a leakage state. A settled run has no walk, so it is the shorter
 of the two. The Direct-logic gates are walked through every legal input, not the
