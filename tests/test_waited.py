@@ -153,7 +153,7 @@ def test_held_run_just_past_the_allowance(tmp_path):
 
 
 @pytest.mark.parametrize("sense", [1.06, 1 / 1.06])
-def test_walked_run_just_past_the_allowance(tmp_path, sense):
+def test_walked_run_six_percent_off(tmp_path, sense):
     # the walked runs of one entry 6 % slower or faster than the table at the least slew and load;
     # the waited figure stays
     first = next(case for case in waited.cases(AND2) if case.kind == "walked")
