@@ -73,12 +73,13 @@ level through 0.01 S until 0.2 ns, and starts the measured edge at 0.5 ns: that 
 state after an unbounded wait. Either run fails unless the outputs stand where the side
 state holds them. The nodes inside a stack that joins a held node drift while the state
 waits, so the two delays differ, most in the Direct-logic gates (table below). Each
-figure of a side state at a point is the mean of its two runs, so a delay after any wait
-lies within about half the spread of the table; each table point holds the mean delay of
-the slowest side state at that point, with that state's mean slew and energy. Right
-after the walk, where the spread is greatest, the table is slower than ngspice by half
-the spread over the walked delay: 4.2 % for B1 falling to Y0 falling in dl_and2_x1 at ss,
-the least slew and load.
+figure of a side state at a point is the mean of its two runs, so a delay after a wait of
+at least 0.5 ns lies within about half the spread of the table, and an edge that follows
+the side state sooner is faster than the table. Each table point holds the mean delay of
+the slowest side state at that point, with that state's mean slew and energy. After the
+walked run's 0.5 ns wait the table is slower than ngspice by half the spread over the
+walked delay: 4.2 % for B1 falling to Y0 falling in dl_and2_x1 at ss, the least slew and
+load.
 
 .. list-table:: Settled over walked delay, greatest and least over the arcs and points whose delays are positive, as the ``characterise`` stage of the run under Time prints them
    :header-rows: 1
